@@ -1,0 +1,21 @@
+* ENABLE
+ven ensrc 0 pwl(0 0 0.5n 0 0.6n {vdd})
+renlead ensrc en 100
+
+* BANK CODE
+vb0 b0src 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vb1 b1src 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vb2 b2src 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vb3 b3src 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vb4 b4src 0 {vdd*(floor(code/16)-2*floor(code/32))}
+rb0 b0src b0 1k
+rb1 b1src b1 1k
+rb2 b2src b2 1k
+rb3 b3src b3 1k
+rb4 b4src b4 1k
+
+* KICK
+* The transient is noiseless, so a 0.1 ns current pulse into one tank node starts the oscillator.
+ikick 0 xkick pulse(0 200u 0.7n 20p 20p 100p 1)
+rkick xkick 0 10k
+ckick xkick xdut.ip 1p

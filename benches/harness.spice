@@ -1,0 +1,24 @@
+* BENCH SUPPLY
+vdd vdd 0 {vdd}
+vsupref supref 0 {vdd}
+
+* REFERENCE CURRENT
+* 100 uA from a source with 1 Mohm of output resistance, through a pad and its lead.
+iref supref irefsrc dc 100u
+rirefout supref irefsrc 1meg
+crefpad irefsrc 0 200f
+rreflead irefsrc iref 50
+
+* DEVICE UNDER TEST
+xdut vdd 0 iref en b0 b1 b2 b3 b4 out_ip out_in out_qp out_qn div_out numqlo
+
+* MIXER LOAD, 100 fF A SIDE
+xcl1 out_ip 0 cap_cmim w=8.16u l=8.16u
+xcl2 out_in 0 cap_cmim w=8.16u l=8.16u
+xcl3 out_qp 0 cap_cmim w=8.16u l=8.16u
+xcl4 out_qn 0 cap_cmim w=8.16u l=8.16u
+
+* LOGIC INPUT ON THE DIVIDER OUTPUT
+* The devices of the kit's sg13g2_inv_1.
+xloadn loady div_out 0 0 sg13_lv_nmos w=0.74u l=0.13u
+xloadp loady div_out vdd vdd sg13_lv_pmos w=1.12u l=0.13u

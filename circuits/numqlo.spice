@@ -1,0 +1,29 @@
+.subckt numqlo vdd vss iref en b0 b1 b2 b3 b4 out_ip out_in out_qp out_qn div_out
+.param ltank=0.9927n
+
+* BIAS
+xbias iref nb_core nb_cpl nb_buf nb_div vdd vss bias
+
+* QUADRATURE CORE AND TANKS
+xcore ip in qp qn b0 b1 b2 b3 b4 nb_core nb_cpl en vdd vss qvco_core
+xlip vdd ip tank_inductor lval={ltank}
+xlin vdd in tank_inductor lval={ltank}
+xlqp vdd qp tank_inductor lval={ltank}
+xlqn vdd qn tank_inductor lval={ltank}
+
+* BUFFERS
+xbufi ip in out_ip out_in nb_buf en vdd vss cml_buffer
+xbufq qp qn out_qp out_qn nb_buf en vdd vss cml_buffer
+
+* DIVIDER ON I, ITS TWIN STAGE ON Q
+xdiv out_ip out_in div_out nb_div en vdd vss div4
+xdummy out_qp out_qn nb_div en vdd vss div2_dummy
+
+* WIRE LOADS
+xwoip out_ip vss cparasitic c=15f
+xwoin out_in vss cparasitic c=15f
+xwoqp out_qp vss cparasitic c=15f
+xwoqn out_qn vss cparasitic c=15f
+xwdiv div_out vss cparasitic c=5f
+
+.ends numqlo

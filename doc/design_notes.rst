@@ -1,0 +1,83 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from
+schematic simulations at typical (tt, 1.2 V, 27 C) unless a corner is named.
+
+Bank bits did not add up
+------------------------
+
+The first bank biased every off plate from one shared vdd/2 divider (100 kohm each side) through
+50 kohm resistors, and pulled on plates to vss. Every bit that was on drew 24 uA out of the 6 uA
+divider, so the off plates of the other bits sagged and their capacitance rose. Code 15 came out
+36 fF below the sum of its bits, and code 16 stood only 4 fF above code 15 where an LSB is 35 fF.
+
+We now derive each bit's plate bias from its own divider, fed by the inverted bit. The node sits
+at vdd/2 when the bit is off and at vss when it is on, so no bias current flows in either state and
+the bits add exactly (AC admittance of the bank alone at 3.96 GHz).
+
+Enable kicked the core's gate line
+----------------------------------
+
+With the enable switch under each tail, a disabled tail sits in triode with its source near vss
+and its drain pulled down too. Enabling it moves the tail into saturation and shifts its channel
+charge onto the gate line, which rose by 49 mV and took tens of ns to recover through the 10 kohm
+line resistor. The core then ran 40% above its current for the whole first transient.
+
+The core's enable switches now sit between each pair and its tail, where they act as cascodes when
+on. The tail sources stay on vss, so the core lines come from a diode of their own with no switch
+drop under it. The core lines also have 1 kohm and 5 pF (2.5 pF for the coupling line) in place
+of 10 kohm and 1.5 pF.
+
+Range too high and too wide
+---------------------------
+
+With 3 mA cores, 1.35 mA coupling and a 34 fF LSB, the first core ran from 5.10 GHz at code 0
+to 3.79 GHz at code 31, and the LSB was 1.06% of frequency near 3960 MHz, above the 0.9% that the
+search error allows. We scaled the bank to 0.73 of its area (25 fF LSB, 0.79 pF switched) and
+added a differential MIM of 18.1 um a side across each tank. The range is now about 3.51 to
+4.43 GHz at typical.
+
+Core amplitude above the device budget
+--------------------------------------
+
+At code 0 the first core reached 1.95 V peak differential, which is also the peak gate-drain
+voltage of the cross-coupled devices, against our own budget of 1.5 V. We cut the core tails to
+2.4 mA and the coupling tails to 1.1 mA (coupling ratio 0.46), which brought code 0 to about
+1.3 V at typical.
+
+Buffers starved after enable
+----------------------------
+
+In the first whole-IP run the buffers gave 269 mV of swing where the block bench had given
+540 mV. Their enable switches sat under the tails, so a disabled tail's source floated up and its
+channel emptied. At enable the two 280 um by 1 um tails drew their channel charge out of the
+buffer gate line, which dropped from 0.53 V to 0.38 V and recovered through 10 kohm over tens of
+ns. The buffers ran at about half current for the whole quad transient, and the divider did not
+toggle at code 0.
+
+The buffer switch now sits above its tail, as in the core (it drops about 20 mV with its gate at
+vdd), and the buffer line comes from the core's diode with 1 kohm and 5 pF. The latches take only
+one small mirror unit each from their line, so the divider line keeps its 10 kohm.
+
+Divider latches did not fit at 1.08 V
+-------------------------------------
+
+A latch with its clock DC-coupled from a CML output puts the clock pair in triode, and the second
+stage did not toggle. With a current source under the clock pair, the tail node fell to 0.16 V at
+ss_hot and each latch got 0.42 mA of its 0.6 mA, so the second stage failed at both hot corners.
+The clock is now AC-coupled (100 fF) and re-biased through 10 kohm from a replica branch, and the
+clock pair sits directly on the enable switch, mirroring the replica (0.6 mA at balance).
+
+Other latch and buffer fixes
+----------------------------
+
+- A perfectly symmetric divider stayed at its metastable balance in simulation. We put 0.5 fF more
+  wire load on one latch output, which mismatch does in silicon.
+- Tails drawn with 10 um fingers ran 19% above the current of the 2 um bias unit. Every tail now
+  uses the unit's finger width.
+- At ss_hot, 4.7 GHz and 0.35 V of tank swing, the second stage failed with 780 ohm latch loads,
+  because the first stage's output was too small to clock it. The loads are now 950 ohm.
+- The cml2cmos tail sits in triode at the slow corners (source node about 0.06 V at ss_cold). The
+  stage then draws 0.2 to 0.3 mA where 0.4 mA was planned, and still swings rail to rail with a duty
+  cycle of 0.48 to 0.51. This is accepted and noted beside the device.
