@@ -16,6 +16,5 @@ rb4 b4src b4 1k
 
 * KICK
 * The transient is noiseless, so a 0.1 ns current pulse into one tank node starts the oscillator.
-ikick 0 xkick pulse(0 200u 0.7n 20p 20p 100p 1)
-rkick xkick 0 10k
-ckick xkick xdut.ip 1p
+* The pulse source leaves no load on the tank once it is over.
+ikick 0 xdut.ip pulse(0 200u 0.7n 20p 20p 100p 1)

@@ -40,7 +40,7 @@ while runs < 8
   alterparam code = $&trial
   reset
   save v(xdut.ip) v(xdut.in)
-  tran 2p 14n 0 4p
+  tran 1p 14n 0 2p
   let vi = v(xdut.ip) - v(xdut.in)
   let ta = 0
   let tb = 0
@@ -74,9 +74,9 @@ alterparam code = $&code
 reset
 save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vdd) i(vsupref) v(vdd) v(supref)
 save v(xdut.xcore.ti) v(xdut.xcore.tq) v(xdut.xcore.tci) v(xdut.xcore.gqp) v(xdut.xcore.xbanki.xa4) v(xdut.xcore.xbanki.g4) v(xdut.xcore.xbanki.xa0) v(xdut.xcore.xbanki.xb0) v(xdut.xcore.xbanki.g0) v(xdut.xbufi.tail)
-tran 2p 30n 0 4p
+tran 1p 60n 0 2p
 let supply = -(v(vdd)*i(vdd) + v(supref)*i(vsupref))
-meas tran psupply avg supply from=20n to=30n
+meas tran psupply avg supply from=40n to=60n
 let power_mw = 1e3*psupply
 print power_mw
 

@@ -34,23 +34,38 @@ acosim [ref_d div_d rst_d en_d]
 + bank_search_logic
 .model bank_search_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bank_search_cosim.vvp"] delay=10p
 
+* SIMULATOR
+* Trapezoidal integration at reltol 1e-3 runs this 2 us transient 2.4 times faster than gear at
+* 1e-4, and gave the same tank frequency within 0.01% over 100 ns at tt.
+.options method=trap reltol=1e-3 klu
+
 .control
 save v(xdut.ip) v(xdut.in) v(done) v(c4) v(c3) v(c2) v(c1) v(c0) v(vdd)
-tran 4p 2.06u 0 4p
-rusage time
+
+* RUN TO DONE
+* The transient pauses when done rises, then runs 30 ns more for the frequency. A search
+* that never finishes runs to 2.2 us and its measures fail.
+stop when v(done) > 0.5
+tran 4p 2.2u 0 4p
+let paused = time[length(time)-1]
+let finish = paused + 30n
+delete all
+stop when time > $&finish
+resume
 
 * RESULT
 let level = v(done)/v(vdd)
 meas tran done_at when level=0.5 rise=1
+let last = length(time) - 1
 let bits = vector(5)
-let bits[4] = v(c4)[length(v(c4))-1]/v(vdd)[0]
-let bits[3] = v(c3)[length(v(c3))-1]/v(vdd)[0]
-let bits[2] = v(c2)[length(v(c2))-1]/v(vdd)[0]
-let bits[1] = v(c1)[length(v(c1))-1]/v(vdd)[0]
-let bits[0] = v(c0)[length(v(c0))-1]/v(vdd)[0]
+let bits[4] = v(c4)[last]/v(vdd)[last]
+let bits[3] = v(c3)[last]/v(vdd)[last]
+let bits[2] = v(c2)[last]/v(vdd)[last]
+let bits[1] = v(c1)[last]/v(vdd)[last]
+let bits[0] = v(c0)[last]/v(vdd)[last]
 let code = 16*(bits[4] gt 0.5) + 8*(bits[3] gt 0.5) + 4*(bits[2] gt 0.5) + 2*(bits[1] gt 0.5) + (bits[0] gt 0.5)
 print code
-let settle = done_at + 40n
+let settle = done_at + 10n
 let vi = v(xdut.ip) - v(xdut.in)
 meas tran ta when vi=0 rise=1 td=$&settle
 meas tran tb when vi=0 rise=41 td=$&settle

@@ -1,5 +1,5 @@
 .subckt numqlo vdd vss iref en b0 b1 b2 b3 b4 out_ip out_in out_qp out_qn div_out
-.param ltank=0.9927n
+.param ltank=1.0006n
 
 * BIAS
 xbias iref nb_core nb_cpl nb_buf nb_div vdd vss bias

@@ -26,8 +26,14 @@ line resistor. The core then ran 40% above its current for the whole first trans
 
 The core's enable switches now sit between each pair and its tail, where they act as cascodes when
 on. The tail sources stay on vss, so the core lines come from a diode of their own with no switch
-drop under it. The core lines also have 1 kohm and 5 pF (2.5 pF for the coupling line) in place
-of 10 kohm and 1.5 pF.
+drop under it. The core lines also have 5 pF (2.5 pF for the coupling line) in place of 1.5 pF.
+
+A smaller kick remains, because a disabled tail sits in triode and an enabled one in saturation,
+with less channel charge. With the core diode at 50 uA and 1 kohm lines, the line settled with a
+time constant of about 70 ns after enable and the VCO drifted up by 0.22% over 300 ns (code 14,
+tt). The first counts of the search see that drift. The core diode now takes 200 uA through a 1:4
+PMOS mirror and the lines have 250 ohm, so the same run settles within 60 ns and drifts 0.1% from
+15 ns on. The quad bench measures from 40 to 60 ns after enable.
 
 Range too high and too wide
 ---------------------------
@@ -81,3 +87,47 @@ Other latch and buffer fixes
 - The cml2cmos tail sits in triode at the slow corners (source node about 0.06 V at ss_cold). The
   stage then draws 0.2 to 0.3 mA where 0.4 mA was planned, and still swings rail to rail with a duty
   cycle of 0.48 to 0.51. This is accepted and noted beside the device.
+
+Changes to the planned ports and blocks
+---------------------------------------
+
+- ``bank_search`` has an ``en`` input, synchronised by two flops. A search released by ``rst_n``
+  while the VCO was still disabled counted a static ``div_clk``, rejected every bit and reported
+  done on code 0. The wait for the VCO now starts only when ``en`` is high, and a search that has
+  not finished restarts when ``en`` falls.
+- ``div2_dummy`` holds four latches, not two. Its first stage is loaded by a toggling copy of the
+  divider's second stage, so the Q buffer sees the same clock load in state as well as in size. It
+  costs about 1.2 mA more than planned.
+- The enable switches of the core and the buffers sit above their tails (see above). The latches
+  and cml2cmos keep theirs under the mirror devices, and their line comes from the bias diode that
+  stands on an always-on replica switch.
+
+Start-up at ss_hot over its budget
+----------------------------------
+
+The start-up budget of the plan is 12 ns to 90% amplitude. At ss_hot and code 31 the schematic
+takes 15.1 ns (worst of three enables), within the 20 ns of the specification but over the budget.
+The hot slow corner has the least core transconductance and the lowest tank Q at code 31. The
+next step is a larger core pair or more core current, which costs tank capacitance and range.
+
+Co-simulated search too slow
+----------------------------
+
+The first search bench ran the whole IP with the logic under gear integration at reltol 1e-4 and a
+4 ps step limit. It reached 1.7 s of CPU per ns of transient (about 57 minutes for 2.06 us) and
+hit its time-out. The co-simulation adds about 60% per ns over the plain decks, because its bridge
+thresholds and events cut the time step at every divider edge. KLU alone saved 15%. Trapezoidal
+integration at reltol 1e-3 with KLU ran 2.4 times faster, so the search bench uses it, and its
+transient pauses when done rises and runs only 30 ns more. The search at tt then took 22 minutes
+of CPU.
+
+Integration error in the tank frequency
+---------------------------------------
+
+Gear integration with a 4 ps step limit read the tank frequency 0.32% low against runs with a 1 ps
+limit, where gear and trapezoidal agreed within 0.02% (code 14, tt, settled, 100 ns runs). A 2 ps
+limit under gear and a 4 ps limit under trapezoidal both read 0.08% low and agreed within 0.01%.
+The quad and range benches now use gear with a 2 ps limit, the search uses trapezoidal with 4 ps,
+and the inductor was set on these figures (1.0006 nH a side, code 14 placed 0.10% above 3960 MHz
+at tt). The start-up bench keeps a 5 ps limit, because it judges amplitude and direction, not
+frequency.

@@ -76,8 +76,8 @@ def test_testbench_case(testbench, case):
 
 
 def test_testbench_rejects_unknown_case(testbench):
-    result = run([tool("vvp"), "-n", testbench, "+case=nokit"], timeout=60)
-    assert "FAIL nokit" in result.stdout
+    result = run([tool("vvp"), "-n", testbench, "+case=no_such_case"], timeout=60)
+    assert "FAIL no_such_case" in result.stdout
     assert "PASS" not in result.stdout
 
 
