@@ -106,7 +106,8 @@ Start-up at ss_hot over its budget
 ----------------------------------
 
 The start-up budget of the plan is 12 ns to 90% amplitude. At ss_hot and code 31 the schematic
-takes 15.1 ns (worst of three enables), within the 20 ns of the specification but over the budget.
+takes 14.0 ns (worst of three enables, in the sign-off run of the README), within the 20 ns of
+the specification but over the budget.
 The hot slow corner has the least core transconductance and the lowest tank Q at code 31. The
 next step is a larger core pair or more core current, which costs tank capacitance and range.
 
@@ -131,3 +132,12 @@ The quad and range benches now use gear with a 2 ps limit, the search uses trape
 and the inductor was set on these figures (1.0006 nH a side, code 14 placed 0.10% above 3960 MHz
 at tt). The start-up bench keeps a 5 ps limit, because it judges amplitude and direction, not
 frequency.
+
+Operating point by transient fallback
+-------------------------------------
+
+In the sign-off run, the quad, startup and range benches found their operating point only through
+ngspice's transient fallback, which signoff reports as a note. These benches start with en low, so
+the pair and tail nodes of every disabled block are held only by off devices. The search bench,
+under trapezoidal integration with KLU, did not show it. The rows met either way, but a node may
+start unsettled. The cause is not yet confirmed and this stays open.
