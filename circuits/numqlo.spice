@@ -20,10 +20,10 @@ xdiv out_ip out_in div_out nb_div en vdd vss div4
 xdummy out_qp out_qn nb_div en vdd vss div2_dummy
 
 * WIRE LOADS
-xwoip out_ip vss cparasitic c=15f
-xwoin out_in vss cparasitic c=15f
-xwoqp out_qp vss cparasitic c=15f
-xwoqn out_qn vss cparasitic c=15f
-xwdiv div_out vss cparasitic c=5f
+xwoip out_ip vss cparasitic c=15f    ; route to the mixer and divider
+xwoin out_in vss cparasitic c=15f    ; twin of xwoip
+xwoqp out_qp vss cparasitic c=15f    ; twin of xwoip
+xwoqn out_qn vss cparasitic c=15f    ; twin of xwoip
+xwdiv div_out vss cparasitic c=5f    ; route to the search logic
 
 .ends numqlo
