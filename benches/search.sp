@@ -36,7 +36,8 @@ acosim [ref_d div_d rst_d en_d]
 
 * SIMULATOR
 * Trapezoidal integration at reltol 1e-3 runs this 2 us transient 2.4 times faster than gear at
-* 1e-4, and gave the same tank frequency within 0.01% over 100 ns at tt.
+* 1e-4. With its 4 ps step limit it read the tank frequency within 0.01% of gear with the 2 ps
+* limit of the quad bench (code 14, tt, 100 ns runs).
 .options method=trap reltol=1e-3 klu
 
 .control

@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and the fix. Figures are from
-schematic simulations at typical (tt, 1.2 V, 27 C) unless a corner is named.
+schematic simulations at typical (tt, 1.2 V, 27 C) unless a corner is named. They come from block
+and whole-IP decks run while designing, which are not kept in the repository, except where an
+entry names the sign-off run of the README.
 
 Bank bits did not add up
 ------------------------
@@ -63,7 +65,7 @@ ns. The buffers ran at about half current for the whole quad transient, and the 
 toggle at code 0.
 
 The buffer switch now sits above its tail, as in the core (it drops about 20 mV with its gate at
-vdd), and the buffer line comes from the core's diode with 1 kohm and 5 pF. The latches take only
+vdd), and the buffer line comes from the core's diode with 5 pF (250 ohm since the change below). The latches take only
 one small mirror unit each from their line, so the divider line keeps its 10 kohm.
 
 Divider latches did not fit at 1.08 V
