@@ -1,15 +1,13 @@
 .subckt numqlo vdd vss iref en b0 b1 b2 b3 b4 out_ip out_in out_qp out_qn div_out
-.param ltank=1.0006n
-
 * BIAS
 xbias iref nb_core nb_cpl nb_buf nb_div vdd vss bias
 
 * QUADRATURE CORE AND TANKS
 xcore ip in qp qn b0 b1 b2 b3 b4 nb_core nb_cpl en vdd vss qvco_core
-xlip vdd ip tank_inductor lval={ltank}
-xlin vdd in tank_inductor lval={ltank}
-xlqp vdd qp tank_inductor lval={ltank}
-xlqn vdd qn tank_inductor lval={ltank}
+xlip vdd ip tank_inductor
+xlin vdd in tank_inductor
+xlqp vdd qp tank_inductor
+xlqn vdd qn tank_inductor
 
 * BUFFERS
 xbufi ip in out_ip out_in nb_buf en vdd vss cml_buffer
