@@ -3,7 +3,7 @@ CONFIG := signoff/numqlo.toml
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl quad startup range search check test clean
+.PHONY: all rtl layout quad startup range search check test clean
 
 all: rtl
 
@@ -13,6 +13,17 @@ rtl: $(BUILD)/rtl/bank_search_cosim.vvp
 $(BUILD)/rtl/bank_search_cosim.vvp: rtl/bank_search_cosim.sv rtl/bank_search.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ rtl/bank_search_cosim.sv rtl/bank_search.sv
+
+# LAYOUT
+# Magic leaves the resistor markers out of its GDS, so fix_gds.py adds them.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(BUILD)/layout/qvco_core.gds
+
+$(BUILD)/layout/qvco_core.gds: layout/qvco_core.tcl $(wildcard layout/cap_bank*.tcl) layout/fix_gds.py
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/qvco_core.tcl < /dev/null > $(BUILD)/layout_magic.log 2>&1 || (tail -20 $(BUILD)/layout_magic.log; false)
+	$(PYTHON_EXE) layout/fix_gds.py $@
 
 # BENCHES AT ONE CORNER
 quad startup range:

@@ -39,18 +39,4 @@ xcfq qp qn cap_cmim w=18.1u l=18.1u    ; twin of xcfi
 xbanki ip in b0 b1 b2 b3 b4 vdd vss cap_bank    ; 5-bit bank, 25 fF LSB a side
 xbankq qp qn b0 b1 b2 b3 b4 vdd vss cap_bank    ; twin of xbanki
 
-* WIRE LOADS
-xwip ip vss cparasitic c=20f    ; tank route to the inductor and buffer
-xwin in vss cparasitic c=20f    ; twin of xwip
-xwqp qp vss cparasitic c=20f    ; twin of xwip
-xwqn qn vss cparasitic c=20f    ; twin of xwip
-xwgqp gqp vss cparasitic c=4f    ; coupling gate route
-xwgqn gqn vss cparasitic c=4f    ; twin of xwgqp
-xwgip gip vss cparasitic c=4f    ; twin of xwgqp
-xwgin gin vss cparasitic c=4f    ; twin of xwgqp
-xwti ti vss cparasitic c=10f    ; pair source node
-xwtq tq vss cparasitic c=10f    ; twin of xwti
-xwtci tci vss cparasitic c=6f    ; coupling source node
-xwtcq tcq vss cparasitic c=6f    ; twin of xwtci
-
 .ends qvco_core

@@ -1,0 +1,376 @@
+set here [file dirname [file normalize [info script]]]
+set build [file join [file dirname $here] build layout]
+file mkdir $build
+cd $build
+drc off
+
+if {[file exists $here/cap_bank.tcl]} {
+    source $here/cap_bank.tcl
+} else {
+    source $here/cap_bank_placeholder.tcl
+}
+
+# FLOORPLAN
+# x = 0 is the centre line between the I half (left) and the Q half (right). Inside a half,
+# u is measured from its own axis, negative towards the outer edge, where the p strap runs.
+set axis 36.0
+set edge 68.0
+set strap_u 27.0                ;# tank straps, 6 um wide, TopMetal1 and TopMetal2
+set bank_y 12.0
+set bank_half 27.0
+set bank_pins {b0 -1.0 b1 -0.5 b2 0.0 b3 0.5 b4 1.0 vdd 1.65 vss -1.65}   ;# Metal4 trunks
+set landing 5.0                 ;# coupling gate lines land this far from the pair axis
+
+# PRIMITIVES
+proc num {value} { return [format %.3f $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [num [expr {min($x1, $x2)}]] [num [expr {min($y1, $y2)}]] \
+        [num [expr {max($x1, $x2)}]] [num [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Local coordinates of the current half: x = side * (axis - u), so the Q half mirrors the I half.
+proc gx {u} { global side axis; return [expr {$side * ($axis - $u)}] }
+proc lrect {layer u1 y1 u2 y2} { rect $layer [gx $u1] $y1 [gx $u2] $y2 }
+
+# Contact of one level with metal margins on both sides, centred on x y.
+proc via {level x y {hw 0.25} {hh 0.25} {low ""} {high ""}} {
+    set margins {1 {0.06 0.06} 2 {0.06 0.06} 3 {0.06 0.06} 4 {0.06 0.06} 5 {0.12 0.45} 6 {0.05 0.05}}
+    set least {1 0.1 2 0.1 3 0.1 4 0.1 5 0.31 6 0.95}
+    set hw [expr {max($hw, [dict get $least $level])}]
+    set hh [expr {max($hh, [dict get $least $level])}]
+    lassign [dict get $margins $level] low_margin high_margin
+    if {$low eq ""} { set low $low_margin }
+    if {$high eq ""} { set high $high_margin }
+    rect metal$level [expr {$x - $hw - $low}] [expr {$y - $hh - $low}] [expr {$x + $hw + $low}] [expr {$y + $hh + $low}]
+    set upper metal[expr {$level + 1}]
+    rect $upper [expr {$x - $hw - $high}] [expr {$y - $hh - $high}] [expr {$x + $hw + $high}] [expr {$y + $hh + $high}]
+    rect via$level [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
+}
+
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} { via $level $x $y }
+}
+
+# Place a generated device with its bounding box centred on x y, mirrored if asked.
+proc device {name x y mirror args} {
+    box 0 0 0 0
+    magic::gencell {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [num [expr {$x - ($x2 - $x1) / 2.0}]] [num [expr {$y - ($y2 - $y1) / 2.0}]]
+    if {$mirror} { sideways }
+    select clear
+}
+
+# A device of the current half at local u, with its geometry taken in local terms.
+proc ldevice {name u y flip args} {
+    global side
+    device $name [gx $u] $y [expr {($side > 0) != $flip}] {*}$args
+}
+
+proc tag {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box [num [expr {min($x1, $x2)}]] [num [expr {min($y1, $y2)}]] [num [expr {max($x1, $x2)}]] [num [expr {max($y1, $y2)}]]
+    label $name c $layer
+    port make
+}
+
+# LARGE DEVICES
+# Drains (even stripes) join on Metal3 above the diffusion centre, sources (odd stripes) below
+# it, and the top gate pads on a Metal3 line. Straps are extended to reach the links.
+proc large {name y w l nf drain_reach source_reach} {
+    set pitch [expr {$l + 0.38}]
+    ldevice $name 0 $y 0 sg13g2::sg13_lv_nmos $name w $w l $l nf $nf m 1 guard 1
+    for {set k 0} {$k <= $nf} {incr k} {
+        set u [expr {($k - $nf / 2.0) * $pitch}]
+        if {$k % 2 == 0} {
+            via 2 [gx $u] [expr {$y + 0.9}] 0.1 0.4 0
+        } else {
+            via 2 [gx $u] [expr {$y - 1.1}] 0.1 0.4 0
+        }
+    }
+    set pad [expr {$y + $w / 2.0 + 0.22}]
+    for {set k 0} {$k < $nf} {incr k} {
+        set u [expr {($k + 0.5 - $nf / 2.0) * $pitch}]
+        via 2 [gx $u] $pad [expr {$l > 0.5 ? 0.3 : 0.1}] 0.145 0
+    }
+    set half [expr {$nf * $pitch / 2.0}]
+    # Short-gate pads are too small and too close apart on their own, so they are merged.
+    if {$l < 0.5} {
+        foreach sign {1 -1} {
+            set centre [expr {$y + $sign * ($w / 2.0 + 0.22)}]
+            lrect metal1 [expr {-$half + 0.04}] [expr {$centre - 0.105}] [expr {$half - 0.04}] [expr {$centre + 0.105}]
+            lrect metal2 [expr {-$half + 0.09}] [expr {$centre - 0.145}] [expr {$half - 0.09}] [expr {$centre + 0.145}]
+        }
+    }
+    set reach [expr {max($half + 0.3, $drain_reach)}]
+    lrect metal3 -$reach [expr {$y + 0.45}] $reach [expr {$y + 1.35}]
+    set reach [expr {max($half + 0.3, $source_reach)}]
+    lrect metal3 -$reach [expr {$y - 1.55}] $reach [expr {$y - 0.65}]
+}
+
+# Vertical Metal4 link between two Metal3 straps at local u
+proc link {u y1 y2} {
+    via 3 [gx $u] $y1
+    via 3 [gx $u] $y2
+    lrect metal4 [expr {$u - 0.25}] $y1 [expr {$u + 0.25}] $y2
+}
+
+# PAIRS
+# Units of one finger alternate A B A B ... about the half axis, so the mirror of an A unit is a
+# B unit. Two Metal3 buses run on each side of the row: below it the drains, above it the gates.
+# Each bus pair swaps tracks at the axis, so p and n see the same bus and crossings.
+proc unit_u {i n} {
+    set k [expr {$i - ($n - 1) / 2.0}]
+    return [expr {$k * 2.0 + ($k < 0 ? -0.6 : 0.6)}]
+}
+
+# Bus pair: the near track is next to the row. Net "cross" runs near on the left and far on the
+# right with a plain jog on layer jog at u = 0; the other net steps round it on the other layer.
+proc buses {near far jog cross_left cross_right other_left other_right} {
+    set detour [expr {$jog == 2 ? 4 : 2}]
+    set mid [expr {($near + $far) / 2.0}]
+    lrect metal3 $cross_left [expr {$near - 0.31}] 0 [expr {$near + 0.31}]
+    lrect metal3 0 [expr {$far - 0.31}] $cross_right [expr {$far + 0.31}]
+    foreach y [list $near $far] { via [expr {min($jog, 3)}] [gx 0] $y }
+    lrect metal$jog -0.15 $near 0.15 $far
+    lrect metal3 $other_left [expr {$far - 0.31}] -1.0 [expr {$far + 0.31}]
+    lrect metal3 1.0 [expr {$near - 0.31}] $other_right [expr {$near + 0.31}]
+    via [expr {min($detour, 3)}] [gx -1.0] $far
+    via [expr {min($detour, 3)}] [gx 1.0] $near
+    lrect metal$detour -1.15 $far -0.85 $mid
+    lrect metal$detour -1.15 [expr {$mid - 0.15}] 1.15 [expr {$mid + 0.15}]
+    lrect metal$detour 0.85 $mid 1.15 $near
+}
+
+# One pair row: n units of each device, a shorted dummy and a substrate tie at each end.
+# Drains of A sit near on the left, gates of B near on the left.
+proc pair {prefix y n drain_jog gate_jog drain_ends gate_ends} {
+    global strap_u
+    set count [expr {2 * $n}]
+    set centre [expr {$y - 0.095}]
+    set drain_near [expr {$y - 3.0}]
+    set drain_far [expr {$y - 4.4}]
+    set gate_near [expr {$y + 3.2}]
+    set gate_far [expr {$y + 4.6}]
+    for {set i -1} {$i <= $count} {incr i} {
+        if {$i < 0} {
+            set u [expr {[unit_u 0 $count] - 2.0}]
+        } elseif {$i == $count} {
+            set u [expr {[unit_u [expr {$count - 1}] $count] + 2.0}]
+        } else {
+            set u [unit_u $i $count]
+        }
+        set flip [expr {$u > 0}]
+        set outward [expr {$flip ? 1.0 : -1.0}]
+        ldevice ${prefix}_$i $u $y $flip sg13g2::sg13_lv_nmos ${prefix}_$i w 4 l 0.13 nf 1 m 1 botc 0
+        if {$i < 0 || $i == $count} {
+            # dummy: gate, source and drain on a substrate tie
+            lrect metal1 [expr {$u - 0.405}] [expr {$y - 2.1}] [expr {$u + 0.405}] [expr {$y + 2.3}]
+            lrect metal2 [expr {$u - 0.405}] [expr {$y - 2.0}] [expr {$u + 0.405}] [expr {$y + 2.27}]
+            lrect metal1 $u [expr {$y - 2.1}] [expr {$u + 1.6 * $outward}] [expr {$y - 1.5}]
+            lrect psubstratepdiff [expr {$u + 1.1 * $outward}] [expr {$y - 2.2}] [expr {$u + 2.1 * $outward}] [expr {$y + 2.0}]
+            lrect psubstratepcontact [expr {$u + 1.3 * $outward}] [expr {$y - 2.0}] [expr {$u + 1.9 * $outward}] [expr {$y + 1.8}]
+            continue
+        }
+        set drain_u [expr {$u + 0.255 * $outward}]
+        set source_u [expr {$u - 0.255 * $outward}]
+        set is_a [expr {$i % 2 == 0}]
+        set left [expr {$u < 0}]
+        set drain_y [expr {$is_a == $left ? $drain_near : $drain_far}]
+        set gate_y [expr {$is_a == $left ? $gate_far : $gate_near}]
+        lrect metal2 [expr {$drain_u - 0.1}] [expr {$drain_y - 0.31}] [expr {$drain_u + 0.1}] [expr {$y - 1.9}]
+        via 2 [gx $drain_u] $drain_y 0.1 0.25
+        lrect metal2 [expr {$u - 0.1}] [expr {$y + 2.2}] [expr {$u + 0.1}] [expr {$gate_y + 0.31}]
+        via 2 [gx $u] $gate_y 0.1 0.25
+        via 2 [gx $source_u] $centre 0.1 0.4 0
+    }
+    set reach [expr {[unit_u [expr {$count - 1}] $count] + 0.5}]
+    lrect metal3 -$reach [expr {$centre - 0.4}] $reach [expr {$centre + 0.4}]
+    set a_last [expr {[unit_u [expr {$count - 2}] $count] + 0.355}]
+    set b_first [expr {[unit_u 1 $count] - 0.355}]
+    buses $drain_near $drain_far $drain_jog [lindex $drain_ends 0] $a_last $b_first [lindex $drain_ends 1]
+    set b_last [expr {[unit_u [expr {$count - 1}] $count] + 0.1}]
+    set a_first [expr {[unit_u 0 $count] - 0.1}]
+    buses $gate_near $gate_far $gate_jog [lindex $gate_ends 0] [expr {max($b_last, [lindex $gate_ends 2])}] \
+        [expr {min($a_first, [lindex $gate_ends 3])}] [lindex $gate_ends 1]
+    return [list $drain_near $gate_near]
+}
+
+# HALF
+proc half {which} {
+    global side axis strap_u top bank_y bank_half cap_y tail_y enable_y pair_y cpl_tail_y cpl_enable_y \
+        cpl_pair_y res_y landing bank_pins
+    set side [expr {$which eq "i" ? -1 : 1}]
+    set s $strap_u
+
+    # tank straps
+    foreach u [list -$s $s] {
+        lrect metal6 [expr {$u - 3}] $bank_y [expr {$u + 3}] $top
+        lrect metal7 [expr {$u - 3}] $bank_y [expr {$u + 3}] $top
+        lrect via6 [expr {$u - 2.5}] [expr {$bank_y + 0.5}] [expr {$u + 2.5}] [expr {$top - 0.5}]
+    }
+
+    # bank
+    box 0 0 0 0
+    getcell cap_bank
+    identify bank_$which
+    move to [num [expr {[gx 0] - $bank_half}]] $bank_y
+    if {$side > 0} { sideways }
+    select clear
+
+    # fixed tank capacitor, top plate on p
+    ldevice cf_$which 0 $cap_y 0 sg13g2::cap_cmim cf_$which w 18.1 l 18.1
+    lrect metal6 [expr {-$s}] [expr {$cap_y - 3}] -8.0 [expr {$cap_y + 3}]
+    lrect metal5 9.0 [expr {$cap_y - 3}] [expr {$s + 2.5}] [expr {$cap_y + 3}]
+    lrect via5 [expr {$s - 2.4}] [expr {$cap_y - 2.4}] [expr {$s + 2.4}] [expr {$cap_y + 2.4}]
+
+    # core tail, enable and pair
+    large mt_$which $tail_y 6 1 32 4.5 0
+    large me_$which $enable_y 6 0.13 20 6.5 4.5
+    link 4.0 [expr {$enable_y - 1.1}] [expr {$tail_y + 0.9}]
+    link -4.0 [expr {$enable_y - 1.1}] [expr {$tail_y + 0.9}]
+    lassign [pair m_$which $pair_y 10 4 2 [list -$s $s] [list -$s $s 0 0]] drain_y gate_y
+    foreach u {-6.0 6.0} { link $u [expr {$pair_y - 0.095}] [expr {$enable_y + 0.9}] }
+    foreach u [list -$s $s] {
+        stack [gx $u] $drain_y 3 6
+        stack [gx $u] $gate_y 3 6
+    }
+
+    # coupling tail, enable and pair
+    large mtc_$which $cpl_tail_y 4 1 22 4.5 0
+    large mec_$which $cpl_enable_y 6 0.13 9 6.5 4.5
+    link 4.0 [expr {$cpl_enable_y - 1.1}] [expr {$cpl_tail_y + 0.9}]
+    link -4.0 [expr {$cpl_enable_y - 1.1}] [expr {$cpl_tail_y + 0.9}]
+    lassign [pair mc_$which $cpl_pair_y 5 4 2 [list -$s $s] [list [unit_u 1 10] [unit_u 8 10] $landing -$landing]] drain_y gate_y
+    foreach u {-6.0 6.0} { link $u [expr {$cpl_pair_y - 0.095}] [expr {$cpl_enable_y + 0.9}] }
+    foreach u [list -$s $s] { stack [gx $u] $drain_y 3 6 }
+
+    # coupling resistors under the straps, tank end up
+    foreach u [list -$s $s] end {p n} {
+        ldevice rc_${which}$end $u $res_y 0 sg13g2::rppd rc_${which}$end w 1 l 4.4 bar 0
+        via 2 [gx $u] [expr {$res_y + 2.44}] 0.3 0.145
+        stack [gx $u] [expr {$res_y + 2.44}] 3 6
+        via 2 [gx $u] [expr {$res_y - 2.44}] 0.3 0.145
+    }
+
+    # bank pins down to the control and supply rails
+    global rails
+    foreach {name u} $bank_pins {
+        set y [dict get $rails $name]
+        set width [expr {$name in {vdd vss} ? 0.2 : 0.1}]
+        lrect metal4 [expr {$u - $width}] [expr {$y - 0.2}] [expr {$u + $width}] [expr {$bank_y + 0.5}]
+        via 3 [gx $u] $y $width 0.2 0.06 0
+    }
+}
+
+# TOP CELL
+load qvco_core -force
+box 0 0 0 0
+
+set rails {b0 1.5 b1 3.0 b2 4.5 b3 6.0 b4 7.5 vdd 9.0 vss 10.5}
+foreach {name y} $rails {
+    rect metal3 -$edge [expr {$y - 0.3}] $edge [expr {$y + 0.3}]
+}
+
+set bank_height [draw_cap_bank]
+load qvco_core
+units microns
+snap user
+
+# rows above the bank
+set base [expr {$bank_y + $bank_height}]
+foreach {name offset} {cap_y 13 tail_y 30 enable_y 39 pair_y 52 cpl_tail_y 62 cpl_enable_y 70 \
+        cpl_pair_y 81 res_y 101 top 108} {
+    set $name [expr {$base + $offset}]
+}
+set tracks [lmap offset {95.0 93.6 92.2 90.8 89.4 88.0} { expr {$base + $offset} }]  ;# shields first and last
+
+half i
+half q
+
+# bias and enable lines across both halves, with the two enable lines joined at the centre
+set lines [list nb_core [expr {$tail_y + 3.22}] en [expr {$enable_y + 3.22}] \
+    nb_cpl [expr {$cpl_tail_y + 2.22}] en [expr {$cpl_enable_y + 3.22}]]
+foreach {name y} $lines {
+    rect metal3 -$edge [expr {$y - 0.25}] $edge [expr {$y + 0.25}]
+}
+set low [expr {$enable_y + 3.22}]
+set high [expr {$cpl_enable_y + 3.22}]
+via 3 0 $low
+via 3 0 $high
+rect metal4 -0.25 $low 0.25 $high
+
+# vss: tail sources, rail and channel shields joined at both outer edges
+set vss_lines [list 10.5 [expr {$tail_y - 1.1}] [expr {$cpl_tail_y - 1.1}]]
+foreach x [list [expr {-$edge + 0.5}] [expr {$edge - 0.5}]] {
+    rect metal4 [expr {$x - 0.35}] 10.5 [expr {$x + 0.35}] [lindex $tracks 0]
+    foreach y $vss_lines { via 3 $x $y }
+    # substrate ties, so that the tie net and vss are one
+    foreach y [lrange $vss_lines 1 end] {
+        rect psubstratepdiff [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+        rect psubstratepcontact [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        stack $x $y 1 3
+    }
+    foreach y $vss_lines {
+        rect metal3 [expr {min($x, 0) - 0.0}] [expr {$y - 0.45}] [expr {max($x, 0)}] [expr {$y + 0.45}]
+    }
+}
+foreach y [list [lindex $tracks 0] [lindex $tracks end]] {
+    rect metal4 -$edge [expr {$y - 0.3}] $edge [expr {$y + 0.3}]
+}
+
+# COUPLING CHANNEL
+# Four gate lines cross between the halves. Each runs the full channel width, half on one track
+# and half on its neighbour, swapping at the centre. Every line then has the same length,
+# the same vertical drops, and crosses the others four times on Metal3 under Metal4.
+lassign $tracks t0 t1 t2 t3 t4 t5
+set span [expr {$edge - 4.0}]
+set cpl_gate_far [expr {$cpl_pair_y + 4.6}]
+set res_low [expr {$res_y - 2.44}]
+set outer [expr {$axis + $strap_u}]
+set inner [expr {$axis - $strap_u}]
+foreach {upper lower} [list $t1 $t2 $t3 $t4] {
+    set mid [expr {($upper + $lower) / 2.0}]
+    rect metal4 -$span [expr {$upper - 0.3}] 0.0 [expr {$upper + 0.3}]
+    rect metal4 0.0 [expr {$lower - 0.3}] $span [expr {$lower + 0.3}]
+    via 3 0 $upper
+    via 3 0 $lower
+    rect metal3 -0.2 $lower 0.2 $upper
+    rect metal4 -$span [expr {$lower - 0.3}] -1.0 [expr {$lower + 0.3}]
+    rect metal4 1.0 [expr {$upper - 0.3}] $span [expr {$upper + 0.3}]
+    via 4 -1.0 $lower
+    via 4 1.0 $upper
+    rect metal5 -1.15 $lower -0.85 $mid
+    rect metal5 -1.15 [expr {$mid - 0.15}] 1.15 [expr {$mid + 0.15}]
+    rect metal5 0.85 $mid 1.15 $upper
+}
+# from the resistors: gip (-outer) and gqp (+outer) to t1, gin (-inner) and gqn (+inner) to t3
+foreach x [list -$outer $outer -$inner $inner] y [list $t1 $t1 $t3 $t3] {
+    rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $res_low
+    via 3 $x $y
+}
+# to the pairs: gqp (t2) and gqn (t4) in I, gip (t2) and gin (t4) in Q
+foreach x [list [expr {-$axis - $landing}] [expr {-$axis + $landing}] [expr {$axis - $landing}] [expr {$axis + $landing}]] \
+        y [list $t2 $t4 $t2 $t4] {
+    rect metal3 [expr {$x - 0.2}] $cpl_gate_far [expr {$x + 0.2}] $y
+    via 3 $x $y
+}
+
+# PORTS
+foreach name {ip in qn qp} x [list -$outer -$inner $inner $outer] {
+    tag $name metal7 [expr {$x - 3}] [expr {$top - 2}] [expr {$x + 3}] $top
+}
+foreach {name y} $rails {
+    tag $name metal3 -$edge [expr {$y - 0.3}] [expr {-$edge + 1}] [expr {$y + 0.3}]
+}
+foreach {name y} [lrange $lines 0 5] {
+    tag $name metal3 -$edge [expr {$y - 0.25}] [expr {-$edge + 1}] [expr {$y + 0.25}]
+}
+
+select top cell
+puts "qvco_core bounding box: [box values]"
+gds write qvco_core.gds
+quit -noprompt
