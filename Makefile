@@ -3,7 +3,7 @@ CONFIG := signoff/numqlo.toml
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl layout quad startup range search check test clean
+.PHONY: all rtl layout layout-image quad startup range search check test clean
 
 all: rtl
 
@@ -24,6 +24,9 @@ $(BUILD)/layout/qvco_core.gds: layout/qvco_core.tcl $(wildcard layout/cap_bank*.
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/qvco_core.tcl < /dev/null > $(BUILD)/layout_magic.log 2>&1 || (tail -20 $(BUILD)/layout_magic.log; false)
 	$(PYTHON_EXE) layout/fix_gds.py $@
+
+layout-image: $(BUILD)/layout/qvco_core.gds
+	$(PYTHON_EXE) layout/render.py $< doc/qvco_core_layout.png
 
 # BENCHES AT ONE CORNER
 quad startup range:

@@ -122,6 +122,7 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     lassign [pin xrt$n/R2] xrt_l yrt_l
     lassign [pin xrt$n/R1] xrt_r yrt_r
     wire m1 0.3 $xrd_l $yrd_l $xrd_l $ytie
+    rect m2 [expr {$xrd_l - 0.2}] [expr {$yrd_l - 0.2}] [expr {$xrd_l + 0.2}] [expr {$yrd_l + 0.2}]
 
     # DRIVERS
     set yr [expr {$yb + 3.4}]
@@ -131,10 +132,10 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     set ydb [expr {$yr + 2.5}]
     set yg [expr {$yr + 3.3}]
     set yrail_d [expr {$yr + 4.8}]
-    device xdn${n}a sg13_lv_nmos -5.6 $yg {w 0.5 l 0.13 nf 1 guard 1 botc 0}
-    device xdp${n}a sg13_lv_pmos -3.2 $yg {w 1 l 0.13 nf 1 guard 1 botc 0}
-    device xdp${n}b sg13_lv_pmos 3.2 $yg {w 2 l 0.13 nf 1 guard 1 botc 0}
-    device xdn${n}b sg13_lv_nmos 5.6 $yg {w 1 l 0.13 nf 1 guard 1 botc 0}
+    device xdn${n}a sg13_lv_nmos -5.6 $yg {w 0.5 l 0.13 nf 1 guard 1 viasrc 0}
+    device xdp${n}a sg13_lv_pmos -3.2 $yg {w 1 l 0.13 nf 1 guard 1 viasrc 0}
+    device xdp${n}b sg13_lv_pmos 3.2 $yg {w 2 l 0.13 nf 1 guard 1 viasrc 0}
+    device xdn${n}b sg13_lv_nmos 5.6 $yg {w 1 l 0.13 nf 1 guard 1 viasrc 0}
     foreach d [list xdn${n}a xdp${n}a xdp${n}b xdn${n}b] {
         align $d G $yg
     }
@@ -143,19 +144,23 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     wire m2 0.4 -6.4 $yrail_d 6.4 $yrail_d
     via $vss_x $yrail_s 2 4
     via $vdd_x $yrail_d 2 4
-    foreach d [list xdn${n}a xdn${n}b] {
-        lassign [pin $d/S] sx sy
-        rect m1 [expr {$sx - 0.1}] $yrail_s [expr {$sx + 0.1}] $sy
-        via $sx $yrail_s 1 2
-    }
-    foreach d [list xdp${n}a xdp${n}b] {
+    # sources to their own rings, rings to the rails
+    foreach d [list xdn${n}a xdn${n}b xdp${n}a xdp${n}b] {
         lassign [pin $d/S] sx sy
         lassign [pin $d/B] bx by
         lassign [pin $d/D] dx dy
-        rect m1 [expr {$sx - 0.1}] $by [expr {$sx + 0.1}] $sy
-        set ytop [expr {2 * $dy - $by}]
-        rect m1 [expr {$bx - 0.15}] $ytop [expr {$bx + 0.15}] $yrail_d
-        via $bx $yrail_d 1 2
+        wire m1 0.2 $sx $sy [expr {$bx + 0.765}] $sy
+
+        # The generator leaves the lower gate contact with a Metal2 stub under the minimum area.
+        wire m2 0.2 [expr {$bx - 0.3}] [expr {2 * $dy - $yg}] [expr {$bx + 0.3}] [expr {2 * $dy - $yg}]
+        if {[string match xdn* $d]} {
+            rect m1 [expr {$bx - 0.15}] $yrail_s [expr {$bx + 0.15}] $by
+            via $bx $yrail_s 1 2
+        } else {
+            set ytop [expr {2 * $dy - $by}]
+            rect m1 [expr {$bx - 0.15}] $ytop [expr {$bx + 0.15}] $yrail_d
+            via $bx $yrail_d 1 2
+        }
     }
 
     # input gates and their drains (g${n}n)
@@ -165,8 +170,8 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     via $b_x $ys 2 4 0.15 0.15
     foreach d [list xdn${n}a xdp${n}a] {
         lassign [pin $d/D] dx dy
-        set dy [expr {$dy - 0.1}]
-        via $dx $dy 2 3 0.15 0.25
+        via $dx $dy 2 3 0.15 0.15
+        rect m2 [expr {$dx - 0.4}] [expr {$dy - 0.15}] [expr {$dx + 0.15}] [expr {$dy + 0.15}]
         wire m3 0.2 $dx $dy $dx $yda
     }
     lassign [pin xdn${n}a/D] dxa dya
@@ -203,16 +208,16 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     wire m2 0.4 $xrb_o $yvm $xrb_o $yrb_o
 
     # PULL-DOWNS AND VSS STRIP
-    set yvs [expr {$yb + 10.6}]
+    set yvs [expr {$yb + 10.45}]
     set ypd [expr {$yb + 11.5}]
     set ygb [expr {$yb + 12.3}]
     wire m1 0.4 -3.3 $yvs 3.3 $yvs
     via $vss_x $yvs 1 4
-    device xpa$n sg13_lv_nmos -2.6 $ypd {w 0.3 l 0.13 nf 1 guard 0 botc 0} {sideways}
-    device xpb$n sg13_lv_nmos 2.6 $ypd {w 0.3 l 0.13 nf 1 guard 0 botc 0}
+    device xpa$n sg13_lv_nmos -2.6 $ypd {w 0.3 l 0.13 nf 1 guard 0 botc 0 viasrc 0 viadrn 0} {sideways}
+    device xpb$n sg13_lv_nmos 2.6 $ypd {w 0.3 l 0.13 nf 1 guard 0 botc 0 viasrc 0 viadrn 0}
     foreach d [list xpa$n xpb$n] {
         lassign [pin $d/S] sx sy
-        wire m1 0.2 $sx $sy $sx $yvs
+        rect m1 [expr {$sx - 0.14}] $yvs [expr {$sx + 0.14}] [expr {$sy + 0.15}]
         lassign [pin $d/G] gx gy
         wire m2 0.2 $gx $gy $gx $ygb
     }
@@ -240,7 +245,7 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     set ylow [expr {$ysw - ($ng / 2.0) * 0.51}]
     wire m2 0.2 -1.72 $ylow -1.72 $ygb
     wire m2 0.2 1.72 $ylow 1.72 $ygb
-    set yring [expr {$ysw - $hs / 2.0 + 0.15}]
+    set yring [expr {$ysw - $ng * 0.255 - 0.51}]
     wire m1 0.3 0 $yring 0 $yvs
 
     # combs: even strips are the drain (xa), odd strips the source (xb)
@@ -256,10 +261,13 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     via $xrb_i $yrb_i 2 3
     lassign [pin xpa$n/D] pax pay
     lassign [pin xpb$n/D] pbx pby
-    set pay [expr {$pay - 0.25}]
-    set pby [expr {$pby - 0.25}]
-    via $pax $pay 2 3 0.15 0.25
-    via $pbx $pby 2 3 0.15 0.25
+    set ydown [expr {$pay - 0.45}]
+    rect m1 [expr {$pax - 0.14}] [expr {$ydown - 0.15}] [expr {$pax + 0.14}] [expr {$pay + 0.15}]
+    rect m1 [expr {$pbx - 0.14}] [expr {$ydown - 0.15}] [expr {$pbx + 0.14}] [expr {$pby + 0.15}]
+    set pay $ydown
+    set pby $ydown
+    via $pax $pay 1 3 0.14 0.15
+    via $pbx $pby 1 3 0.14 0.15
     wire m3 0.2 -1.0 $pay $pax $pay
     wire m3 0.2 1.0 $pby $pbx $pby
 

@@ -14,12 +14,13 @@ if {[file exists $here/cap_bank.tcl]} {
 # x = 0 is the centre line between the I half (left) and the Q half (right). Inside a half,
 # u is measured from its own axis, negative towards the outer edge, where the p strap runs.
 set axis 36.0
-set edge 68.0
+set edge 74.0
 set strap_u 27.0                ;# tank straps, 6 um wide, TopMetal1 and TopMetal2
 set bank_y 12.0
 set bank_half 27.0
 set bank_pins {b0 -1.0 b1 -0.5 b2 0.0 b3 0.5 b4 1.0 vdd 1.65 vss -1.65}   ;# Metal4 trunks
 set landing 5.0                 ;# coupling gate lines land this far from the pair axis
+set trim 10.0                   ;# height of the balance plate under each p strap
 
 # PRIMITIVES
 proc num {value} { return [format %.3f $value] }
@@ -201,7 +202,7 @@ proc pair {prefix y n drain_jog gate_jog drain_ends gate_ends} {
 
 # HALF
 proc half {which} {
-    global side axis strap_u top bank_y bank_half cap_y tail_y enable_y pair_y cpl_tail_y cpl_enable_y \
+    global side axis strap_u top base trim bank_y bank_half cap_y tail_y enable_y pair_y cpl_tail_y cpl_enable_y \
         cpl_pair_y res_y landing bank_pins
     set side [expr {$which eq "i" ? -1 : 1}]
     set s $strap_u
@@ -226,6 +227,12 @@ proc half {which} {
     lrect metal6 [expr {-$s}] [expr {$cap_y - 3}] -8.0 [expr {$cap_y + 3}]
     lrect metal5 9.0 [expr {$cap_y - 3}] [expr {$s + 2.5}] [expr {$cap_y + 3}]
     lrect via5 [expr {$s - 2.4}] [expr {$cap_y - 2.4}] [expr {$s + 2.4}] [expr {$cap_y + 2.4}]
+
+    # The bottom plate puts more of n than of p over the substrate, so a Metal1 plate under
+    # the p strap, tuned on the extracted netlist, makes up the difference.
+    set low [expr {$base + 1.5}]
+    lrect metal1 [expr {-$s - 2.5}] $low [expr {-$s + 2.5}] [expr {$low + $trim}]
+    stack [gx -$s] [expr {$low + $trim / 2.0}] 1 6
 
     # core tail, enable and pair
     large mt_$which $tail_y 6 1 32 4.5 0
