@@ -132,7 +132,7 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     set ydb [expr {$yr + 2.5}]
     set yg [expr {$yr + 3.3}]
     set yrail_d [expr {$yr + 4.8}]
-    device xdn${n}a sg13_lv_nmos -5.6 $yg {w 0.5 l 0.13 nf 1 guard 1 viasrc 0}
+    device xdn${n}a sg13_lv_nmos -5.6 $yg {w 0.5 l 0.13 nf 1 guard 1 viasrc 0 viadrn 0}
     device xdp${n}a sg13_lv_pmos -3.2 $yg {w 1 l 0.13 nf 1 guard 1 viasrc 0}
     device xdp${n}b sg13_lv_pmos 3.2 $yg {w 2 l 0.13 nf 1 guard 1 viasrc 0}
     device xdn${n}b sg13_lv_nmos 5.6 $yg {w 1 l 0.13 nf 1 guard 1 viasrc 0}
@@ -168,12 +168,15 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     wire m2 0.2 $gx1 $yg $b_x $yg
     wire m2 0.2 $b_x $ys $b_x $yg
     via $b_x $ys 2 4 0.15 0.15
-    foreach d [list xdn${n}a xdp${n}a] {
-        lassign [pin $d/D] dx dy
-        via $dx $dy 2 3 0.15 0.15
-        rect m2 [expr {$dx - 0.4}] [expr {$dy - 0.15}] [expr {$dx + 0.15}] [expr {$dy + 0.15}]
-        wire m3 0.2 $dx $dy $dx $yda
-    }
+    # At w = 0.5 um the generator's drain via comes too close to its gate via, so draw our own.
+    lassign [pin xdn${n}a/D] dx dy
+    via $dx $dy 1 2 0.13 0.15
+    via $dx $dy 2 3 0.15 0.15
+    rect m2 [expr {$dx - 0.4}] [expr {$dy - 0.15}] [expr {$dx + 0.15}] [expr {$dy + 0.15}]
+    wire m3 0.2 $dx $dy $dx $yda
+    lassign [pin xdp${n}a/D] dx dy
+    via $dx $dy 2 3 0.15 0.15
+    wire m3 0.2 $dx $dy $dx $yda
     lassign [pin xdn${n}a/D] dxa dya
     set x_gn 2.0
     wire m3 0.2 $xrt_l $yda $x_gn $yda
@@ -217,7 +220,7 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     device xpb$n sg13_lv_nmos 2.6 $ypd {w 0.3 l 0.13 nf 1 guard 0 botc 0 viasrc 0 viadrn 0}
     foreach d [list xpa$n xpb$n] {
         lassign [pin $d/S] sx sy
-        rect m1 [expr {$sx - 0.14}] $yvs [expr {$sx + 0.14}] [expr {$sy + 0.15}]
+        rect m1 [expr {$sx - 0.14}] $yvs [expr {$sx + 0.14}] $sy
         lassign [pin $d/G] gx gy
         wire m2 0.2 $gx $gy $gx $ygb
     }
@@ -261,9 +264,9 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     via $xrb_i $yrb_i 2 3
     lassign [pin xpa$n/D] pax pay
     lassign [pin xpb$n/D] pbx pby
-    set ydown [expr {$pay - 0.45}]
-    rect m1 [expr {$pax - 0.14}] [expr {$ydown - 0.15}] [expr {$pax + 0.14}] [expr {$pay + 0.15}]
-    rect m1 [expr {$pbx - 0.14}] [expr {$ydown - 0.15}] [expr {$pbx + 0.14}] [expr {$pby + 0.15}]
+    set ydown [expr {$pay - 0.4}]
+    rect m1 [expr {$pax - 0.14}] [expr {$ydown - 0.15}] [expr {$pax + 0.14}] $pay
+    rect m1 [expr {$pbx - 0.14}] [expr {$ydown - 0.15}] [expr {$pbx + 0.14}] $pby
     set pay $ydown
     set pby $ydown
     via $pax $pay 1 3 0.14 0.15
