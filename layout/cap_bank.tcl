@@ -1,0 +1,349 @@
+namespace eval bank {
+    variable cx 27.0    ;# centre line, also the half width
+    variable strap 4.0  ;# tp and tn strap width on TopMetal1
+    variable capgap 2.9 ;# centre line to the inner Metal5 edge of a capacitor
+}
+
+# HELPERS
+
+proc bank::snap {v} {
+    return [expr {round($v * 200.0) / 200.0}]
+}
+
+proc bank::rect {layer x1 y1 x2 y2} {
+    variable cx
+    set xa [snap [expr {min($x1, $x2) + $cx}]]
+    set xb [snap [expr {max($x1, $x2) + $cx}]]
+    set ya [snap [expr {min($y1, $y2)}]]
+    set yb [snap [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+# Wire of the given width between two points on one axis
+proc bank::wire {layer width x1 y1 x2 y2} {
+    set h [expr {$width / 2.0}]
+    foreach v {x1 y1 x2 y2} {set $v [snap [set $v]]}
+    if {$y1 == $y2} {
+        rect $layer [expr {min($x1, $x2) - $h}] [expr {$y1 - $h}] \
+            [expr {max($x1, $x2) + $h}] [expr {$y1 + $h}]
+    } else {
+        rect $layer [expr {$x1 - $h}] [expr {min($y1, $y2) - $h}] \
+            [expr {$x1 + $h}] [expr {max($y1, $y2) + $h}]
+    }
+}
+
+# Via stack between two metal levels, one cut at each level. The end pads are h wide,
+# the inner ones at least 0.4 um to meet the minimum metal area.
+proc bank::via {x y from to {hx 0.2} {hy 0.2}} {
+    for {set k $from} {$k <= $to} {incr k} {
+        if {$k == $from || $k == $to} {
+            set ax $hx
+            set ay $hy
+        } else {
+            set ax [expr {max($hx, 0.2)}]
+            set ay [expr {max($hy, 0.2)}]
+        }
+        rect m$k [expr {$x - $ax}] [expr {$y - $ay}] [expr {$x + $ax}] [expr {$y + $ay}]
+    }
+    for {set k $from} {$k < $to} {incr k} {
+        rect via$k [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+# Centre of a label in a placed device, relative to the centre line
+proc bank::pin {name} {
+    variable cx
+    findlabel $name
+    lassign [box values] x1 y1 x2 y2
+    return [list [snap [expr {($x1 + $x2) / 2.0 - $cx}]] [snap [expr {($y1 + $y2) / 2.0}]]]
+}
+
+# Draw one kit device and centre its bounding box on (x, y)
+proc bank::device {name gencell x y params {turns {}}} {
+    variable cx
+    box values 0 0 0 0
+    magic::gencell sg13g2::$gencell $name {*}$params
+    select cell $name
+    foreach turn $turns {eval $turn}
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set dx [snap [expr {$x + $cx - ($x1 + $x2) / 2.0}]]
+    set dy [snap [expr {$y - ($y1 + $y2) / 2.0}]]
+    move ${dx}um ${dy}um
+    select clear
+}
+
+proc bank::height {name} {
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    return [expr {$y2 - $y1}]
+}
+
+proc bank::pinlabel {index name layer x y h} {
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    label $name c $layer
+    select area label
+    port make $index
+    select clear
+}
+
+# Shift a device so that one of its labels lands at height y
+proc bank::align {name label y} {
+    lassign [pin $name/$label] px py
+    select cell $name
+    move 0 [snap [expr {$y - $py}]]um
+    select clear
+}
+
+# ONE BIT
+#
+# Rows from the bottom: substrate tie, xrd, xrt, drivers, vm channel, xra and xrb, vss strip
+# with the pull-downs, gate bus, then the switch between the two capacitors.
+
+proc bank::bit {n yb side ng vss_x b_x vdd_x} {
+    variable capgap
+
+    # SUBSTRATE TIE
+    set ytie [expr {$yb + 0.3}]
+    rect psubdiff -18.5 [expr {$ytie - 0.25}] 18.5 [expr {$ytie + 0.25}]
+    rect m1 -18.45 [expr {$ytie - 0.15}] 18.45 [expr {$ytie + 0.15}]
+    rect psubdiffcont -18.4 [expr {$ytie - 0.15}] 18.4 [expr {$ytie + 0.15}]
+    via $vss_x $ytie 1 4
+
+    # DIVIDER RESISTORS
+    set yrd [expr {$yb + 1.4}]
+    set yrt [expr {$yb + 2.6}]
+    device xrd$n rhigh 0 $yrd {w 0.5 l 33 bar 0 guard 0} {{rotate 90}}
+    device xrt$n rhigh 0 $yrt {w 0.5 l 33 bar 0 guard 0} {{rotate 90}}
+    lassign [pin xrd$n/R2] xrd_l yrd_l
+    lassign [pin xrd$n/R1] xrd_r yrd_r
+    lassign [pin xrt$n/R2] xrt_l yrt_l
+    lassign [pin xrt$n/R1] xrt_r yrt_r
+    wire m1 0.3 $xrd_l $yrd_l $xrd_l $ytie
+    rect m2 [expr {$xrd_l - 0.2}] [expr {$yrd_l - 0.2}] [expr {$xrd_l + 0.2}] [expr {$yrd_l + 0.2}]
+
+    # DRIVERS
+    set yr [expr {$yb + 3.4}]
+    set yrail_s [expr {$yr + 0.2}]
+    set ys [expr {$yr + 1.2}]
+    set yda [expr {$yr + 1.8}]
+    set ydb [expr {$yr + 2.5}]
+    set yg [expr {$yr + 3.3}]
+    set yrail_d [expr {$yr + 4.8}]
+    device xdn${n}a sg13_lv_nmos -5.6 $yg {w 0.5 l 0.13 nf 1 guard 1 viasrc 0 viadrn 0}
+    device xdp${n}a sg13_lv_pmos -3.2 $yg {w 1 l 0.13 nf 1 guard 1 viasrc 0}
+    device xdp${n}b sg13_lv_pmos 3.2 $yg {w 2 l 0.13 nf 1 guard 1 viasrc 0}
+    device xdn${n}b sg13_lv_nmos 5.6 $yg {w 1 l 0.13 nf 1 guard 1 viasrc 0}
+    foreach d [list xdn${n}a xdp${n}a xdp${n}b xdn${n}b] {
+        align $d G $yg
+    }
+
+    wire m2 0.4 -6.4 $yrail_s 6.4 $yrail_s
+    wire m2 0.4 -6.4 $yrail_d 6.4 $yrail_d
+    via $vss_x $yrail_s 2 4
+    via $vdd_x $yrail_d 2 4
+    # sources to their own rings, rings to the rails
+    foreach d [list xdn${n}a xdn${n}b xdp${n}a xdp${n}b] {
+        lassign [pin $d/S] sx sy
+        lassign [pin $d/B] bx by
+        lassign [pin $d/D] dx dy
+        wire m1 0.2 $sx $sy [expr {$bx + 0.765}] $sy
+
+        # The generator leaves the lower gate contact with a Metal2 stub under the minimum area.
+        wire m2 0.2 [expr {$bx - 0.3}] [expr {2 * $dy - $yg}] [expr {$bx + 0.3}] [expr {2 * $dy - $yg}]
+        if {[string match xdn* $d]} {
+            rect m1 [expr {$bx - 0.15}] $yrail_s [expr {$bx + 0.15}] $by
+            via $bx $yrail_s 1 2
+        } else {
+            set ytop [expr {2 * $dy - $by}]
+            rect m1 [expr {$bx - 0.15}] $ytop [expr {$bx + 0.15}] $yrail_d
+            via $bx $yrail_d 1 2
+        }
+    }
+
+    # input gates and their drains (g${n}n)
+    lassign [pin xdn${n}a/G] gx1 gy1
+    wire m2 0.2 $gx1 $yg $b_x $yg
+    wire m2 0.2 $b_x $ys $b_x $yg
+    via $b_x $ys 2 4 0.15 0.15
+    # At w = 0.5 um the generator's drain via comes too close to its gate via, so draw our own.
+    lassign [pin xdn${n}a/D] dx dy
+    rect m1 [expr {$dx - 0.13}] [expr {$dy - 0.15}] [expr {$dx + 0.13}] [expr {$dy + 0.15}]
+    rect m2 [expr {$dx - 0.6}] [expr {$dy - 0.105}] [expr {$dx + 0.15}] [expr {$dy + 0.105}]
+    rect m3 [expr {$dx - 0.15}] [expr {$dy - 0.15}] [expr {$dx + 0.15}] [expr {$dy + 0.15}]
+    rect via1 [expr {$dx - 0.1}] [expr {$dy - 0.1}] [expr {$dx + 0.1}] [expr {$dy + 0.1}]
+    rect via2 [expr {$dx - 0.1}] [expr {$dy - 0.1}] [expr {$dx + 0.1}] [expr {$dy + 0.1}]
+    wire m3 0.2 $dx $dy $dx $yda
+    lassign [pin xdp${n}a/D] dx dy
+    via $dx $dy 2 3 0.15 0.15
+    wire m3 0.2 $dx $dy $dx $yda
+    lassign [pin xdn${n}a/D] dxa dya
+    set x_gn 2.0
+    wire m3 0.2 $xrt_l $yda $x_gn $yda
+    via $x_gn $yda 2 3
+    wire m2 0.2 $x_gn $yda $x_gn $yg
+    lassign [pin xdn${n}b/G] gx2 gy2
+    wire m2 0.2 $x_gn $yg $gx2 $yg
+    via $xrt_l $yda 2 3
+    wire m2 0.3 $xrt_l $yda $xrt_l $yrt_l
+
+    # output drains (g$n)
+    foreach d [list xdp${n}b xdn${n}b] {
+        lassign [pin $d/D] dx dy
+        via $dx $ydb 2 3 0.15 0.25
+    }
+    lassign [pin xdn${n}b/D] dxb dyb
+    wire m3 0.2 0 $ydb $dxb $ydb
+
+    # VM CHANNEL
+    set yvm [expr {$yr + 5.5}]
+    wire m2 0.4 $xrd_r $yrd_r $xrd_r $yvm
+    set yra [expr {$yb + 9.8}]
+    set half [expr {(17.0 + 0.56) / 2.0}]
+    device xra$n rhigh [expr {-1.0 - $half}] $yra {w 0.5 l 17 bar 0 guard 0} {{rotate 90}}
+    device xrb$n rhigh [expr {1.0 + $half}] $yra {w 0.5 l 17 bar 0 guard 0} {{rotate 90} sideways}
+    lassign [pin xra$n/R2] xra_o yra_o
+    lassign [pin xra$n/R1] xra_i yra_i
+    lassign [pin xrb$n/R2] xrb_o yrb_o
+    lassign [pin xrb$n/R1] xrb_i yrb_i
+    wire m2 0.4 $xra_o $yvm $xrb_o $yvm
+    wire m2 0.4 $xra_o $yvm $xra_o $yra_o
+    wire m2 0.4 $xrb_o $yvm $xrb_o $yrb_o
+
+    # PULL-DOWNS AND VSS STRIP
+    set yvs [expr {$yb + 10.45}]
+    set ypd [expr {$yb + 11.5}]
+    set ygb [expr {$yb + 12.3}]
+    wire m1 0.4 -3.3 $yvs 3.3 $yvs
+    via $vss_x $yvs 1 4
+    device xpa$n sg13_lv_nmos -2.6 $ypd {w 0.3 l 0.13 nf 1 guard 0 botc 0 viasrc 0 viadrn 0} {sideways}
+    device xpb$n sg13_lv_nmos 2.6 $ypd {w 0.3 l 0.13 nf 1 guard 0 botc 0 viasrc 0 viadrn 0}
+    foreach d [list xpa$n xpb$n] {
+        lassign [pin $d/S] sx sy
+        rect m1 [expr {$sx - 0.14}] $yvs [expr {$sx + 0.14}] $sy
+        lassign [pin $d/G] gx gy
+        wire m2 0.2 $gx $gy $gx $ygb
+    }
+    wire m2 0.3 -2.6 $ygb 2.6 $ygb
+    via 0 $ygb 2 3
+    wire m3 0.2 0 $ydb 0 $ygb
+
+    # SWITCH AND CAPACITORS
+    set ym0 [expr {$yb + 12.8}]
+    device xsw$n sg13_lv_nmos 0 0 [list w 3 l 0.13 nf $ng guard 1 conn_gates 1] {{rotate 90}}
+    set hs [height xsw$n]
+    set hc [expr {$side + 1.2}]
+    set hm [expr {max($hs, $hc)}]
+    set ysw [expr {$ym0 + $hm / 2.0}]
+    select cell xsw$n
+    move 0 [snap $ysw]um
+    select clear
+    set xcap [expr {$capgap + $hc / 2.0}]
+    device xca$n cap_cmim [expr {-$xcap}] $ysw [list w $side l $side]
+    device xcb$n cap_cmim $xcap $ysw [list w $side l $side] {sideways}
+
+    # gate bars down to the gate bus, ring to the vss strip
+    lassign [pin xsw$n/G] gbx gby
+    lassign [pin xsw$n/B] rbx rby
+    set ylow [expr {$ysw - ($ng / 2.0) * 0.51}]
+    wire m2 0.2 -1.72 $ylow -1.72 $ygb
+    wire m2 0.2 1.72 $ylow 1.72 $ygb
+    set yring [expr {$ysw - $ng * 0.255 - 0.51}]
+    wire m1 0.3 0 $yring 0 $yvs
+
+    # combs: even strips are the drain (xa), odd strips the source (xb)
+    lassign [pin xsw$n/D0] d0x d0y
+    for {set i 0} {$i <= $ng} {incr i} {
+        set y [expr {$d0y - $i * 0.51}]
+        if {$i % 2 == 0} {via -1.0 $y 2 3 0.3 0.12} else {via 1.0 $y 2 3 0.3 0.12}
+    }
+    set ytop [expr {$d0y + 0.1}]
+    wire m3 0.3 -1.0 $ytop -1.0 $yra_i
+    wire m3 0.3 1.0 [expr {$ytop - 0.51}] 1.0 $yrb_i
+    via $xra_i $yra_i 2 3
+    via $xrb_i $yrb_i 2 3
+    lassign [pin xpa$n/D] pax pay
+    lassign [pin xpb$n/D] pbx pby
+    set ydown [expr {$pay - 0.4}]
+    rect m1 [expr {$pax - 0.14}] [expr {$ydown - 0.15}] [expr {$pax + 0.14}] $pay
+    rect m1 [expr {$pbx - 0.14}] [expr {$ydown - 0.15}] [expr {$pbx + 0.14}] $pby
+    set pay $ydown
+    set pby $ydown
+    via $pax $pay 1 3 0.14 0.15
+    via $pbx $pby 1 3 0.14 0.15
+    wire m3 0.2 -1.0 $pay $pax $pay
+    wire m3 0.2 1.0 $pby $pbx $pby
+
+    # bottom plates
+    foreach s {-1 1} {
+        wire m3 0.8 [expr {$s * 1.0}] $ysw [expr {$s * 2.4}] $ysw
+        via [expr {$s * 2.4}] $ysw 3 5
+        rect m5 [expr {$s * 2.15}] [expr {$ysw - 0.5}] [expr {$s * ($capgap + 0.05)}] [expr {$ysw + 0.5}]
+    }
+
+    # top plates to the straps
+    variable cx
+    variable strap
+    set inner [expr {$cx - $strap}]
+    set hp [expr {min($side - 0.8, 5.0) / 2.0}]
+    rect m6 [expr {-$inner}] [expr {$ysw - $hp}] [expr {-$xcap}] [expr {$ysw + $hp}]
+    rect m6 $inner [expr {$ysw - $hp}] $xcap [expr {$ysw + $hp}]
+
+    return [list [expr {$ym0 + $hm + 1.0}] $ys]
+}
+
+# WHOLE CELL
+
+proc draw_cap_bank {} {
+    set sides {4.45 6.29 8.9 12.58 17.8}
+    set fingers {3 6 12 24 48}
+
+    load cap_bank -force
+    units microns
+    select top cell
+    erase *
+    snap internal
+
+    set vss_x -1.65
+    set vdd_x 1.65
+    set b_x {-1.0 -0.5 0.0 0.5 1.0}
+
+    set yb 1.0
+    set taps {}
+    for {set n 0} {$n < 5} {incr n} {
+        lassign [bank::bit $n $yb [lindex $sides $n] [lindex $fingers $n] \
+            $vss_x [lindex $b_x $n] $vdd_x] yb ys
+        lappend taps $ys
+    }
+    set height [expr {$yb - 0.5}]
+
+    # TRUNKS
+    bank::wire m4 0.4 $vss_x 0 $vss_x $height
+    bank::wire m4 0.4 $vdd_x 0 $vdd_x $height
+    for {set n 0} {$n < 5} {incr n} {
+        set x [lindex $b_x $n]
+        bank::wire m4 0.2 $x 0 $x [lindex $taps $n]
+    }
+
+    # STRAPS
+    set outer $bank::cx
+    set inner [expr {$outer - $bank::strap}]
+    bank::rect m6 [expr {-$outer}] 0 [expr {-$inner}] $height
+    bank::rect m6 $inner 0 $outer $height
+
+    # PORTS
+    set mid [expr {$height / 2.0}]
+    set strap_x [expr {$outer - $bank::strap / 2.0}]
+    bank::pinlabel 1 tp m6 [expr {-$strap_x}] $mid 1.0
+    bank::pinlabel 2 tn m6 $strap_x $mid 1.0
+    for {set n 0} {$n < 5} {incr n} {
+        bank::pinlabel [expr {$n + 3}] b$n m4 [lindex $b_x $n] 0.2 0.1
+    }
+    bank::pinlabel 8 vdd m4 $vdd_x 0.2 0.1
+    bank::pinlabel 9 vss m4 $vss_x 0.2 0.1
+
+    select clear
+    return $height
+}
