@@ -231,34 +231,58 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     wire m3 0.2 0 $ydb 0 $ygb
 
     # SWITCH AND CAPACITORS
+    #
+    # An even finger count gives the drain one strip more than the source. Such a switch is
+    # drawn as two halves, the lower one with drain and source exchanged, so that xa and xb
+    # get the same strips. Each strip carries vias only at the end facing its own comb.
     set ym0 [expr {$yb + 12.8}]
-    device xsw$n sg13_lv_nmos 0 0 [list w 3 l 0.13 nf $ng guard 1 conn_gates 1] {{rotate 90}}
-    set hs [height xsw$n]
+    if {$ng % 2} {
+        set halves [list xsw$n]
+        set vias {{viadrn +40 viasrc -40}}
+    } else {
+        set halves [list xsw${n}_1 xsw${n}_2]
+        set vias {{viadrn +40 viasrc -40} {viadrn -40 viasrc +40}}
+    }
+    set nf [expr {$ng / [llength $halves]}]
+    set pitch [expr {2 * ($nf * 0.255 + 0.51)}]  ;# ring rows of the halves coincide
+    foreach name $halves extra $vias {
+        device $name sg13_lv_nmos 0 0 [list w 3 l 0.13 nf $nf guard 1 conn_gates 1 {*}$extra] \
+            {{rotate 90}}
+    }
+    set hs [expr {[height [lindex $halves 0]] + ([llength $halves] - 1) * $pitch}]
     set hc [expr {$side + 1.2}]
     set hm [expr {max($hs, $hc)}]
     set ysw [expr {$ym0 + $hm / 2.0}]
-    select cell xsw$n
-    move 0 [snap $ysw]um
-    select clear
+    set yhalf [expr {$ysw + ([llength $halves] - 1) * $pitch / 2.0}]
+    foreach name $halves {
+        select cell $name
+        move 0 [snap $yhalf]um
+        select clear
+        set yhalf [expr {$yhalf - $pitch}]
+    }
+    set ylast [expr {$yhalf + $pitch}]
     set xcap [expr {$capgap + $hc / 2.0}]
     device xca$n cap_cmim [expr {-$xcap}] $ysw [list w $side l $side]
     device xcb$n cap_cmim $xcap $ysw [list w $side l $side] {sideways}
 
     # gate bars down to the gate bus, ring to the vss strip
-    lassign [pin xsw$n/G] gbx gby
-    lassign [pin xsw$n/B] rbx rby
-    set ylow [expr {$ysw - ($ng / 2.0) * 0.51}]
-    wire m2 0.2 -1.72 $ylow -1.72 $ygb
-    wire m2 0.2 1.72 $ylow 1.72 $ygb
-    set yring [expr {$ysw - $ng * 0.255 - 0.51}]
+    set ylow [expr {$ylast - ($nf / 2.0) * 0.51}]
+    set yfirst [expr {$ylast + ([llength $halves] - 1) * $pitch}]
+    wire m2 0.2 -1.72 $yfirst -1.72 $ygb
+    wire m2 0.2 1.72 $yfirst 1.72 $ygb
+    set yring [expr {$ylast - $nf * 0.255 - 0.51}]
     wire m1 0.3 0 $yring 0 $yvs
 
-    # combs: even strips are the drain (xa), odd strips the source (xb)
-    lassign [pin xsw$n/D0] d0x d0y
-    for {set i 0} {$i <= $ng} {incr i} {
-        set y [expr {$d0y - $i * 0.51}]
-        if {$i % 2 == 0} {via -1.0 $y 2 3 0.3 0.12} else {via 1.0 $y 2 3 0.3 0.12}
+    # combs: even strips of the upper half are xa, of the lower half xb
+    set side_of {-1.0 1.0}
+    for {set flip 0} {$flip < [llength $halves]} {incr flip} {
+        lassign [pin [lindex $halves $flip]/D0] d0x d0y
+        for {set i 0} {$i <= $nf} {incr i} {
+            set x [lindex $side_of [expr {($i + $flip) % 2}]]
+            via $x [expr {$d0y - $i * 0.51}] 2 3 0.3 0.12
+        }
     }
+    lassign [pin [lindex $halves 0]/D0] d0x d0y
     set ytop [expr {$d0y + 0.1}]
     wire m3 0.3 -1.0 $ytop -1.0 $yra_i
     wire m3 0.3 1.0 [expr {$ytop - 0.51}] 1.0 $yrb_i
