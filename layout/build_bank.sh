@@ -1,5 +1,4 @@
 #!/bin/sh
-# Draws cap_bank in Magic and writes build/layout/cap_bank.gds.
 set -e
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/layout/magic

@@ -99,8 +99,9 @@ proc bank::align {name label y} {
 
 # ONE BIT
 #
-# Rows from the bottom: substrate tie, xrd, xrt, drivers, vm channel, xra and xrb, vss strip
-# with the pull-downs, gate bus, then the switch between the two capacitors.
+# Rows from the bottom: substrate tie, xrd, xrt, drivers, vm channel, xra and xrb, pull-downs
+# and gate bus, then the switch between the two capacitors. The tp half lies left of the
+# centre line and the tn half is its mirror image.
 
 proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     variable capgap
@@ -120,7 +121,6 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     lassign [pin xrd$n/R2] xrd_l yrd_l
     lassign [pin xrd$n/R1] xrd_r yrd_r
     lassign [pin xrt$n/R2] xrt_l yrt_l
-    lassign [pin xrt$n/R1] xrt_r yrt_r
     wire m1 0.3 $xrd_l $yrd_l $xrd_l $ytie
     rect m2 [expr {$xrd_l - 0.2}] [expr {$yrd_l - 0.2}] [expr {$xrd_l + 0.2}] [expr {$yrd_l + 0.2}]
 
@@ -144,6 +144,7 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     wire m2 0.4 -6.4 $yrail_d 6.4 $yrail_d
     via $vss_x $yrail_s 2 4
     via $vdd_x $yrail_d 2 4
+
     # sources to their own rings, rings to the rails
     foreach d [list xdn${n}a xdn${n}b xdp${n}a xdp${n}b] {
         lassign [pin $d/S] sx sy
@@ -164,10 +165,11 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     }
 
     # input gates and their drains (g${n}n)
-    lassign [pin xdn${n}a/G] gx1 gy1
+    lassign [pin xdn${n}a/G] gx1
     wire m2 0.2 $gx1 $yg $b_x $yg
     wire m2 0.2 $b_x $ys $b_x $yg
     via $b_x $ys 2 4 0.15 0.15
+
     # At w = 0.5 um the generator's drain via comes too close to its gate via, so draw our own.
     lassign [pin xdn${n}a/D] dx dy
     rect m1 [expr {$dx - 0.13}] [expr {$dy - 0.15}] [expr {$dx + 0.13}] [expr {$dy + 0.15}]
@@ -179,12 +181,11 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     lassign [pin xdp${n}a/D] dx dy
     via $dx $dy 2 3 0.15 0.15
     wire m3 0.2 $dx $dy $dx $yda
-    lassign [pin xdn${n}a/D] dxa dya
     set x_gn 2.0
     wire m3 0.2 $xrt_l $yda $x_gn $yda
     via $x_gn $yda 2 3
     wire m2 0.2 $x_gn $yda $x_gn $yg
-    lassign [pin xdn${n}b/G] gx2 gy2
+    lassign [pin xdn${n}b/G] gx2
     wire m2 0.2 $x_gn $yg $gx2 $yg
     via $xrt_l $yda 2 3
     wire m2 0.3 $xrt_l $yda $xrt_l $yrt_l
@@ -194,7 +195,7 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
         lassign [pin $d/D] dx dy
         via $dx $ydb 2 3 0.15 0.25
     }
-    lassign [pin xdn${n}b/D] dxb dyb
+    lassign [pin xdn${n}b/D] dxb
     wire m3 0.2 0 $ydb $dxb $ydb
 
     # VM CHANNEL
@@ -218,13 +219,21 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     set ygb [expr {$yb + 12.3}]
     wire m1 0.4 -3.3 $yvs 3.3 $yvs
     via $vss_x $yvs 1 4
+
+    # At w = 0.3 um the generator's source and drain vias come too close to the gate via, so
+    # both leave on Metal1, downwards, past the missing lower gate contact.
     device xpa$n sg13_lv_nmos -2.6 $ypd {w 0.3 l 0.13 nf 1 guard 0 botc 0 viasrc 0 viadrn 0} {sideways}
     device xpb$n sg13_lv_nmos 2.6 $ypd {w 0.3 l 0.13 nf 1 guard 0 botc 0 viasrc 0 viadrn 0}
-    foreach d [list xpa$n xpb$n] {
+    foreach d [list xpa$n xpb$n] s {-1 1} {
         lassign [pin $d/S] sx sy
         rect m1 [expr {$sx - 0.14}] $yvs [expr {$sx + 0.14}] $sy
         lassign [pin $d/G] gx gy
         wire m2 0.2 $gx $gy $gx $ygb
+        lassign [pin $d/D] dx dy
+        set ydown [expr {$dy - 0.4}]
+        rect m1 [expr {$dx - 0.14}] [expr {$ydown - 0.15}] [expr {$dx + 0.14}] $dy
+        via $dx $ydown 1 3 0.14 0.15
+        wire m3 0.2 [expr {$s * 1.0}] $ydown $dx $ydown
     }
     wire m2 0.3 -2.6 $ygb 2.6 $ygb
     via 0 $ygb 2 3
@@ -266,7 +275,6 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     device xcb$n cap_cmim $xcap $ysw [list w $side l $side] {sideways}
 
     # gate bars down to the gate bus, ring to the vss strip
-    set ylow [expr {$ylast - ($nf / 2.0) * 0.51}]
     set yfirst [expr {$ylast + ([llength $halves] - 1) * $pitch}]
     wire m2 0.2 -1.72 $yfirst -1.72 $ygb
     wire m2 0.2 1.72 $yfirst 1.72 $ygb
@@ -276,29 +284,18 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     # combs: even strips of the upper half are xa, of the lower half xb
     set side_of {-1.0 1.0}
     for {set flip 0} {$flip < [llength $halves]} {incr flip} {
-        lassign [pin [lindex $halves $flip]/D0] d0x d0y
+        set d0y [lindex [pin [lindex $halves $flip]/D0] 1]
         for {set i 0} {$i <= $nf} {incr i} {
             set x [lindex $side_of [expr {($i + $flip) % 2}]]
             via $x [expr {$d0y - $i * 0.51}] 2 3 0.3 0.12
         }
     }
-    lassign [pin [lindex $halves 0]/D0] d0x d0y
+    set d0y [lindex [pin [lindex $halves 0]/D0] 1]
     set ytop [expr {$d0y + 0.1}]
     wire m3 0.3 -1.0 $ytop -1.0 $yra_i
     wire m3 0.3 1.0 [expr {$ytop - 0.51}] 1.0 $yrb_i
     via $xra_i $yra_i 2 3
     via $xrb_i $yrb_i 2 3
-    lassign [pin xpa$n/D] pax pay
-    lassign [pin xpb$n/D] pbx pby
-    set ydown [expr {$pay - 0.4}]
-    rect m1 [expr {$pax - 0.14}] [expr {$ydown - 0.15}] [expr {$pax + 0.14}] $pay
-    rect m1 [expr {$pbx - 0.14}] [expr {$ydown - 0.15}] [expr {$pbx + 0.14}] $pby
-    set pay $ydown
-    set pby $ydown
-    via $pax $pay 1 3 0.14 0.15
-    via $pbx $pby 1 3 0.14 0.15
-    wire m3 0.2 -1.0 $pay $pax $pay
-    wire m3 0.2 1.0 $pby $pbx $pby
 
     # bottom plates
     foreach s {-1 1} {
