@@ -341,11 +341,11 @@ proc draw_cap_bank {} {
     set height [expr {$yb - 0.5}]
 
     # TRUNKS
-    bank::wire m4 0.4 $vss_x 0 $vss_x $height
-    bank::wire m4 0.4 $vdd_x 0 $vdd_x $height
-    for {set n 0} {$n < 5} {incr n} {
-        set x [lindex $b_x $n]
-        bank::wire m4 0.2 $x 0 $x [lindex $taps $n]
+    foreach x [list $vss_x $vdd_x] {
+        bank::rect m4 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $height
+    }
+    foreach x $b_x y $taps {
+        bank::rect m4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $y
     }
 
     # STRAPS
