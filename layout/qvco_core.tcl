@@ -4,11 +4,7 @@ file mkdir $build
 cd $build
 drc off
 
-if {[file exists $here/cap_bank.tcl]} {
-    source $here/cap_bank.tcl
-} else {
-    source $here/cap_bank_placeholder.tcl
-}
+source $here/cap_bank.tcl
 
 # FLOORPLAN
 # x = 0 is the centre line between the I half (left) and the Q half (right). Inside a half,

@@ -1,0 +1,64 @@
+* numqlo quadrature core bench
+.include $ROOT/circuits/tank_inductor.spice
+.include $ROOT/circuits/cml_buffer.spice
+.param code=14
+
+* SUPPLY
+vdd vdd 0 {vdd}
+vsupref supref 0 {vdd}
+
+* BENCH MIRROR
+* 100 uA from a source with 1 Mohm of output resistance, through a pad and its lead, into four
+* tail units. Each gate line has the RC of the bias block.
+iref supref irefsrc dc 100u
+rirefout supref irefsrc 1meg
+crefpad irefsrc 0 200f
+rreflead irefsrc iref 50
+xdiode iref iref 0 0 sg13_lv_nmos w=8u l=1u ng=4
+xrcore iref nb_core 0 rppd w=2u l=1.9u b=0
+xccore nb_core 0 cap_cmim w=57.7u l=57.7u
+xrcpl iref nb_cpl 0 rppd w=2u l=1.9u b=0
+xccpl nb_cpl 0 cap_cmim w=40.8u l=40.8u
+xrbuf iref nb_buf 0 rppd w=2u l=1.9u b=0
+xcbuf nb_buf 0 cap_cmim w=57.7u l=57.7u
+
+* CORE, TANKS AND BUFFER INPUT PAIRS
+xdut ip in qp qn b0 b1 b2 b3 b4 nb_core nb_cpl en vdd 0 qvco_core
+xlip vdd ip tank_inductor
+xlin vdd in tank_inductor
+xlqp vdd qp tank_inductor
+xlqn vdd qn tank_inductor
+xbufi ip in oip oin nb_buf en vdd 0 cml_buffer
+xbufq qp qn oqp oqn nb_buf en vdd 0 cml_buffer
+xcl1 oip 0 cap_cmim w=8.16u l=8.16u
+xcl2 oin 0 cap_cmim w=8.16u l=8.16u
+xcl3 oqp 0 cap_cmim w=8.16u l=8.16u
+xcl4 oqn 0 cap_cmim w=8.16u l=8.16u
+
+* CONTROLS
+ven ensrc 0 {vdd}
+renlead ensrc en 100
+vb0 b0src 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vb1 b1src 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vb2 b2src 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vb3 b3src 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vb4 b4src 0 {vdd*(floor(code/16)-2*floor(code/32))}
+rb0 b0src b0 1k
+rb1 b1src b1 1k
+rb2 b2src b2 1k
+rb3 b3src b3 1k
+rb4 b4src b4 1k
+
+* KICK
+* The core is enabled from the operating point, so a short current pulse into one tank node
+* starts it.
+ikick 0 ip pulse(0 200u 0.1n 20p 20p 100p 1)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ip) v(in) v(qp) v(qn)
+tran 1p 25n 0 2p
+wrdata core.dat v(ip) v(in) v(qp) v(qn)
+.endc
+.end

@@ -1,0 +1,103 @@
+"""Merges the parallel MOS fingers of an extracted netlist into one device each.
+
+Magic extracts every gate stripe as its own transistor, so a drawn core holds three times the
+devices of its schematic and simulates three times slower. Fingers that share drain, gate, source,
+bulk, model and length become one device with the summed width, junction areas and perimeters,
+and ng set to their count. Devices with all four terminals on one net are dummies and are
+dropped. Every capacitor and resistor is kept as extracted.
+"""
+
+import re
+import sys
+from collections import OrderedDict
+
+MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$", re.IGNORECASE)
+JUNCTIONS = (("ad", "as"), ("pd", "ps"))
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        raise ValueError(f"cannot read the number {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def parameters(text):
+    values = OrderedDict()
+    for item in text.split():
+        name, _, value = item.partition("=")
+        if not value:
+            raise ValueError(f"cannot read the parameter {item!r}")
+        values[name.lower()] = value
+    return values
+
+
+def merge(lines):
+    out, groups = [], OrderedDict()
+    for line in lines:
+        match = MOS.match(line)
+        if not match:
+            out.append(line)
+            continue
+        name, drain, gate, source, bulk, model, rest = match.groups()
+        values = parameters(rest)
+        if drain == gate == source == bulk:
+            continue
+        if "m" in values and number(values["m"]) != 1:
+            raise ValueError(f"{name}: m other than 1 is not merged")
+        # Drain and source swap from finger to finger
+        ends = tuple(sorted((drain, source)))
+        key = (ends, gate, bulk, model.lower(), values["l"])
+        if key not in groups:
+            groups[key] = {"name": name, "nodes": (drain, gate, source, bulk), "model": model,
+                           "values": values, "w": 0.0, "ng": 0,
+                           "junction": {field: dict.fromkeys(ends, 0.0) for pair in JUNCTIONS for field in pair}}
+            out.append(key)
+        group = groups[key]
+        group["w"] += number(values["w"])
+        group["ng"] += int(number(values.get("ng", "1")))
+        # Junctions follow their net, whichever end of the finger it is
+        for drain_field, source_field in JUNCTIONS:
+            group["junction"][drain_field][drain] += number(values[drain_field])
+            group["junction"][source_field][source] += number(values[source_field])
+
+    text = []
+    for item in out:
+        if not isinstance(item, tuple):
+            text.append(item)
+            continue
+        group = groups[item]
+        values = OrderedDict(group["values"])
+        drain, _, source, _ = group["nodes"]
+        values["w"] = f"{group['w']:.6g}"
+        for drain_field, source_field in JUNCTIONS:
+            both = {net: group["junction"][drain_field][net] + group["junction"][source_field][net] for net in (drain, source)}
+            values[drain_field] = f"{both[drain]:.6g}"
+            values[source_field] = f"{both[source]:.6g}"
+        values["ng"] = str(group["ng"])
+        fields = " ".join(f"{name}={value}" for name, value in values.items())
+        text.append(f"{group['name']} {' '.join(group['nodes'])} {group['model']} {fields}\n")
+    return text
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: merge_fingers.py EXTRACTED.spice MERGED.spice", file=sys.stderr)
+        return 2
+    try:
+        with open(argv[1]) as handle:
+            lines = handle.readlines()
+        if not any(line.lower().startswith(".subckt") for line in lines):
+            raise ValueError(f"{argv[1]} holds no subcircuit")
+        merged = merge(lines)
+    except (OSError, ValueError, KeyError) as problem:
+        print(f"merge_fingers: {problem}", file=sys.stderr)
+        return 1
+    with open(argv[2], "w") as handle:
+        handle.writelines(merged)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
