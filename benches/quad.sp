@@ -73,7 +73,7 @@ echo "code = $&code"
 alterparam code = $&code
 reset
 save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vdd) i(vsupref) v(vdd) v(supref)
-save v(xdut.xcore.ti) v(xdut.xcore.tq) v(xdut.xcore.tci) v(xdut.xcore.gqp) v(xdut.xcore.xbanki.xa4) v(xdut.xcore.xbanki.g4) v(xdut.xcore.xbanki.xa0) v(xdut.xcore.xbanki.xb0) v(xdut.xcore.xbanki.g0) v(xdut.xbufi.tail)
+save v(xdut.xcore.ti) v(xdut.xcore.tq) v(xdut.xcore.tci) v(xdut.xcore.gqp) v(xdut.xcore.xbanki_xa4) v(xdut.xcore.xbanki_g4) v(xdut.xcore.xbanki_xa0) v(xdut.xcore.xbanki_xb0) v(xdut.xcore.xbanki_g0) v(xdut.xbufi.tail)
 tran 1p 60n 0 2p
 let supply = -(v(vdd)*i(vdd) + v(supref)*i(vsupref))
 meas tran psupply avg supply from=40n to=60n
@@ -81,6 +81,6 @@ let power_mw = 1e3*psupply
 print power_mw
 
 wrdata quad.dat v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(out_ip) v(out_in) v(out_qp) v(out_qn)
-wrdata stress.dat v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(out_in) v(xdut.xcore.ti) v(xdut.xcore.tq) v(xdut.xcore.tci) v(xdut.xcore.gqp) v(xdut.xcore.xbanki.xa4) v(xdut.xcore.xbanki.g4) v(xdut.xcore.xbanki.xa0) v(xdut.xcore.xbanki.xb0) v(xdut.xcore.xbanki.g0) v(xdut.xbufi.tail)
+wrdata stress.dat v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(out_in) v(xdut.xcore.ti) v(xdut.xcore.tq) v(xdut.xcore.tci) v(xdut.xcore.gqp) v(xdut.xcore.xbanki_xa4) v(xdut.xcore.xbanki_g4) v(xdut.xcore.xbanki_xa0) v(xdut.xcore.xbanki_xb0) v(xdut.xcore.xbanki_g0) v(xdut.xbufi.tail)
 .endc
 .end

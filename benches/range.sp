@@ -15,10 +15,10 @@ set wr_vecnames
 alterparam code = 0
 reset
 save v(xdut.ip) v(xdut.in) v(div_out) v(out_in) v(xdut.qp) v(xdut.qn)
-save v(xdut.xcore.ti) v(xdut.xcore.tq) v(xdut.xcore.tci) v(xdut.xcore.gqp) v(xdut.xcore.xbanki.xa4) v(xdut.xcore.xbanki.g4) v(xdut.xcore.xbanki.xa0) v(xdut.xcore.xbanki.xb0) v(xdut.xcore.xbanki.g0) v(xdut.xbufi.tail)
+save v(xdut.xcore.ti) v(xdut.xcore.tq) v(xdut.xcore.tci) v(xdut.xcore.gqp) v(xdut.xcore.xbanki_xa4) v(xdut.xcore.xbanki_g4) v(xdut.xcore.xbanki_xa0) v(xdut.xcore.xbanki_xb0) v(xdut.xcore.xbanki_g0) v(xdut.xbufi.tail)
 tran 1p 50n 0 2p
 wrdata range_code0.dat v(xdut.ip) v(xdut.in) v(div_out)
-wrdata stress.dat v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(out_in) v(xdut.xcore.ti) v(xdut.xcore.tq) v(xdut.xcore.tci) v(xdut.xcore.gqp) v(xdut.xcore.xbanki.xa4) v(xdut.xcore.xbanki.g4) v(xdut.xcore.xbanki.xa0) v(xdut.xcore.xbanki.xb0) v(xdut.xcore.xbanki.g0) v(xdut.xbufi.tail)
+wrdata stress.dat v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(out_in) v(xdut.xcore.ti) v(xdut.xcore.tq) v(xdut.xcore.tci) v(xdut.xcore.gqp) v(xdut.xcore.xbanki_xa4) v(xdut.xcore.xbanki_g4) v(xdut.xcore.xbanki_xa0) v(xdut.xcore.xbanki_xb0) v(xdut.xcore.xbanki_g0) v(xdut.xbufi.tail)
 destroy all
 
 * CODE 31

@@ -1,10 +1,13 @@
 """Merges the parallel MOS fingers of an extracted netlist into one device each.
 
 Magic extracts every gate stripe as its own transistor, so a drawn core holds three times the
-devices of its schematic and simulates three times slower. Fingers that share drain, gate, source,
-bulk, model and length become one device with the summed width, junction areas and perimeters,
-and ng set to their count. Devices with all four terminals on one net are dummies and are
-dropped. Every capacitor and resistor is kept as extracted.
+devices of its schematic and simulates four times slower. Fingers that share drain, gate, source,
+bulk, model, width and length become one device with m set to their count and the mean junction
+areas and perimeters of its fingers, so the sums are kept. The kit scales mismatch by m times the
+area, so such a device draws its mismatch as one device of the whole area. ng is not used, because
+the device models take given junction areas as they are and would read them per finger. Devices
+with all four terminals on one net are dummies and are dropped. Every capacitor and resistor is
+kept as extracted.
 """
 
 import re
@@ -44,19 +47,19 @@ def merge(lines):
         values = parameters(rest)
         if drain == gate == source == bulk:
             continue
-        if "m" in values and number(values["m"]) != 1:
-            raise ValueError(f"{name}: m other than 1 is not merged")
+        for field in ("m", "ng"):
+            if field in values and number(values[field]) != 1:
+                raise ValueError(f"{name}: {field} other than 1 is not merged")
         # Drain and source swap from finger to finger
         ends = tuple(sorted((drain, source)))
-        key = (ends, gate, bulk, model.lower(), values["l"])
+        key = (ends, gate, bulk, model.lower(), values["w"], values["l"])
         if key not in groups:
             groups[key] = {"name": name, "nodes": (drain, gate, source, bulk), "model": model,
-                           "values": values, "w": 0.0, "ng": 0,
+                           "values": values, "count": 0,
                            "junction": {field: dict.fromkeys(ends, 0.0) for pair in JUNCTIONS for field in pair}}
             out.append(key)
         group = groups[key]
-        group["w"] += number(values["w"])
-        group["ng"] += int(number(values.get("ng", "1")))
+        group["count"] += 1
         # Junctions follow their net, whichever end of the finger it is
         for drain_field, source_field in JUNCTIONS:
             group["junction"][drain_field][drain] += number(values[drain_field])
@@ -70,12 +73,12 @@ def merge(lines):
         group = groups[item]
         values = OrderedDict(group["values"])
         drain, _, source, _ = group["nodes"]
-        values["w"] = f"{group['w']:.6g}"
+        count = group["count"]
         for drain_field, source_field in JUNCTIONS:
             both = {net: group["junction"][drain_field][net] + group["junction"][source_field][net] for net in (drain, source)}
-            values[drain_field] = f"{both[drain]:.6g}"
-            values[source_field] = f"{both[source]:.6g}"
-        values["ng"] = str(group["ng"])
+            values[drain_field] = f"{both[drain] / count:.6g}"
+            values[source_field] = f"{both[source] / count:.6g}"
+        values["m"] = str(count)
         fields = " ".join(f"{name}={value}" for name, value in values.items())
         text.append(f"{group['name']} {' '.join(group['nodes'])} {group['model']} {fields}\n")
     return text
