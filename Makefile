@@ -21,6 +21,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: $(BUILD)/layout/qvco_core.gds
 
 $(BUILD)/layout/qvco_core.gds: layout/qvco_core.tcl layout/cap_bank.tcl layout/fix_gds.py
+	mkdir -p $(BUILD)/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/qvco_core.tcl < /dev/null > $(BUILD)/layout_magic.log 2>&1 || (tail -20 $(BUILD)/layout_magic.log; false)
 	$(PYTHON_EXE) layout/fix_gds.py $@

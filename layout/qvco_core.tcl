@@ -289,7 +289,7 @@ foreach {name offset} {cap_y 13 tail_y 30 enable_y 39 pair_y 52 cpl_tail_y 62 cp
         cpl_pair_y 81 res_y 101 top 108} {
     set $name [expr {$base + $offset}]
 }
-set tracks [lmap offset {95.0 93.6 92.2 90.8 89.4 88.0} { expr {$base + $offset} }]  ;# shields first and last
+set channel {vss 96.0 gqp 94.6 gqn 93.2 vss 91.8 gin 90.4 gip 89.0 vss 87.6}   ;# Metal4 tracks above the base
 
 half i
 half q
@@ -309,7 +309,7 @@ rect metal4 -0.25 $low 0.25 $high
 # vss: tail sources, rail and channel shields joined at both outer edges
 set vss_lines [list 10.5 [expr {$tail_y - 1.1}] [expr {$cpl_tail_y - 1.1}]]
 foreach x [list [expr {-$edge + 0.5}] [expr {$edge - 0.5}]] {
-    rect metal4 [expr {$x - 0.35}] 10.5 [expr {$x + 0.35}] [lindex $tracks 0]
+    rect metal4 [expr {$x - 0.35}] 10.5 [expr {$x + 0.35}] [expr {$base + [lindex $channel 1]}]
     foreach y $vss_lines { via 3 $x $y }
     # substrate ties, so that the tie net and vss are one
     foreach y [lrange $vss_lines 1 end] {
@@ -321,45 +321,30 @@ foreach x [list [expr {-$edge + 0.5}] [expr {$edge - 0.5}]] {
         rect metal3 [expr {min($x, 0) - 0.0}] [expr {$y - 0.45}] [expr {max($x, 0)}] [expr {$y + 0.45}]
     }
 }
-foreach y [list [lindex $tracks 0] [lindex $tracks end]] {
-    rect metal4 -$edge [expr {$y - 0.3}] $edge [expr {$y + 0.3}]
-}
 
 # COUPLING CHANNEL
-# Four gate lines cross between the halves. Each runs the full channel width, half on one track
-# and half on its neighbour, swapping at the centre. Every line then has the same length,
-# the same vertical drops, and crosses the others four times on Metal3 under Metal4.
-lassign $tracks t0 t1 t2 t3 t4 t5
+# The gq pair runs on the upper tracks and the gi pair on the lower ones, with vss between, above
+# and below. Every line spans the channel, so a drop of one pair crosses both lines of the other
+# and the cross terms cancel in the difference.
 set span [expr {$edge - 4.0}]
-set cpl_gate_far [expr {$cpl_pair_y + 4.6}]
 set res_low [expr {$res_y - 2.44}]
+set cpl_gate_far [expr {$cpl_pair_y + 4.6}]
 set outer [expr {$axis + $strap_u}]
 set inner [expr {$axis - $strap_u}]
-foreach {upper lower} [list $t1 $t2 $t3 $t4] {
-    set mid [expr {($upper + $lower) / 2.0}]
-    rect metal4 -$span [expr {$upper - 0.3}] 0.0 [expr {$upper + 0.3}]
-    rect metal4 0.0 [expr {$lower - 0.3}] $span [expr {$lower + 0.3}]
-    via 3 0 $upper
-    via 3 0 $lower
-    rect metal3 -0.2 $lower 0.2 $upper
-    rect metal4 -$span [expr {$lower - 0.3}] -1.0 [expr {$lower + 0.3}]
-    rect metal4 1.0 [expr {$upper - 0.3}] $span [expr {$upper + 0.3}]
-    via 4 -1.0 $lower
-    via 4 1.0 $upper
-    rect metal5 -1.15 $lower -0.85 $mid
-    rect metal5 -1.15 [expr {$mid - 0.15}] 1.15 [expr {$mid + 0.15}]
-    rect metal5 0.85 $mid 1.15 $upper
+foreach {name offset} $channel {
+    set y [expr {$base + $offset}]
+    set track($name) $y
+    set reach [expr {$name eq "vss" ? $edge : $span}]
+    rect metal4 -$reach [expr {$y - 0.3}] $reach [expr {$y + 0.3}]
 }
-# from the resistors: gip (-outer) and gqp (+outer) to t1, gin (-inner) and gqn (+inner) to t3
-foreach x [list -$outer $outer -$inner $inner] y [list $t1 $t1 $t3 $t3] {
-    rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $res_low
-    via 3 $x $y
-}
-# to the pairs: gqp (t2) and gqn (t4) in I, gip (t2) and gin (t4) in Q
-foreach x [list [expr {-$axis - $landing}] [expr {-$axis + $landing}] [expr {$axis - $landing}] [expr {$axis + $landing}]] \
-        y [list $t2 $t4 $t2 $t4] {
-    rect metal3 [expr {$x - 0.2}] $cpl_gate_far [expr {$x + 0.2}] $y
-    via 3 $x $y
+
+# drops from the resistors and up to the pair gates
+set drops [list gip -$outer $res_low gin -$inner $res_low gqp $outer $res_low gqn $inner $res_low \
+    gqp [expr {-$axis - $landing}] $cpl_gate_far gqn [expr {-$axis + $landing}] $cpl_gate_far \
+    gip [expr {$axis - $landing}] $cpl_gate_far gin [expr {$axis + $landing}] $cpl_gate_far]
+foreach {name x end} $drops {
+    rect metal3 [expr {$x - 0.2}] $track($name) [expr {$x + 0.2}] $end
+    via 3 $x $track($name)
 }
 
 # PORTS
