@@ -17,6 +17,8 @@ set bank_half 27.0
 set bank_pins {b0 -1.0 b1 -0.5 b2 0.0 b3 0.5 b4 1.0 vdd 1.65 vss -1.65}   ;# Metal4 trunks
 set landing 5.0                 ;# coupling gate lines land this far from the pair axis
 set trim 10.0                   ;# height of the balance plate under each p strap
+set tab_gate 5.7                ;# neutralising tabs past the strap edge
+set tab_resistor 0.6
 
 # PRIMITIVES
 proc num {value} { return [format %.3f $value] }
@@ -331,11 +333,16 @@ set res_low [expr {$res_y - 2.44}]
 set cpl_gate_far [expr {$cpl_pair_y + 4.6}]
 set outer [expr {$axis + $strap_u}]
 set inner [expr {$axis - $strap_u}]
+set shields {}
 foreach {name offset} $channel {
     set y [expr {$base + $offset}]
-    set track($name) $y
-    set reach [expr {$name eq "vss" ? $edge : $span}]
-    rect metal4 -$reach [expr {$y - 0.3}] $reach [expr {$y + 0.3}]
+    if {$name eq "vss"} {
+        lappend shields $y
+        rect metal4 -$edge [expr {$y - 0.3}] $edge [expr {$y + 0.3}]
+    } else {
+        set track($name) $y
+        rect metal4 -$span [expr {$y - 0.3}] $span [expr {$y + 0.3}]
+    }
 }
 
 # drops from the resistors and up to the pair gates
@@ -345,6 +352,27 @@ set drops [list gip -$outer $res_low gin -$inner $res_low gqp $outer $res_low gq
 foreach {name x end} $drops {
     rect metal3 [expr {$x - 0.2}] $track($name) [expr {$x + 0.2}] $end
     via 3 $x $track($name)
+}
+
+# The resistor drops run under their own straps, and the gi drops are longer, so a vss plate on
+# Metal5 covers each one from the middle of its resistor down to the lowest shield.
+foreach x [list -$outer -$inner $inner $outer] {
+    rect metal5 [expr {$x - 0.8}] [expr {[lindex $shields end] - 0.3}] [expr {$x + 0.8}] $res_y
+    foreach y $shields { via 4 $x $y }
+}
+
+# NEUTRALISING TABS
+# Each tank node couples more to the gate of its own coupling device and to the line of its own
+# resistor than to their twins, inside the devices. A Metal5 tab from the strap over each twin line
+# makes up the difference. Tabs run towards the half axis.
+foreach {tank x twin_of_gate twin_of_resistor} [list ip -$outer gqn gin in -$inner gqp gip \
+        qp $outer gip gqn qn $inner gin gqp] {
+    set dir [expr {(abs($x) > $axis ? 1.0 : -1.0) * ($x < 0 ? 1.0 : -1.0)}]
+    foreach {line length} [list $twin_of_gate $tab_gate $twin_of_resistor $tab_resistor] {
+        set y $track($line)
+        rect metal5 [expr {$x + $dir * 1.57}] [expr {$y - 0.43}] [expr {$x + $dir * (3.0 + $length)}] [expr {$y + 0.43}]
+        via 5 [expr {$x + $dir * 2.0}] $y
+    }
 }
 
 # PORTS
