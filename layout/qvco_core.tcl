@@ -16,8 +16,9 @@ set bank_y 12.0
 set bank_half 27.0
 set bank_pins {b0 -1.0 b1 -0.5 b2 0.0 b3 0.5 b4 1.0 vdd 1.65 vss -1.65}   ;# Metal4 trunks
 set landing 5.0                 ;# coupling gate lines land this far from the pair axis
+set cap_side 18.1               ;# fixed tank capacitor xcfi and xcfq, um a side
 set trim 10.0                   ;# height of the balance plate under each p strap
-set tab_gate 5.7                ;# neutralising tabs past the strap edge
+set tab_gate 5.7                ;# neutralising tab lengths past the strap edge
 set tab_resistor 0.6
 
 # PRIMITIVES
@@ -200,7 +201,7 @@ proc pair {prefix y n drain_jog gate_jog drain_ends gate_ends} {
 
 # HALF
 proc half {which} {
-    global side axis strap_u top base trim bank_y bank_half cap_y tail_y enable_y pair_y cpl_tail_y cpl_enable_y \
+    global side axis strap_u top base trim cap_side bank_y bank_half cap_y tail_y enable_y pair_y cpl_tail_y cpl_enable_y \
         cpl_pair_y res_y landing bank_pins
     set side [expr {$which eq "i" ? -1 : 1}]
     set s $strap_u
@@ -221,9 +222,10 @@ proc half {which} {
     select clear
 
     # fixed tank capacitor, top plate on p
-    ldevice cf_$which 0 $cap_y 0 sg13g2::cap_cmim cf_$which w 18.1 l 18.1
-    lrect metal6 [expr {-$s}] [expr {$cap_y - 3}] -8.0 [expr {$cap_y + 3}]
-    lrect metal5 9.0 [expr {$cap_y - 3}] [expr {$s + 2.5}] [expr {$cap_y + 3}]
+    set cap_half [expr {$cap_side / 2.0}]
+    ldevice cf_$which 0 $cap_y 0 sg13g2::cap_cmim cf_$which w $cap_side l $cap_side
+    lrect metal6 [expr {-$s}] [expr {$cap_y - 3}] [expr {1.05 - $cap_half}] [expr {$cap_y + 3}]
+    lrect metal5 [expr {$cap_half - 0.05}] [expr {$cap_y - 3}] [expr {$s + 2.5}] [expr {$cap_y + 3}]
     lrect via5 [expr {$s - 2.4}] [expr {$cap_y - 2.4}] [expr {$s + 2.4}] [expr {$cap_y + 2.4}]
 
     # The bottom plate puts more of n than of p over the substrate, so a Metal1 plate under
@@ -362,9 +364,9 @@ foreach x [list -$outer -$inner $inner $outer] {
 }
 
 # NEUTRALISING TABS
-# Each tank node couples more to the gate of its own coupling device and to the line of its own
-# resistor than to their twins, inside the devices. A Metal5 tab from the strap over each twin line
-# makes up the difference. Tabs run towards the half axis.
+# Inside the devices, each tank node couples more to the gate of its own coupling device (0.27 fF)
+# and to the line of its own resistor than to their twins. A Metal5 tab from the strap over each
+# twin line makes up the difference. Tab lengths were tuned on the extracted netlist.
 foreach {tank x twin_of_gate twin_of_resistor} [list ip -$outer gqn gin in -$inner gqp gip \
         qp $outer gip gqn qn $inner gin gqp] {
     set dir [expr {(abs($x) > $axis ? 1.0 : -1.0) * ($x < 0 ? 1.0 : -1.0)}]
