@@ -16,7 +16,10 @@ set bank_y 12.0
 set bank_half 27.0
 set bank_pins {b0 -1.0 b1 -0.5 b2 0.0 b3 0.5 b4 1.0 vdd 1.65 vss -1.65}   ;# Metal4 trunks
 set landing 5.0                 ;# coupling gate lines land this far from the pair axis
+set cap_side 18.1               ;# fixed tank capacitor xcfi and xcfq, um a side
 set trim 10.0                   ;# height of the balance plate under each p strap
+set tab_gate 5.7                ;# neutralising tab lengths past the strap edge
+set tab_resistor 0.6
 
 # PRIMITIVES
 proc num {value} { return [format %.3f $value] }
@@ -198,7 +201,7 @@ proc pair {prefix y n drain_jog gate_jog drain_ends gate_ends} {
 
 # HALF
 proc half {which} {
-    global side axis strap_u top base trim bank_y bank_half cap_y tail_y enable_y pair_y cpl_tail_y cpl_enable_y \
+    global side axis strap_u top base trim cap_side bank_y bank_half cap_y tail_y enable_y pair_y cpl_tail_y cpl_enable_y \
         cpl_pair_y res_y landing bank_pins
     set side [expr {$which eq "i" ? -1 : 1}]
     set s $strap_u
@@ -219,9 +222,10 @@ proc half {which} {
     select clear
 
     # fixed tank capacitor, top plate on p
-    ldevice cf_$which 0 $cap_y 0 sg13g2::cap_cmim cf_$which w 18.1 l 18.1
-    lrect metal6 [expr {-$s}] [expr {$cap_y - 3}] -8.0 [expr {$cap_y + 3}]
-    lrect metal5 9.0 [expr {$cap_y - 3}] [expr {$s + 2.5}] [expr {$cap_y + 3}]
+    set cap_half [expr {$cap_side / 2.0}]
+    ldevice cf_$which 0 $cap_y 0 sg13g2::cap_cmim cf_$which w $cap_side l $cap_side
+    lrect metal6 [expr {-$s}] [expr {$cap_y - 3}] [expr {1.05 - $cap_half}] [expr {$cap_y + 3}]
+    lrect metal5 [expr {$cap_half - 0.05}] [expr {$cap_y - 3}] [expr {$s + 2.5}] [expr {$cap_y + 3}]
     lrect via5 [expr {$s - 2.4}] [expr {$cap_y - 2.4}] [expr {$s + 2.4}] [expr {$cap_y + 2.4}]
 
     # The bottom plate puts more of n than of p over the substrate, so a Metal1 plate under
@@ -289,7 +293,7 @@ foreach {name offset} {cap_y 13 tail_y 30 enable_y 39 pair_y 52 cpl_tail_y 62 cp
         cpl_pair_y 81 res_y 101 top 108} {
     set $name [expr {$base + $offset}]
 }
-set tracks [lmap offset {95.0 93.6 92.2 90.8 89.4 88.0} { expr {$base + $offset} }]  ;# shields first and last
+set channel {vss 96.0 gqp 94.6 gqn 93.2 vss 91.8 gin 90.4 gip 89.0 vss 87.6}   ;# Metal4 tracks above the base
 
 half i
 half q
@@ -309,7 +313,7 @@ rect metal4 -0.25 $low 0.25 $high
 # vss: tail sources, rail and channel shields joined at both outer edges
 set vss_lines [list 10.5 [expr {$tail_y - 1.1}] [expr {$cpl_tail_y - 1.1}]]
 foreach x [list [expr {-$edge + 0.5}] [expr {$edge - 0.5}]] {
-    rect metal4 [expr {$x - 0.35}] 10.5 [expr {$x + 0.35}] [lindex $tracks 0]
+    rect metal4 [expr {$x - 0.35}] 10.5 [expr {$x + 0.35}] [expr {$base + [lindex $channel 1]}]
     foreach y $vss_lines { via 3 $x $y }
     # substrate ties, so that the tie net and vss are one
     foreach y [lrange $vss_lines 1 end] {
@@ -321,45 +325,56 @@ foreach x [list [expr {-$edge + 0.5}] [expr {$edge - 0.5}]] {
         rect metal3 [expr {min($x, 0) - 0.0}] [expr {$y - 0.45}] [expr {max($x, 0)}] [expr {$y + 0.45}]
     }
 }
-foreach y [list [lindex $tracks 0] [lindex $tracks end]] {
-    rect metal4 -$edge [expr {$y - 0.3}] $edge [expr {$y + 0.3}]
-}
 
 # COUPLING CHANNEL
-# Four gate lines cross between the halves. Each runs the full channel width, half on one track
-# and half on its neighbour, swapping at the centre. Every line then has the same length,
-# the same vertical drops, and crosses the others four times on Metal3 under Metal4.
-lassign $tracks t0 t1 t2 t3 t4 t5
+# The gq pair runs on the upper tracks and the gi pair on the lower ones, with vss between, above
+# and below. Every line spans the channel, so a drop of one pair crosses both lines of the other
+# and the cross terms cancel in the difference.
 set span [expr {$edge - 4.0}]
-set cpl_gate_far [expr {$cpl_pair_y + 4.6}]
 set res_low [expr {$res_y - 2.44}]
+set cpl_gate_far [expr {$cpl_pair_y + 4.6}]
 set outer [expr {$axis + $strap_u}]
 set inner [expr {$axis - $strap_u}]
-foreach {upper lower} [list $t1 $t2 $t3 $t4] {
-    set mid [expr {($upper + $lower) / 2.0}]
-    rect metal4 -$span [expr {$upper - 0.3}] 0.0 [expr {$upper + 0.3}]
-    rect metal4 0.0 [expr {$lower - 0.3}] $span [expr {$lower + 0.3}]
-    via 3 0 $upper
-    via 3 0 $lower
-    rect metal3 -0.2 $lower 0.2 $upper
-    rect metal4 -$span [expr {$lower - 0.3}] -1.0 [expr {$lower + 0.3}]
-    rect metal4 1.0 [expr {$upper - 0.3}] $span [expr {$upper + 0.3}]
-    via 4 -1.0 $lower
-    via 4 1.0 $upper
-    rect metal5 -1.15 $lower -0.85 $mid
-    rect metal5 -1.15 [expr {$mid - 0.15}] 1.15 [expr {$mid + 0.15}]
-    rect metal5 0.85 $mid 1.15 $upper
+set shields {}
+foreach {name offset} $channel {
+    set y [expr {$base + $offset}]
+    if {$name eq "vss"} {
+        lappend shields $y
+        rect metal4 -$edge [expr {$y - 0.3}] $edge [expr {$y + 0.3}]
+    } else {
+        set track($name) $y
+        rect metal4 -$span [expr {$y - 0.3}] $span [expr {$y + 0.3}]
+    }
 }
-# from the resistors: gip (-outer) and gqp (+outer) to t1, gin (-inner) and gqn (+inner) to t3
-foreach x [list -$outer $outer -$inner $inner] y [list $t1 $t1 $t3 $t3] {
-    rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $res_low
-    via 3 $x $y
+
+# drops from the resistors and up to the pair gates
+set drops [list gip -$outer $res_low gin -$inner $res_low gqp $outer $res_low gqn $inner $res_low \
+    gqp [expr {-$axis - $landing}] $cpl_gate_far gqn [expr {-$axis + $landing}] $cpl_gate_far \
+    gip [expr {$axis - $landing}] $cpl_gate_far gin [expr {$axis + $landing}] $cpl_gate_far]
+foreach {name x end} $drops {
+    rect metal3 [expr {$x - 0.2}] $track($name) [expr {$x + 0.2}] $end
+    via 3 $x $track($name)
 }
-# to the pairs: gqp (t2) and gqn (t4) in I, gip (t2) and gin (t4) in Q
-foreach x [list [expr {-$axis - $landing}] [expr {-$axis + $landing}] [expr {$axis - $landing}] [expr {$axis + $landing}]] \
-        y [list $t2 $t4 $t2 $t4] {
-    rect metal3 [expr {$x - 0.2}] $cpl_gate_far [expr {$x + 0.2}] $y
-    via 3 $x $y
+
+# The resistor drops run under their own straps, and the gi drops are longer, so a vss plate on
+# Metal5 covers each one from the middle of its resistor down to the lowest shield.
+foreach x [list -$outer -$inner $inner $outer] {
+    rect metal5 [expr {$x - 0.8}] [expr {[lindex $shields end] - 0.3}] [expr {$x + 0.8}] $res_y
+    foreach y $shields { via 4 $x $y }
+}
+
+# NEUTRALISING TABS
+# Inside the devices, each tank node couples more to the gate of its own coupling device (0.27 fF)
+# and to the line of its own resistor than to their twins. A Metal5 tab from the strap over each
+# twin line makes up the difference. Tab lengths were tuned on the extracted netlist.
+foreach {tank x twin_of_gate twin_of_resistor} [list ip -$outer gqn gin in -$inner gqp gip \
+        qp $outer gip gqn qn $inner gin gqp] {
+    set dir [expr {(abs($x) > $axis ? 1.0 : -1.0) * ($x < 0 ? 1.0 : -1.0)}]
+    foreach {line length} [list $twin_of_gate $tab_gate $twin_of_resistor $tab_resistor] {
+        set y $track($line)
+        rect metal5 [expr {$x + $dir * 1.57}] [expr {$y - 0.43}] [expr {$x + $dir * (3.0 + $length)}] [expr {$y + 0.43}]
+        via 5 [expr {$x + $dir * 2.0}] $y
+    }
 }
 
 # PORTS
