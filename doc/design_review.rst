@@ -58,7 +58,9 @@ was fixed in the plan or the design, and no limit was eased.
      - Serious
      - ``quad`` and ``range`` run on the extracted core with transistor buffers and divider at all
        four corners, once the core is drawn.
-     - Not built yet: listed in the pending list with the layout.
+     - ``core`` bench of ``signoff/core.toml`` (row core_phase_error, tt, ss_cold and ff_hot),
+       and ``quad``, ``startup``, ``range`` and ``search`` of ``signoff/numqlo.toml``, which
+       simulate the extracted core at every corner and over the mismatch samples.
    * - 7. A search released before the enable finishes on code 0
      - With rst_n released and en low, div_clk is static, every count is 0 and the search reports
        done on code 0. The VCO then runs 12% high when enabled.
@@ -67,3 +69,80 @@ was fixed in the plan or the design, and no limit was eased.
        search that has not finished restarts when en falls.
      - Logic testbench cases for reset before en and en falling mid-search, and the ``search``
        bench, which releases reset 40 ns before en.
+
+Second round
+------------
+
+After the first landing, the plan, the landed design and the next steps were read again by a
+reviewer with no part in them, by reading only. Findings 8 to 12 are from that reading, findings 13
+to 15 from the first landing's waveforms. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 9 35 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8. The planted coupling fault stops being simulated once the core is drawn
+     - The fault patched ``qvco_core.spice``. With the core drawn, every bench simulates its
+       extraction, so the patch changes nothing and the fault is not caught.
+     - Serious
+     - The circuit fault now swaps the Q tank nets at the core instance of the top level, which
+       stays a schematic. A slip in the drawn core is the layout fault.
+     - The phase_error fault of ``signoff/numqlo.toml`` and the layout fault of
+       ``signoff/core.toml``, both in every sign-off run.
+   * - 9. The CPU budget did not close
+     - The plan's estimate left out the faults' reruns and the drawn core's configuration. On a
+       machine half as fast a thread, the first landing took about 470 CPU-minutes and 111 of CI's
+       120 minutes.
+     - Serious
+     - One integration method and step, chosen by an accuracy check against gear at 1 ps, in every
+       bench that measures frequency. Fewer trial runs in quad, a shorter window after the bias
+       fix, no idle lead before the search. The extracted core's fingers are merged into one
+       device each.
+     - The README's CPU table from the named sign-off run.
+   * - 10. The inductance is set in two places
+     - The inductor model held 1.0 nH and the top level overrode it with 1.0006 nH, so a model
+       reading the inductor block would be 0.03% high, and a slip planted in one place would move
+       only model or transistors.
+     - Serious
+     - The value is defined once, in the inductor model.
+     - Every bench includes the same inductor model. The model fault comes with the model.
+   * - 11. Window phase decides the code where none is placed
+     - Where the nearest codes sit at -0.13% and +0.66%, the counts read 241 or 242 and 239 or 240,
+       and 13% of window phases tie to the far code. A placement set on the schematic is moved by
+       10 fF of extraction a node.
+     - Serious
+     - The inductor is placed again on the extracted core at tt. The model will give the code for
+       each window phase.
+     - ``search`` bench on the extracted core. The model's rows are not built yet.
+   * - 12. The logic bench would read tables that another bench writes
+     - A model bench writing tables into ``build/`` for the logic bench makes a race in CI, and the
+       model fault's rerun rewrites them.
+     - Serious
+     - The logic bench will build its own cases in ``tests/cases/``.
+     - Not built yet: the logic bench is on the pending list.
+   * - 13. The tails overshoot after enable
+     - At tt the tank amplitude is 1.096 V 5 to 10 ns after enable and 0.934 V at 55 to 60 ns, and
+       the frequency moves 0.24% over that time. The tail lines jump 45 mV at enable and recover
+       in about 12 ns.
+     - Moderate
+     - A 1 mA diode with 100 ohm line resistors takes the tails' channel charge out fast, and the
+       divider line has its own diode so that its kick stays off the reference.
+     - The settling runs recorded in the design notes, and the quad bench's shorter window.
+   * - 14. No DC operating point at ss_cold
+     - Every quad run at ss_cold failed gmin and source stepping and started from a transient
+       operating point.
+     - Moderate
+     - Nodes of disabled blocks are held only by the leakage of off devices. A 1 Tohm shunt on
+       every node in the simulator options gives gmin stepping a path.
+     - Every bench's log at every corner in the sign-off run.
+   * - 15. A symmetry aid sits inside a product cell
+     - ``cml_latch`` carried 0.5 fF more wire load on one output so that a simulated divider left
+       its balance point.
+     - Minor
+     - The cell is symmetric, and the benches start the dividers.
+     - ``range`` (divider ratio at both codes) and ``quad``.
