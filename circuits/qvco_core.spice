@@ -32,8 +32,8 @@ xrcq1 ip gip vss rppd w=1u l=4.4u b=0
 xrcq2 in gin vss rppd w=1u l=4.4u b=0    ; twin of xrci1
 
 * FIXED TANK CAPACITANCE
-xcfi ip in cap_cmim w=18.1u l=18.1u           ; sets the top of the range with the bank at code 0
-xcfq qp qn cap_cmim w=18.1u l=18.1u    ; twin of xcfi
+xcfi ip in cap_cmim w=16.5u l=16.5u           ; sets the top of the range with the bank at code 0, extracted
+xcfq qp qn cap_cmim w=16.5u l=16.5u    ; twin of xcfi
 
 * BANKS
 xbanki ip in b0 b1 b2 b3 b4 vdd vss cap_bank    ; 5-bit bank, 25 fF LSB a side
