@@ -138,8 +138,119 @@ frequency.
 Operating point by transient fallback
 -------------------------------------
 
-In the sign-off run, the quad, startup and range benches found their operating point only through
-ngspice's transient fallback, which signoff reports as a note. These benches start with en low, so
-the pair and tail nodes of every disabled block are held only by off devices. The search bench,
-under trapezoidal integration with KLU, did not show it. The rows met either way, but a node may
-start unsettled. The cause is not yet confirmed and this stays open.
+In the first sign-off run, every bench at ss_cold found its operating point only through
+ngspice's transient fallback, after gmin and source stepping failed. A DC run of the whole IP with
+en low at ss_cold failed the same way in 7 s, and passed with the divider latches and their twin
+removed, or with a shunt of 1 Tohm (``rshunt=1e12``) on every node. Comparing shunts of 100 Gohm
+and 1 Tohm showed which nodes have no DC path of their own while the IP is disabled: the clock
+bias of every latch (the gates of its PMOS copy and of its clock pair, which move by 40 to 60 mV),
+the mirror of cml2cmos, and the source nodes of both core pairs and both coupling pairs (about
+0.9 V, set by the leakage of the pair against its off switch). These are set by leakage in the
+picoampere range at -40 C, and every one of them is driven again within a nanosecond of enable.
+
+We treat this as a matter of the simulator and add ``rshunt=1e12`` to the simulator options of
+both configurations. At 1.3 V the shunt carries 1.3 pA, far below any current in the IP, and its
+noise is below the tank's by five orders of magnitude.
+
+Tail lines settled slowly after enable
+--------------------------------------
+
+Enabling moves every core and buffer tail from triode to saturation and hands its channel charge
+back to the gate lines, which jumped by about 45 mV. The 200 uA line diode took it out with a time
+constant of about 12 ns, and the frequency at code 14 read 0.12% low 15 ns after enable and was
+still 0.02% low at 40 ns (schematic, tt, 200 ns run under trapezoidal integration with a 4 ps step
+limit).
+
+A 1 mA line diode (40 mirror units, through a 1:20 PMOS mirror) and 100 ohm line resistors took
+the main part out in a few nanoseconds, but a slower part remained, 0.013% high at 30 ns. It came
+from the divider line, which was fed from the reference diode through 10 kohm. The latches' kick
+at enable pulled the reference node itself, and with it the copy that feeds the core mirror. The
+divider line now has a diode of its own, fed by a second PMOS copy and standing on its own replica
+switch, so the reference does not move at all.
+
+With both changes the frequency stays within 0.01% of its value at 200 ns from 15 ns after
+enable (20-cycle windows, schematic, code 14, 200 ns runs under trapezoidal integration with a
+4 ps step limit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - After enable
+     - 5 ns
+     - 10 ns
+     - 15 ns
+     - 20 ns
+     - 30 ns
+     - 60 ns
+   * - tt, error from the 200 ns value
+     - -0.087%
+     - -0.026%
+     - -0.0087%
+     - -0.0034%
+     - -0.0010%
+     - -0.0004%
+   * - ss_cold
+     - -0.039%
+     - -0.011%
+     - -0.0035%
+     - -0.0016%
+     - -0.0008%
+     - -0.0005%
+
+The settling decks were made while designing and are not kept in the repository. The diodes
+cost 0.85 mA.
+
+Extracted core far below the schematic
+--------------------------------------
+
+The first extraction of the drawn core put code 14 6.1% below the schematic in the core's own
+bench at tt, and the range bench on the extracted core gave 3.964 GHz at code 0 at ss_hot, under
+the 4.16 GHz row. The straps, the pair wiring and the bank's own switch and plate wiring add about
+110 fF across each tank, and the bank adds more at code 0 (switches off) than at code 31. The wire
+loads that stood in for the layout on the schematic were 20 fF a node.
+
+The fixed tank capacitor went from 18.1 um to 16.5 um a side (494 fF to about 410 fF). On the
+extracted core with the schematic buffers and divider, code 0 then runs at 4.194 GHz at ss_hot
+and code 31 at 3.686 GHz at ff_hot (range bench, before the bench changes below). The balance plate
+under each p strap was retuned to the smaller capacitor, which leaves the four tank nodes within
+0.13 fF of each other to vss.
+
+Phase error of the first extracted core
+---------------------------------------
+
+The first drawn core gave 1.75 degrees of phase error in its own bench at tt, against 0.00002
+degree on the schematic. The four coupling gate lines ran side by side through one channel, and
+the I coupling lines (gqp, gqn) coupled to the Q coupling lines (gip, gin) with a differential
+capacitance of 8.9 fF, against about 66 fF on each gate node. That fed each phase into the other's
+coupling path. The tank nodes also coupled 0.55 fF more to one line of a pair than to the other.
+
+The channel now holds the gq pair and the gi pair on their own Metal4 tracks with vss shields
+between, above and below, and every line spans the channel, so each drop of one pair crosses both
+lines of the other. Metal5 vss plates cover the resistor drops under the straps. The coupling
+devices themselves put 0.27 fF more from each tank node onto the gate of its own device, and a
+short Metal5 tab from each strap over the twin line makes up the difference. The differential
+coupling between the pairs is now below 0.01 fF, and the core bench gives 0.011 degree at worst
+over tt, ss_cold and ff_hot.
+
+Extracted core four times slower
+--------------------------------
+
+Magic extracts every finger as its own device, so the drawn core has 480 transistors where its
+schematic has 86, and the core bench took 246 s of CPU against 38 s on the schematic. We merge the
+fingers again (``layout/merge_fingers.py``): fingers with the same nets, model, width and length
+become one device with ``m`` set to their count and their mean junction areas and perimeters. The
+core bench then takes 71 s and gives the same phase error to six digits. An earlier version merged
+them into one device with ``ng`` fingers and the summed areas, and read 2% high in frequency,
+because the device model takes given junction areas per finger once ``ng`` is above one. The kit
+scales mismatch with ``m`` times the area, so a merged device draws its mismatch as one device of
+the whole area, as the schematic does.
+
+Planted layout fault too small
+------------------------------
+
+The first layout fault left out the balance plate of the Q half, which takes about 2.4 fF off qp.
+The core bench read 0.39 degree at tt, inside the 1 degree row, so the fault was not caught. A
+capacitor added to the extracted netlist showed what it takes: 6 fF on qp gave 0.93
+degree, and 5 fF on each Q coupling gate line 0.84 degree. The planted fault now draws the Q
+half's straps 8 um wide against 6 um, which the core bench reads as 0.99 to 1.05 degrees over its
+three corners.
