@@ -302,8 +302,8 @@ def measure_range(record, options):
 
     # Divider
     rising, _ = crossings(time, divider, 0.5 * options.vdd, HYSTERESIS * options.vdd)
-    if rising.size - 1 < MIN_DIVIDER_PERIODS:
-        raise MeasureError(f"too few divider periods: {max(rising.size - 1, 0)} in the window, need {MIN_DIVIDER_PERIODS}")
+    if rising.size - 1 < options.min_periods:
+        raise MeasureError(f"too few divider periods: {max(rising.size - 1, 0)} in the window, need {options.min_periods}")
     divider_period = (rising[-1] - rising[0]) / (rising.size - 1)
 
     # The VCO is timed over the divider's own span, so a frequency still settling in the
@@ -421,10 +421,13 @@ def build_parser():
     span = bench("range",
                  "VCO frequency and divider ratio in the window. f_ghz is from the mean period of the "
                  "tank I signal. div_ratio is the mean period between rising crossings of the divider "
-                 "output at vdd/2 over the mean VCO period, and at least 30 divider periods are needed.")
+                 "output at vdd/2 over the mean VCO period, and at least --min-periods divider periods "
+                 "are needed.")
     tank(span, None)
     span.add_argument("--div", required=True, metavar="COL", help="divider output column (CMOS levels)")
     span.add_argument("--vdd", type=spice_number, required=True, metavar="V", help="supply voltage in V")
+    span.add_argument("--min-periods", type=int, default=MIN_DIVIDER_PERIODS, metavar="N",
+                      help=f"fewest divider periods in the window (default {MIN_DIVIDER_PERIODS})")
     span.add_argument("--code", type=int, metavar="N",
                       help="bank code of the record, printed as f_codeN_ghz and div_ratio_codeN")
     window(span)

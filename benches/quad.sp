@@ -5,78 +5,143 @@
 .include $ROOT/circuits/numqlo.spice
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/drive.spice
-.param code=16
+.param code=14
 
 .control
 set wr_singlescale
 set wr_vecnames
-let ftarget = 3.96e9
-let freq = vector(32)*0
-let code = 0
-let bit = 16
-let runs = 0
+
+* SEARCH STATE
+* Every vector that the loop keeps is made here, in the constant plot, so that it outlives the
+* plot of each trial. The first trial is code 14, the typical choice on the schematic.
+let target = 3.96e9
+let start = 14
+let lower = start
+let upper = start + 1
+let flower = 0
+let fupper = 0
+let haslower = 0
+let hasupper = 0
+let trial = start
+let ftrial = 0
+let newlower = 0
+let chosen = -1
+let steps = 0
+let runtrial = 0
+set lowerplot = none
+set upperplot = none
 
 * SEARCH BY TRANSISTOR FREQUENCY
-* Each trial is a short transient. The search keeps the largest code still at or above
-* the target, then looks at its neighbour and takes the nearer of the two.
-while runs < 8
-  if bit >= 1
-    let trial = code + bit
+* Every trial is the whole measurement and its plot is kept, so the chosen code needs no second
+* run. A pair of neighbouring codes moves until it brackets the target, by one code while only
+* one side is known and by the bank's law (1/f^2 linear in code) once both are. Each trial is
+* measured from 16 ns, 15.4 ns after enable, and its 6.5 ns hold about 25 cycles of each edge.
+while steps < 12
+  let steps = steps + 1
+  let runtrial = 0
+
+  if haslower = 1 & flower < target
+    if lower = 0
+      let chosen = 0
+      break
+    end
+    let newlower = lower - 1
+    if hasupper = 1
+      let newlower = floor(lower + (1/target^2 - 1/flower^2)/(1/fupper^2 - 1/flower^2))
+      let newlower = max(min(newlower, lower - 1), 0)
+    end
   else
-    if freq[code] = 0
-      let trial = code
-    else
-      if code < 31
-        if freq[code+1] = 0
-          let trial = code + 1
-        else
-          break
-        end
-      else
+    if hasupper = 1 & fupper >= target
+      if upper = 31
+        let chosen = 31
         break
       end
+      let newlower = lower + 1
+      if haslower = 1
+        let newlower = floor(lower + (1/target^2 - 1/flower^2)/(1/fupper^2 - 1/flower^2))
+        let newlower = min(max(newlower, lower + 1), 30)
+      end
+    else
+      if haslower = 1 & hasupper = 1
+        let chosen = lower
+        if abs(fupper - target) < abs(flower - target)
+          let chosen = upper
+        end
+        break
+      end
+      let runtrial = 1
     end
   end
-  alterparam code = $&trial
-  reset
-  save v(xdut.ip) v(xdut.in)
-  tran 1p 14n 0 2p
-  let vi = v(xdut.ip) - v(xdut.in)
-  let ta = 0
-  let tb = 0
-  meas tran ta when vi=0 rise=1 td=6n
-  meas tran tb when vi=0 rise=21 td=6n
-  if tb <= ta
-    echo "quad: no oscillation at code $&trial"
-    quit 1
-  end
-  let ftrial = 20/(tb - ta)
-  let freq[trial] = ftrial
-  echo "trial code $&trial at $&ftrial Hz"
-  if bit >= 1
-    if freq[trial] >= ftarget
-      let code = trial
-    end
-    let bit = floor(bit/2)
-  end
-  let runs = runs + 1
-  destroy all
-end
-if code < 31
-  if abs(freq[code+1] - ftarget) < abs(freq[code] - ftarget)
-    let code = code + 1
-  end
-end
-echo "code = $&code"
 
-* MEASUREMENT AT THE SEARCHED CODE
-alterparam code = $&code
-reset
-save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vdd) i(vsupref) v(vdd) v(supref)
-save v(xdut.xcore.ti) v(xdut.xcore.tq) v(xdut.xcore.tci) v(xdut.xcore.gqp) v(xdut.xcore.xbanki.xa4) v(xdut.xcore.xbanki.g4) v(xdut.xcore.xbanki.xa0) v(xdut.xcore.xbanki.xb0) v(xdut.xcore.xbanki.g0) v(xdut.xbufi.tail)
-tran 1p 60n 0 2p
+  * MOVE THE PAIR
+  if runtrial = 0
+    if newlower = lower - 1
+      set upperplot = "$lowerplot"
+      let fupper = flower
+      let hasupper = haslower
+      let haslower = 0
+    else
+      if newlower = lower + 1
+        set lowerplot = "$upperplot"
+        let flower = fupper
+        let haslower = hasupper
+        let hasupper = 0
+      else
+        let haslower = 0
+        let hasupper = 0
+      end
+    end
+    let lower = newlower
+    let upper = newlower + 1
+  end
+
+  * TRIAL
+  if runtrial = 1
+    let trial = lower
+    if haslower = 1
+      let trial = upper
+    end
+    alterparam code = $&trial
+    reset
+    save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vdd) i(vsupref) v(vdd) v(supref)
+    save v(xdut.xcore.ti) v(xdut.xcore.tq) v(xdut.xcore.tci) v(xdut.xcore.gqp) v(xdut.xcore.xbanki.xa4) v(xdut.xcore.xbanki.g4) v(xdut.xcore.xbanki.xa0) v(xdut.xcore.xbanki.xb0) v(xdut.xcore.xbanki.g0) v(xdut.xbufi.tail)
+    tran 1p 22.5n 0 4p
+    let vi = v(xdut.ip) - v(xdut.in)
+    let ta = 0
+    let tb = 0
+    meas tran ta when vi=0 rise=1 td=16n
+    meas tran tb when vi=0 rise=21 td=16n
+    if tb <= ta
+      echo "quad: no oscillation at code $&trial"
+      quit 1
+    end
+    let ftrial = 20/(tb - ta)
+    echo "trial code $&trial at $&ftrial Hz"
+    if trial = lower
+      let flower = ftrial
+      let haslower = 1
+      set lowerplot = $curplot
+    else
+      let fupper = ftrial
+      let hasupper = 1
+      set upperplot = $curplot
+    end
+  end
+end
+if chosen < 0
+  echo "quad: no code brackets the target after $&steps steps"
+  quit 1
+end
+echo "code = $&chosen"
+
+* MEASUREMENT AT THE CHOSEN CODE
+if chosen = lower
+  setplot $lowerplot
+else
+  setplot $upperplot
+end
 let supply = -(v(vdd)*i(vdd) + v(supref)*i(vsupref))
-meas tran psupply avg supply from=40n to=60n
+meas tran psupply avg supply from=16n to=22.5n
 let power_mw = 1e3*psupply
 print power_mw
 

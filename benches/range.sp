@@ -12,11 +12,13 @@ set wr_singlescale
 set wr_vecnames
 
 * CODE 0, WITH DEVICE STRESS
+* Each run keeps 21 periods of the divider output after 8 ns at the slowest corner, one more than the
+* measure needs.
 alterparam code = 0
 reset
 save v(xdut.ip) v(xdut.in) v(div_out) v(out_in) v(xdut.qp) v(xdut.qn)
 save v(xdut.xcore.ti) v(xdut.xcore.tq) v(xdut.xcore.tci) v(xdut.xcore.gqp) v(xdut.xcore.xbanki.xa4) v(xdut.xcore.xbanki.g4) v(xdut.xcore.xbanki.xa0) v(xdut.xcore.xbanki.xb0) v(xdut.xcore.xbanki.g0) v(xdut.xbufi.tail)
-tran 1p 50n 0 2p
+tran 1p 29n 0 4p
 wrdata range_code0.dat v(xdut.ip) v(xdut.in) v(div_out)
 wrdata stress.dat v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(out_in) v(xdut.xcore.ti) v(xdut.xcore.tq) v(xdut.xcore.tci) v(xdut.xcore.gqp) v(xdut.xcore.xbanki.xa4) v(xdut.xcore.xbanki.g4) v(xdut.xcore.xbanki.xa0) v(xdut.xcore.xbanki.xb0) v(xdut.xcore.xbanki.g0) v(xdut.xbufi.tail)
 destroy all
@@ -25,7 +27,7 @@ destroy all
 alterparam code = 31
 reset
 save v(xdut.ip) v(xdut.in) v(div_out)
-tran 1p 50n 0 2p
+tran 1p 35n 0 4p
 wrdata range_code31.dat v(xdut.ip) v(xdut.in) v(div_out)
 .endc
 .end

@@ -6,14 +6,26 @@
 .include $ROOT/benches/harness.spice
 
 * CONTROL SOURCES
-* Reset is released before the VCO is enabled, as at a chip's power-up.
-vrst rstsrc 0 pwl(0 0 10n 0 10.2n {vdd})
+* Reset is released just before the VCO is enabled, as at a chip's power-up. The logic
+* synchronises en and waits two reference cycles, so no idle time is needed ahead of it.
+vrst rstsrc 0 pwl(0 0 0.5n 0 0.6n {vdd})
 rrstlead rstsrc rst_n 100
-ven ensrc 0 pwl(0 0 50n 0 50.1n {vdd})
+ven ensrc 0 pwl(0 0 1n 0 1.1n {vdd})
 renlead ensrc en 100
 vref refsrc 0 pulse(0 {vdd} 3n 100p 100p 7.476n 15.1515n)
 rreflead2 refsrc ref_clk 50
 cref ref_clk 0 20f
+
+* KICK
+* The transient is noiseless, so a 0.1 ns current pulse into one tank node starts the oscillator.
+ikick 0 xdut.ip pulse(0 200u 1.2n 20p 20p 100p 1)
+
+* DIVIDER START
+* The latches are symmetric, so each divider stage gets a 2 ns offset current that leaves no load behind.
+ikickdiv1 0 xdut.xdiv.q1p pulse(0 50u 1.5n 1n 1n 2n 1)
+ikickdiv2 0 xdut.xdiv.q3p pulse(0 50u 1.5n 1n 1n 2n 1)
+ikickdummy1 0 xdut.xdummy.q1p pulse(0 50u 1.5n 1n 1n 2n 1)
+ikickdummy2 0 xdut.xdummy.q3p pulse(0 50u 1.5n 1n 1n 2n 1)
 
 * BRIDGES
 * XSPICE bridges default to 1 ns of delay, which swallows a 1 GHz clock.
@@ -33,12 +45,6 @@ acosim [ref_d div_d rst_d en_d]
 + [done_d c4_d c3_d c2_d c1_d c0_d n8_d n7_d n6_d n5_d n4_d n3_d n2_d n1_d n0_d]
 + bank_search_logic
 .model bank_search_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bank_search_cosim.vvp"] delay=10p
-
-* SIMULATOR
-* Trapezoidal integration at reltol 1e-3 runs this 2 us transient 2.4 times faster than gear at
-* 1e-4. With its 4 ps step limit it read the tank frequency within 0.01% of gear with the 2 ps
-* limit of the quad bench (code 14, tt, 100 ns runs).
-.options method=trap reltol=1e-3 klu
 
 .control
 save v(xdut.ip) v(xdut.in) v(done) v(c4) v(c3) v(c2) v(c1) v(c0) v(vdd)

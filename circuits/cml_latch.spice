@@ -35,8 +35,7 @@ xm13 sw en vss vss sg13_lv_nmos w=24u l=0.13u ng=24 ; enable switch, 24 units of
 
 * WIRING
 xc1 qp vss cparasitic c=3f ; output route
-xc2 qn vss cparasitic c=3.5f ; output route
-* The extra 0.5 fF on qn breaks the exact symmetry of a simulated divider at start-up. Mismatch does this in silicon.
+xc2 qn vss cparasitic c=3f ; output route
 xc3 cp vss cparasitic c=3f ; capacitor bottom plate
 xc4 cn vss cparasitic c=3f ; capacitor bottom plate
 xc5 track vss cparasitic c=1f ; internal node
