@@ -7,9 +7,9 @@
 .param nsigma=1u first=0 second=1
 
 * ENABLES
-* Three enables at code 0, then three at code 31. Each is 25 ns on and 10 ns off. The tank
-* rings down by about 12.5 dB/ns once disabled (10.8 dB/ns from the inductor loss alone), so it
-* falls by more than 100 dB in the off time and every start grows from noise.
+* Three enables at code 0, then three at code 31. Each is 25 ns on and 10 ns off. Once disabled
+* the tank rings down by 12 dB/ns or more (10.8 dB/ns from the inductor loss alone), so it falls
+* by more than 100 dB in the off time and every start grows from noise.
 ven ensrc 0 pwl(0 0 1n 0 1.1n {vdd} 26n {vdd} 26.1n 0 36n 0 36.1n {vdd} 61n {vdd} 61.1n 0
 + 71n 0 71.1n {vdd} 96n {vdd} 96.1n 0 106n 0 106.1n {vdd} 131n {vdd} 131.1n 0
 + 141n 0 141.1n {vdd} 166n {vdd} 166.1n 0 176n 0 176.1n {vdd} 201n {vdd})
