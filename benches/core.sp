@@ -58,7 +58,7 @@ ikick 0 ip pulse(0 200u 0.1n 20p 20p 100p 1)
 set wr_singlescale
 set wr_vecnames
 save v(ip) v(in) v(qp) v(qn)
-tran 1p 25n 0 2p
+tran 1p 25n 0 4p
 wrdata core.dat v(ip) v(in) v(qp) v(qn)
 .endc
 .end
