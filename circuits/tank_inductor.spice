@@ -1,5 +1,5 @@
 .subckt tank_inductor a b
-.param lval=1.0006n
+.param lval=0.9911n
 .param qval=10
 .param fq=3.96e9
 * Lumped model of one tank half: series R gives Q = qval at fq.
