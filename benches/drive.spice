@@ -1,7 +1,3 @@
-* ENABLE
-ven ensrc 0 pwl(0 0 0.5n 0 0.6n {vdd})
-renlead ensrc en 100
-
 * BANK CODE
 vb0 b0src 0 {vdd*(floor(code/1)-2*floor(code/2))}
 vb1 b1src 0 {vdd*(floor(code/2)-2*floor(code/4))}

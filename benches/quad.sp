@@ -5,7 +5,13 @@
 .include $ROOT/circuits/numqlo.spice
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/drive.spice
-.param code=14
+.param code=13
+
+* ENABLE
+* The IP is enabled at the operating point, so the bias lines start settled. Start-up after
+* en is the start-up bench's, and the tank kick and divider offsets below start the run.
+ven ensrc 0 {vdd}
+renlead ensrc en 100
 
 .control
 set wr_singlescale
@@ -13,9 +19,9 @@ set wr_vecnames
 
 * SEARCH STATE
 * Every vector that the loop keeps is made here, in the constant plot, so that it outlives the
-* plot of each trial. The first trial is code 14, the typical choice on the schematic.
+* plot of each trial. The first trial is code 13, the code placed at tt.
 let target = 3.96e9
-let start = 14
+let start = 13
 let lower = start
 let upper = start + 1
 let flower = 0
@@ -35,7 +41,7 @@ set upperplot = none
 * Every trial is the whole measurement and its plot is kept, so the chosen code needs no second
 * run. A pair of neighbouring codes moves until it brackets the target, by one code while only
 * one side is known and by the bank's law (1/f^2 linear in code) once both are. Each trial is
-* measured from 16 ns, 15.4 ns after enable, and its 6.5 ns hold about 25 cycles of each edge.
+* measured from 7 ns, when the kicked tank is settled, and its 6.5 ns hold about 25 cycles of each edge.
 while steps < 12
   let steps = steps + 1
   let runtrial = 0
@@ -105,12 +111,12 @@ while steps < 12
     reset
     save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vdd) i(vsupref) v(vdd) v(supref)
     save v(xdut.xcore.ti) v(xdut.xcore.tq) v(xdut.xcore.tci) v(xdut.xcore.gqp) v(xdut.xcore.xbanki_xa4) v(xdut.xcore.xbanki_g4) v(xdut.xcore.xbanki_xa0) v(xdut.xcore.xbanki_xb0) v(xdut.xcore.xbanki_g0) v(xdut.xbufi.tail)
-    tran 1p 22.5n 0 4p
+    tran 1p 13.5n 0 4p
     let vi = v(xdut.ip) - v(xdut.in)
     let ta = 0
     let tb = 0
-    meas tran ta when vi=0 rise=1 td=16n
-    meas tran tb when vi=0 rise=21 td=16n
+    meas tran ta when vi=0 rise=1 td=7n
+    meas tran tb when vi=0 rise=21 td=7n
     if tb <= ta
       echo "quad: no oscillation at code $&trial"
       quit 1
@@ -141,7 +147,7 @@ else
   setplot $upperplot
 end
 let supply = -(v(vdd)*i(vdd) + v(supref)*i(vsupref))
-meas tran psupply avg supply from=16n to=22.5n
+meas tran psupply avg supply from=7n to=13.5n
 let power_mw = 1e3*psupply
 print power_mw
 

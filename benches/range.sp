@@ -7,6 +7,10 @@
 .include $ROOT/benches/drive.spice
 .param code=0
 
+* ENABLE
+ven ensrc 0 pwl(0 0 0.5n 0 0.6n {vdd})
+renlead ensrc en 100
+
 .control
 set wr_singlescale
 set wr_vecnames
