@@ -35,7 +35,7 @@ with less channel charge. With the core diode at 50 uA and 1 kohm lines, the lin
 time constant of about 70 ns after enable and the VCO drifted up by 0.22% over 300 ns (code 14,
 tt). The first counts of the search see that drift. The core diode now takes 200 uA through a 1:4
 PMOS mirror and the lines have 250 ohm, so the same run settles within 60 ns and drifts 0.1% from
-15 ns on. The quad bench measures from 40 to 60 ns after enable.
+15 ns on. This was still too slow (see the tail lines below).
 
 Range too high and too wide
 ---------------------------
@@ -80,8 +80,10 @@ clock pair sits directly on the enable switch, mirroring the replica (0.6 mA at 
 Other latch and buffer fixes
 ----------------------------
 
-- A perfectly symmetric divider stayed at its metastable balance in simulation. We put 0.5 fF more
-  wire load on one latch output, which mismatch does in silicon.
+- A perfectly symmetric divider stayed at its metastable balance in simulation. A 0.5 fF load on
+  one latch output started it, but left an asymmetry in the product cell. The latch is now
+  symmetric, and every bench injects a 2 ns offset current of 50 uA into one output of each
+  divider stage, which leaves no load behind.
 - Tails drawn with 10 um fingers ran 19% above the current of the 2 um bias unit. Every tail now
   uses the unit's finger width.
 - At ss_hot, 4.7 GHz and 0.35 V of tank swing, the second stage failed with 780 ohm latch loads,
@@ -119,21 +121,57 @@ Co-simulated search too slow
 The first search bench ran the whole IP with the logic under gear integration at reltol 1e-4 and a
 4 ps step limit. It reached 1.7 s of CPU per ns of transient (about 57 minutes for 2.06 us) and
 hit its time-out. The co-simulation adds about 60% per ns over the plain decks, because its bridge
-thresholds and events cut the time step at every divider edge. KLU alone saved 15%. Trapezoidal
-integration at reltol 1e-3 with KLU ran 2.4 times faster, so the search bench uses it, and its
-transient pauses when done rises and runs only 30 ns more. The search at tt then took 22 minutes
-of CPU.
+thresholds and events cut the time step at every divider edge. Trapezoidal integration at reltol
+1e-3 ran 2.4 times faster, and the transient pauses when done rises and runs only 30 ns more.
+
+The search still cannot reach 20 CPU-minutes. It now starts 1 ns after reset with no idle lead,
+but the logic needs about 1.6 us to finish, and at the 4 ps step limit that the accuracy rule
+allows (see below) this is about 400,000 time points and 1.3 million iterations, one step a
+point. The time per iteration then sets the CPU time (see the README).
 
 Integration error in the tank frequency
 ---------------------------------------
 
 Gear integration with a 4 ps step limit read the tank frequency 0.32% low against runs with a 1 ps
-limit, where gear and trapezoidal agreed within 0.02% (code 14, tt, settled, 100 ns runs). A 2 ps
-limit under gear and a 4 ps limit under trapezoidal both read 0.08% low and agreed within 0.01%.
-The quad and range benches now use gear with a 2 ps limit, the search uses trapezoidal with 4 ps,
-and the inductor was set on these figures (1.0006 nH a side, code 14 placed 0.10% above 3960 MHz
-at tt). The start-up bench keeps a 5 ps limit, because it judges amplitude and direction, not
-frequency.
+limit. We now use one setting in every bench that measures frequency (quad, range, search and the
+core bench): trapezoidal integration at reltol 1e-3 with a 4 ps step limit and the sparse solver.
+It was chosen against gear at reltol 1e-4 with a 1 ps limit, on the whole IP at code 14 and tt
+(schematic, 100 ns runs, old latch), by the rule of 0.1% in frequency and 0.05 degree in phase:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Frequency, 60 to 100 ns
+     - Frequency, 20 to 40 ns
+     - Phase error, buffers
+     - CPU
+     - Time points
+   * - Gear, 1 ps (reference)
+     - 3.96662 GHz
+     - 3.96455 GHz
+     - 0.00055 degree
+     - 865 s
+     - 100,026
+   * - Trapezoidal, 4 ps
+     - -0.063%
+     - -0.063%
+     - 0.00053 degree
+     - 139 s
+     - 25,040
+   * - Gear, 8 ps, order 4
+     - -1.24%
+     -
+     - 0.00056 degree
+     - 102 s
+     -
+
+KLU gave the same figures as the sparse solver and saved only about 5% of a run, and it breaks
+``.noise``, so it is not used. The trapezoidal error grows with the square of the step, so 5 ps
+would come to about 0.1% and was not taken. The start-up bench judges amplitude and direction,
+not frequency, and keeps a 10 ps limit with its noise held for 100 ps. Against 5 ps it read the
+90% times 0.02 to 0.18 ns later at ss_hot. The check decks were made while designing and are not
+kept in the repository.
 
 Operating point by transient fallback
 -------------------------------------
@@ -149,7 +187,8 @@ the mirror of cml2cmos, and the source nodes of both core pairs and both couplin
 picoampere range at -40 C, and every one of them is driven again within a nanosecond of enable.
 
 We treat this as a matter of the simulator and add ``rshunt=1e12`` to the simulator options of
-both configurations. At 1.3 V the shunt carries 1.3 pA, far below any current in the IP, and its
+both configurations. With it the operating point converges directly. Trapezoidal integration at
+reltol 1e-3 alone also let dynamic gmin stepping converge, but we keep the shunt. At 1.3 V the shunt carries 1.3 pA, far below any current in the IP, and its
 noise is below the tank's by five orders of magnitude.
 
 Tail lines settled slowly after enable
@@ -254,3 +293,23 @@ capacitor added to the extracted netlist showed what it takes: 6 fF on qp gave 0
 degree, and 5 fF on each Q coupling gate line 0.84 degree. The planted fault now draws the Q
 half's straps 8 um wide against 6 um, which the core bench reads as 0.99 to 1.05 degrees over its
 three corners.
+
+Quad bench cost and window
+--------------------------
+
+The first quad bench ran up to eight short trial transients and then 60 ns at the chosen code,
+measured from 40 to 60 ns after enable, and took 5 to 10 minutes a run. Its 30 mismatch samples
+made most of the sign-off's cost. Every trial is now the whole measurement and its waveforms are
+kept, so the chosen code needs no second run. The first trial is the code placed at tt, the next
+its neighbour on the side that the first points to, and once a pair is known that does not
+bracket 3960 MHz the search jumps by the bank's law (1/f squared linear in code). It picks the
+nearer of the two codes that bracket 3960 MHz, in two trials at tt and four at the other corners.
+
+The IP is enabled at the operating point in this bench, so the bias lines start settled, and a
+tank kick and the divider offsets start the run. The kicked core settles within 0.003% in
+frequency by 5.5 ns (core bench, extracted, tt), and the window runs from 7 to 13.5 ns, about 25
+cycles of each edge. A quad run at tt then takes about 60 s of CPU on the extracted core against
+122 s with the enable at 0.6 ns and the window from 16 to 22.5 ns. Frequency moved by 0.005% and
+phase error by 0.0006 degree between the two. Power read 2.6% higher with the IP enabled at the
+operating point, because the divider line was still settling 16 ns after enable. Start-up after
+enable is judged by the start-up bench.
