@@ -8,7 +8,10 @@
 .param code=0
 
 * ENABLE
-ven ensrc 0 pwl(0 0 0.5n 0 0.6n {vdd})
+* The IP is enabled at the operating point, as in the quad bench. After an enable the divider
+* line takes about 15 ns at ss_cold to recover from the divider's own kick before the first
+* stage toggles at code 0, which the search's wait of two reference cycles covers.
+ven ensrc 0 {vdd}
 renlead ensrc en 100
 
 .control
@@ -16,13 +19,14 @@ set wr_singlescale
 set wr_vecnames
 
 * CODE 0, WITH DEVICE STRESS
-* Each run keeps 21 periods of the divider output after 8 ns at the slowest corner, one more than the
-* measure needs.
+* The divider is measured from 14 ns, because at ss_hot and code 31 its first stage starts toggling
+* only about 12 ns after the kick. Each run keeps 21 periods of the divider output after that at the
+* slowest corner, one more than the measure needs.
 alterparam code = 0
 reset
 save v(xdut.ip) v(xdut.in) v(div_out) v(out_in) v(xdut.qp) v(xdut.qn)
 save v(xdut.xcore.ti) v(xdut.xcore.tq) v(xdut.xcore.tci) v(xdut.xcore.gqp) v(xdut.xcore.xbanki_xa4) v(xdut.xcore.xbanki_g4) v(xdut.xcore.xbanki_xa0) v(xdut.xcore.xbanki_xb0) v(xdut.xcore.xbanki_g0) v(xdut.xbufi.tail)
-tran 1p 29n 0 4p
+tran 1p 36n 0 4p
 wrdata range_code0.dat v(xdut.ip) v(xdut.in) v(div_out)
 wrdata stress.dat v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(out_in) v(xdut.xcore.ti) v(xdut.xcore.tq) v(xdut.xcore.tci) v(xdut.xcore.gqp) v(xdut.xcore.xbanki_xa4) v(xdut.xcore.xbanki_g4) v(xdut.xcore.xbanki_xa0) v(xdut.xcore.xbanki_xb0) v(xdut.xcore.xbanki_g0) v(xdut.xbufi.tail)
 destroy all
@@ -31,7 +35,7 @@ destroy all
 alterparam code = 31
 reset
 save v(xdut.ip) v(xdut.in) v(div_out)
-tran 1p 35n 0 4p
+tran 1p 41n 0 4p
 wrdata range_code31.dat v(xdut.ip) v(xdut.in) v(div_out)
 .endc
 .end

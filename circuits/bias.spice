@@ -26,10 +26,10 @@ xcbuf nb_buf vss cap_cmim w=57.7u l=57.7u         ; 5p, the two buffer tails tak
 * DIVIDER LINE
 * The latches have their switches under the mirror units, so this diode stands on a replica
 * switch. It has its own PMOS copy, so the divider's kick at enable stays off iref and the core.
-xpdiv ndiv pdiode vdd vdd sg13_lv_pmos w=8u l=1u ng=2      ; 1:1, 50 uA
-xddiv ndiv ndiv srcdiv vss sg13_lv_nmos w=4u l=1u           ; two units
-xdivrep srcdiv vdd vss vss sg13_lv_nmos w=2u l=0.13u       ; two unit switches, always on
-xrdiv ndiv nb_div vss rppd w=0.5u l=20u b=0       ; 10k
+xpdiv ndiv pdiode vdd vdd sg13_lv_pmos w=16u l=1u ng=4     ; 1:2, 100 uA
+xddiv ndiv ndiv srcdiv vss sg13_lv_nmos w=8u l=1u ng=2      ; four units
+xdivrep srcdiv vdd vss vss sg13_lv_nmos w=4u l=0.13u       ; four unit switches, always on
+xrdiv ndiv nb_div vss rppd w=0.5u l=5u b=0        ; 2.6k
 xcdiv nb_div vss cap_cmim w=22.4u l=22.4u         ; 750f
 
 .ends bias
