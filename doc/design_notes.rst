@@ -109,11 +109,13 @@ Changes to the planned ports and blocks
 Start-up at ss_hot over its budget
 ----------------------------------
 
-The start-up budget of the plan is 12 ns to 90% amplitude. At ss_hot and code 31 the schematic
-takes 14.0 ns (worst of three enables, in the sign-off run of the README), within the 20 ns of
-the specification but over the budget.
-The hot slow corner has the least core transconductance and the lowest tank Q at code 31. The
-next step is a larger core pair or more core current, which costs tank capacitance and range.
+The start-up budget of the plan is 12 ns to 90% amplitude. On the schematic, ss_hot and code 31
+took 14.0 ns in the first sign-off run. On the extracted core the same case takes 18.5 ns (worst of
+three enables, sign-off run of the README), within the 20 ns of the specification but well over
+the budget, while the other corners take 7 to 9 ns. The extraction adds about 110 fF across each
+tank, which lowers the tank's parallel resistance at code 31 and with it the small-signal loop
+gain. The next step is a larger core pair or more core current, which costs tank capacitance and
+range, and has not been taken yet.
 
 Co-simulated search too slow
 ----------------------------
@@ -313,3 +315,22 @@ cycles of each edge. A quad run at tt then takes about 60 s of CPU on the extrac
 phase error by 0.0006 degree between the two. Power read 2.6% higher with the IP enabled at the
 operating point, because the divider line was still settling 16 ns after enable. Start-up after
 enable is judged by the start-up bench.
+
+Divider started late after enable
+---------------------------------
+
+With the shorter range bench, the sign-off run at ss_cold found only 11 divider periods in the
+window from 8 ns, against 20 needed. The divider's first stage stood at its balance point until
+about 10 ns after enable and the output toggled from about 17 ns. At enable the cml2cmos tail,
+whose switch sits under it, pulls the divider line down by about 55 mV, and the latches at
+-40 C do not toggle at 4.3 GHz until the line has come back to within about 8 mV. A divider line
+of its own diode at 100 uA with 2.6 kohm moved the first output edge only from about 17 to 16 ns,
+and a longer offset current made no difference.
+
+The range bench now enables the IP at the operating point, as the quad bench does, and the
+divider then toggles within a few ns at ss_cold. At ss_hot and code 31 it still starts only about
+12 ns after its offset current, also with six times that current, for a cause we have not found.
+The divider is therefore measured from 14 ns, with 21 periods after that at the slowest corner.
+In the IP, the search waits two reference cycles (30 ns) after en before its first count, which
+covers the slow start at ss_cold. The cml2cmos switch above its tail, as in the core and the
+buffers, would remove the line's kick and has not been tried.
