@@ -129,7 +129,10 @@ thresholds and events cut the time step at every divider edge. Trapezoidal integ
 The search still cannot reach 20 CPU-minutes. It now starts 1 ns after reset with no idle lead,
 but the logic needs about 1.6 us to finish, and at the 4 ps step limit that the accuracy rule
 allows (see below) this is about 400,000 time points and 1.3 million iterations, one step a
-point. The time per iteration then sets the CPU time (see the README).
+point. The time per iteration then sets the CPU time. On the schematic core the search took
+3020 s on a loaded machine, and on the extracted core 3761 s in the sign-off run of the README, so
+its time-out is now 130 minutes. On a machine half as fast the search alone would take about two
+hours, longer than CI's limit, so its cost is still open.
 
 Integration error in the tank frequency
 ---------------------------------------

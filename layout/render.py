@@ -1,4 +1,4 @@
-"""Generates doc/qvco_core_layout.png from build/layout/qvco_core.gds (run by make layout-png)."""
+"""Generates doc/qvco_core_layout.png from build/layout/qvco_core.gds (run by make layout-image)."""
 
 import os
 import sys

@@ -5,7 +5,8 @@ transistor level on IHP SG13G2 with sg13_lv devices. It runs from 1.08 to 1.32 V
 Two NMOS cross-coupled LC cores inject into each other through parallel coupling pairs, so the
 tanks lock 90 degrees apart with I leading Q. A 5-bit MIM bank in each tank is set at start-up by
 a binary search in SystemVerilog, which counts the divided VCO against the 66 MHz reference and is
-co-simulated with the analog circuit in ngspice (d_cosim).
+co-simulated with the analog circuit in ngspice (d_cosim). The quadrature core and both banks are
+drawn in Magic, and every transistor bench simulates the core from its extracted layout.
 
 ```
                  iref (100 uA)                 en (series switches in every tail)
@@ -24,51 +25,96 @@ co-simulated with the analog circuit in ngspice (d_cosim).
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads, no extracted
-layout). They come from the sign-off run `signoff run signoff/numqlo.toml` of 2026-12-20 in a
-clean clone, at the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
-125 C) and ff_hot (1.32 V, 125 C), with 30 mismatch samples at tt. The verdict is SIGNOFF OPEN:
-every row that is not built yet stands in `signoff/pending`.
+The figures below come from the sign-off run of CI on commit 09fe2da (2026-12-20), in a clean
+clone with an empty HOME, at the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot
+(1.08 V, 125 C) and ff_hot (1.32 V, 125 C), with 30 mismatch samples at tt. The quadrature core
+and both banks are simulated from their extracted layout (capacitance only, fingers merged); the
+bias, buffers, divider and inductors are schematic, with estimated wire loads. `signoff/core.toml`
+signed off as SIGNOFF PASS and `signoff/numqlo.toml` as SIGNOFF OPEN: every row that is not built
+yet stands in `signoff/pending`. The sign-off's own table calls the IP's rows met on the
+schematic, because the bias, buffers and divider have no layout. In the column Netlist, extracted
+core means the IP with its core from the extracted layout.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist |
 |---|---|---|---|---|---|---|---|
-| Quadrature phase error at the searched code, I leading Q by 90 degrees | at least -3, at most 3 | 0.001396 | deg | ss_cold | 0.000122 | 0.001396 | met on the schematic |
-| Quadrature phase error, mean and three sigma over mismatch at typical | at least -6, at most 6 | 1.2888 | deg | tt, 3sigma of 30 samples | -1.107 | 1.2888 | met on the schematic |
-| Buffer differential swing into 100 fF a side, peak, worse of I and Q | at least 400 | 512.42 | mV | ss_hot | 512.42 | 565.56 | met on the schematic |
-| Frequency error from 3960 MHz at the searched code, transistors | at least -1, at most 1 | 0.31212 | % | ss_cold | -0.12949 | 0.31212 | met on the schematic |
-| Total power at typical process, 1.2 V and 27 C | at most 40 | 26.093 | mW | tt | 26.093 | 26.093 | met on the schematic |
-| Enables after which Q leads I | at most 0 | 0 | enables | tt | 0 | 0 | met on the schematic |
-| Enable to 90% of the settled amplitude, worst enable | at most 20 | 13.98 | ns | ss_hot | 6.5015 | 13.98 | met on the schematic |
-| Frequency at code 0 | at least 4.16 | 4.2825 | GHz | ss_hot | 4.2825 | 4.6384 | met on the schematic |
-| Frequency at code 31 | at most 3.76 | 3.6952 | GHz | ff_hot | 3.3736 | 3.6952 | met on the schematic |
-| VCO to divider output period ratio at code 0 | at least 3.99, at most 4.01 | 3.9979 |  | tt | 3.9979 | 3.9986 | met on the schematic |
-| VCO to divider output period ratio at code 31 | at least 3.99, at most 4.01 | 3.9977 |  | ss_cold | 3.9977 | 3.9984 | met on the schematic |
-| Frequency error from 3960 MHz after the co-simulated search, transistors | at least -1, at most 1 | 0.10912 | % | tt | 0.10912 | 0.10912 | met on the schematic |
+| Frequency error from 3960 MHz after the co-simulated search, transistors | at least -1, at most 1 | 0.099198 | % | tt | 0.099198 | 0.099198 | extracted core |
+| Enables after which Q leads I | at most 0 | 0 | enables | tt | 0 | 0 | extracted core |
+| Enable to 90% of the settled amplitude, worst enable | at most 20 | 18.535 | ns | ss_hot | 7.295 | 18.535 | extracted core |
+| Quadrature phase error at the searched code, I leading Q by 90 degrees | at least -3, at most 3 | -0.033701 | deg | ss_hot | -0.033701 | -0.004428 | extracted core |
+| Quadrature phase error, mean and three sigma over mismatch at typical | at least -6, at most 6 | -1.5506 | deg | tt, 3sigma of 30 samples | -1.5506 | 1.2898 | extracted core |
+| Buffer differential swing into 100 fF a side, peak, worse of I and Q | at least 400 | 486.85 | mV | ss_hot | 486.85 | 563.11 | extracted core |
+| Frequency error from 3960 MHz at the searched code, transistors | at least -1, at most 1 | 0.29777 | % | ss_cold | -0.19138 | 0.29777 | extracted core |
+| Total power at typical process, 1.2 V and 27 C | at most 40 | 26.628 | mW | tt | 26.628 | 26.628 | extracted core |
+| Frequency at code 0 | at least 4.16 | 4.2145 | GHz | ss_hot | 4.2145 | 4.5014 | extracted core |
+| Frequency at code 31 | at most 3.76 | 3.7036 | GHz | ff_hot | 3.3977 | 3.7036 | extracted core |
+| VCO to divider output period ratio at code 0 | at least 3.99, at most 4.01 | 3.9998 |  | ss_hot | 3.9998 | 3.9999 | extracted core |
+| VCO to divider output period ratio at code 31 | at least 3.99, at most 4.01 | 3.9997 |  | ss_hot | 3.9997 | 3.9999 | extracted core |
+| Quadrature phase error of the extracted core at code 14, tanks and buffer input pairs as load | at least -1, at most 1 | -0.011169 | deg | ss_cold | -0.011169 | -0.005751 | extracted core alone |
 
-At tt the co-simulated search picked code 14, the code that the quad bench finds nearest 3960 MHz
-by transistor frequency, and asserted done 1.60 us after en. The peak voltage across any device
-(own check, budget 1.5 V) was 1.36 V, at ff_hot and code 0. The rows of the Python model (search
-error, agreement, phase noise), the logic testbench, the reset test and the OpenROAD flow are not
-built yet.
+At tt the co-simulated search picked code 13, the code that the quad bench finds nearest
+3960 MHz by transistor frequency, and asserted done 1.59 us after en. The inductor places code
+13 0.10% above 3960 MHz there. The quad bench picked code 13 in all 30 mismatch samples. The peak
+voltage across any device (own check, budget 1.5 V) was 1.35 V, at ff_hot in the quad bench. Power
+is 19.2 to 31.9 mW over the corners. The rows of the Python model (search error, agreement, phase
+noise), the logic testbench, the reset test and the OpenROAD flow are not built yet.
 
-Bench run times in the same run, one ngspice thread each:
+The start-up time at ss_hot (18.5 ns) is within the 20 ns of the specification but over the plan's
+12 ns budget. The design notes say why.
 
-| Bench | What it runs | Time at tt |
-|---|---|---|
-| quad | search loop of short transients, then 60 ns at the chosen code | 318 s |
-| startup | noise run, then six enables at codes 0 and 31 (221 ns) | 372 s |
-| range | 50 ns at code 0 and at code 31 | 218 s |
-| search | whole IP with the logic under d_cosim to done (about 1.7 us) | 1903 s |
+## Layout
 
-The search took 22.4 minutes of CPU when it ran alone and 32 minutes in the full run, where it
-shared the machine with the other benches. That is over the 25 minutes we aimed at. A larger step
-limit under trapezoidal integration, checked against the tank frequency, would shorten it.
+![quadrature core layout](doc/qvco_core_layout.png)
+
+`layout/qvco_core.tcl` draws the core from the kit's Magic generators, and `layout/cap_bank.tcl`
+the bank cell that it places twice. The cell is 148 um by 252 um (37,634 um2).
+
+- The Q half is the mirror image of the I half, and the p and n sides of each tank mirror about
+  the half's own axis.
+- Each cross-coupled pair and coupling pair is a row of 4 um fingers alternating A and B, with
+  shorted dummies at both ends.
+- The four coupling gate lines run through one channel on Metal4, the I pair and the Q pair on
+  their own tracks with vss shields between them. Every line spans the channel, so each drop of
+  one pair crosses both lines of the other. Short Metal5 tabs cancel the 0.27 fF that each
+  coupling device puts from its tank onto its own gate.
+- The tank nodes are 6 um straps on both top metals and agree within 0.13 fF to vss. A Metal1
+  plate under each p strap balances the fixed capacitor's bottom plate.
+- In every bank bit the p and n capacitors and their pull-downs mirror about the switch.
+
+`make layout` writes `build/layout/qvco_core.gds` and adds the resistor markers that Magic leaves
+out. `make extract` runs the LVS match and merges Magic's per-finger devices into one device each
+(`layout/merge_fingers.py`), which simulates four times faster with the same result.
+`signoff/core.toml` holds the drawn core to zero DRC errors, an LVS match and its own row: the
+extracted core with the lumped inductors, a bench mirror and the buffers' input pairs as load must
+keep the phase error at code 14 within 1 degree. It read -0.011 degree at worst over tt, ss_cold
+and ff_hot, and its planted layout fault (Q straps 8 um wide) read up to 1.06 degrees.
+
+## Run time
+
+Elapsed time of each run in the same sign-off, one ngspice thread a run on an Intel Xeon at
+2.00 GHz with 8 cores. At most eight runs shared the eight cores, so a run's elapsed time is close
+to its CPU time.
+
+| Bench | What it runs | Runs | Time at tt | All runs |
+|---|---|---|---|---|
+| search | whole IP with the logic under d_cosim, to done and 30 ns more (about 1.6 us) | 1 | 3761 s | 62.7 min |
+| quad | two to four trials of 13.5 ns, the IP enabled at the operating point | 34 | 69 s | 44.5 min |
+| startup | noise runs, then six enables at codes 0 and 31 (211 ns) | 4 | 257 s | 17.0 min |
+| range | 36 ns at code 0 and 41 ns at code 31 | 4 | 201 s | 12.6 min |
+| quad, planted circuit fault | as quad, at every corner | 4 | 61 s | 7.0 min |
+| core | extracted core, 25 ns at code 14 | 3 | 23 s | 1.2 min |
+| core, planted layout fault | layout rebuilt, then as core | 3 | 30 s | 1.5 min |
+
+The whole of CI took 147 CPU-minutes and 67 minutes on this machine. That is over the
+100 CPU-minutes that we aimed at. The co-simulated search is the longest single run and sets the
+wall time. It needs about 400,000 time points at the 4 ps step limit that the accuracy rule allows,
+so it cannot come down to 20 minutes without a weaker measurement. The 30 mismatch samples of the
+quad bench make the largest share.
 
 ## Blocks
 
 | Block | File | Ports |
 |---|---|---|
-| Quadrature core with both banks | `circuits/qvco_core.spice`, `circuits/cap_bank.spice` | ip in qp qn b0 b1 b2 b3 b4 nb_core nb_cpl en vdd vss |
+| Quadrature core with both banks | `circuits/qvco_core.spice`, `circuits/cap_bank.spice`, drawn by `layout/qvco_core.tcl` and `layout/cap_bank.tcl` | ip in qp qn b0 b1 b2 b3 b4 nb_core nb_cpl en vdd vss |
 | Bias mirror | `circuits/bias.spice` | iref nb_core nb_cpl nb_buf nb_div vdd vss |
 | Tank inductor (lumped, Q = 10) | `circuits/tank_inductor.spice` | a b |
 | CML buffer | `circuits/cml_buffer.spice` | inp inn outp outn nb en vdd vss |
@@ -80,7 +126,7 @@ limit under trapezoidal integration, checked against the tank frequency, would s
 | Bank search | `rtl/bank_search.sv` | ref_clk div_clk rst_n en, code[4:0] done count[8:0] |
 
 Code 0 is the highest frequency and b4 is the MSB. `en` is a CMOS input, active high. The search
-starts two reference cycles after `en` is high and asserts `done` about 1.9 us later.
+starts two reference cycles after `en` is high and asserts `done` about 1.6 us after `en`.
 
 ## Sign-off and tests
 
@@ -96,9 +142,12 @@ Run the tests:
 
     python3 -m pytest -q tests
 
-`make quad`, `make startup` and `make range` run one bench at one corner (`CORNER=ss_cold` and so
-on), and `make check` runs the whole of CI (`.ci/run`), which also runs `signoff run
-signoff/numqlo.toml`.
+`make layout` and `make extract` build the core's GDS and its extracted netlist. `make quad`,
+`make startup`, `make range` and `make core` run one bench at one corner (`CORNER=ss_cold` and so
+on) on the extracted core, and `make check` runs the whole of CI (`.ci/run`), which also runs
+`signoff run` on `signoff/core.toml` (the drawn core) and `signoff/numqlo.toml` (the IP).
 
-Tools used: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Yosys, Python 3 with numpy and
-pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. The Python model with scipy is not built yet.
+Tools used: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Yosys, Magic and netgen, Python 3
+with numpy and pytest, the klayout module under `$PYTHON_EXE`, and the IHP SG13G2 PDK under
+`$PDK_ROOT`. The Python model with scipy is not built yet. The design notes and the
+design review are in `doc/`.
