@@ -86,7 +86,8 @@ out. `make extract` runs the LVS match and merges Magic's per-finger devices int
 `signoff/core.toml` holds the drawn core to zero DRC errors, an LVS match and its own row: the
 extracted core with the lumped inductors, a bench mirror and the buffers' input pairs as load must
 keep the phase error at code 14 within 1 degree. It read -0.011 degree at worst over tt, ss_cold
-and ff_hot, and its planted layout fault (Q straps 8 um wide) read up to 1.06 degrees.
+and ff_hot. Its planted layout fault (Q straps 8 um wide) read 0.998 to 1.060 degrees, outside
+the row at ss_cold and ff_hot, so it was caught.
 
 ## Run time
 
@@ -104,11 +105,12 @@ to its CPU time.
 | core | extracted core, 25 ns at code 14 | 3 | 23 s | 1.2 min |
 | core, planted layout fault | layout rebuilt, then as core | 3 | 30 s | 1.5 min |
 
-The whole of CI took 147 CPU-minutes and 67 minutes on this machine. That is over the
-100 CPU-minutes that we aimed at. The co-simulated search is the longest single run and sets the
-wall time. It needs about 400,000 time points at the 4 ps step limit that the accuracy rule allows,
-so it cannot come down to 20 minutes without a weaker measurement. The 30 mismatch samples of the
-quad bench make the largest share.
+The whole of CI took 147 CPU-minutes and 67 minutes on this machine, within the 150 CPU-minutes
+that the sign-off may take but over the 100 that we aimed at. The co-simulated search is the
+longest single run and sets the wall time. It needs about 400,000 time points at the 4 ps step
+limit that the accuracy rule allows, one step a point, so its step cannot shorten it. On a machine
+half as fast it would take about two hours alone, longer than CI's limit, and its cost stays open.
+The 30 mismatch samples of the quad bench make the next largest share.
 
 ## Blocks
 
