@@ -14,19 +14,24 @@
 ven ensrc 0 {vdd}
 renlead ensrc en 100
 
+* SECOND DIVIDER STAGE
+* The first stage can start toggling only after the offset at 1 ns is over (about 10 ns at slow,
+* hot corners), and the second stage then stays at its balance point. A second offset at 10 ns
+* starts it.
+ikicksecond 0 xdut.xdiv.q3p pulse(0 50u 10n 1n 1n 2n 1)
+
 .control
 set wr_singlescale
 set wr_vecnames
 
 * CODE 0, WITH DEVICE STRESS
-* The divider is measured from 14 ns, because at ss_hot and code 31 its first stage starts toggling
-* only about 12 ns after the kick. Each run keeps 21 periods of the divider output after that at the
-* slowest corner, one more than the measure needs.
+* The divider is measured from 16 ns, after the second stage's offset. Each run keeps 21 periods
+* of the divider output after that at the slowest corner, one more than the measure needs.
 alterparam code = 0
 reset
 save v(xdut.ip) v(xdut.in) v(div_out) v(out_in) v(xdut.qp) v(xdut.qn)
 save v(xdut.xcore.ti) v(xdut.xcore.tq) v(xdut.xcore.tci) v(xdut.xcore.gqp) v(xdut.xcore.xbanki_xa4) v(xdut.xcore.xbanki_g4) v(xdut.xcore.xbanki_xa0) v(xdut.xcore.xbanki_xb0) v(xdut.xcore.xbanki_g0) v(xdut.xbufi.tail)
-tran 1p 36n 0 4p
+tran 1p 38n 0 4p
 wrdata range_code0.dat v(xdut.ip) v(xdut.in) v(div_out)
 wrdata stress.dat v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(out_in) v(xdut.xcore.ti) v(xdut.xcore.tq) v(xdut.xcore.tci) v(xdut.xcore.gqp) v(xdut.xcore.xbanki_xa4) v(xdut.xcore.xbanki_g4) v(xdut.xcore.xbanki_xa0) v(xdut.xcore.xbanki_xb0) v(xdut.xcore.xbanki_g0) v(xdut.xbufi.tail)
 destroy all
@@ -35,7 +40,7 @@ destroy all
 alterparam code = 31
 reset
 save v(xdut.ip) v(xdut.in) v(div_out)
-tran 1p 41n 0 4p
+tran 1p 43n 0 4p
 wrdata range_code31.dat v(xdut.ip) v(xdut.in) v(div_out)
 .endc
 .end

@@ -337,3 +337,31 @@ The divider is therefore measured from 14 ns, with 21 periods after that at the 
 In the IP, the search waits two reference cycles (30 ns) after en before its first count, which
 covers the slow start at ss_cold. The cml2cmos switch above its tail, as in the core and the
 buffers, would remove the line's kick and has not been tried.
+
+Crossed corners
+---------------
+
+Outside CI, we ran the quad, range and start-up benches at corners that the specification's
+ranges allow but the locked corners do not hold (extracted core, benches of the README's run with
+the range bench's second divider offset): ff_hot at 1.08 V, ss_cold at 1.32 V, tt at -40 and
+125 C (range only), and slow transistors against fast passives (ss, bcs, 1.08 V, -40 and 125 C)
+and fast transistors against slow passives (ff, wcs, 1.32 V, -40 and 125 C). Every row held except
+one case:
+
+- ss transistors with bcs passives at 1.08 V and 125 C: the divider does not count at either
+  code end. The first stage toggles, with about 0.39 V of differential swing, but the second stage
+  stays at its balance point for the whole run and div_out stays high, also after a second offset
+  current at 10 ns. The rppd latch loads are 18% lower at bcs, so the first stage's swing and the
+  second stage's loop gain are both lower than at ss_hot with wcs passives, where the divider
+  works. The quad and start-up benches held there (phase error -0.011 degree, swing 460 mV, 90% in
+  10.6 ns). This case is on the pending list and is not mended yet.
+
+The other figures at the crossed corners: code 31 at 3.733 GHz (ss, bcs, -40 C, against 3.76 GHz),
+code 0 at 4.213 GHz (ff, wcs, 125 C, against 4.16 GHz), swing at least 460 mV, frequency error
+-0.33% to +0.29%, phase error within 0.018 degree, and 90% amplitude within 10.9 ns.
+
+The range bench's divider once started only about 12 ns after its offset at ss_hot and code 31,
+for the same reason: its second stage waits at its balance point until the first stage runs. The
+bench now gives the second stage a second offset at 10 ns and measures from 16 ns. Its four
+locked corners gave the same frequencies as the README's run and divider ratios of 3.9997 to
+3.9999.

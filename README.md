@@ -100,10 +100,15 @@ to its CPU time.
 | search | whole IP with the logic under d_cosim, to done and 30 ns more (about 1.6 us) | 1 | 3761 s | 62.7 min |
 | quad | two to four trials of 13.5 ns, the IP enabled at the operating point | 34 | 69 s | 44.5 min |
 | startup | noise runs, then six enables at codes 0 and 31 (211 ns) | 4 | 257 s | 17.0 min |
-| range | 36 ns at code 0 and 41 ns at code 31 | 4 | 201 s | 12.6 min |
+| range | 36 ns at code 0 and 41 ns at code 31 (now 38 and 43 ns) | 4 | 201 s | 12.6 min |
 | quad, planted circuit fault | as quad, at every corner | 4 | 61 s | 7.0 min |
 | core | extracted core, 25 ns at code 14 | 3 | 23 s | 1.2 min |
 | core, planted layout fault | layout rebuilt, then as core | 3 | 30 s | 1.5 min |
+
+After this run the range bench gained a second offset for the divider's second stage and measures
+from 16 ns. Its four corners were run again alone and gave the same frequencies and divider ratios
+of 3.9997 to 3.9999, within 0.0002 of the table. A crossed corner (slow transistors, fast passives,
+125 C) stops the divider and stands on the pending list.
 
 The whole of CI took 147 CPU-minutes and 67 minutes on this machine, within the 150 CPU-minutes
 that the sign-off may take but over the 100 that we aimed at. The co-simulated search is the
