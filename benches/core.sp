@@ -9,7 +9,7 @@ vsupref supref 0 {vdd}
 
 * BENCH MIRROR
 * 100 uA from a source with 1 Mohm of output resistance, through a pad and its lead, into four
-* tail units. Each gate line has the RC of the bias block.
+* tail units. Each gate line has its own RC, as in the bias block.
 iref supref irefsrc dc 100u
 rirefout supref irefsrc 1meg
 crefpad irefsrc 0 200f

@@ -10,8 +10,8 @@ xpdiode pdiode pdiode vdd vdd sg13_lv_pmos w=8u l=1u ng=2    ; long channel for 
 
 * CORE AND BUFFER LINES
 * Enabling moves every tail from triode to saturation, which hands about 0.2 pC of channel charge
-* back to the lines. A 1 mA diode takes it out with a time constant of about 2 ns, so the core
-* frequency settles within 15 ns. The tail switches sit above the tails, so this diode has no
+* back to the lines. A 1 mA diode takes it out within a few ns, so the core frequency settles
+* within 0.01% by 15 ns. The tail switches sit above the tails, so this diode has no
 * switch drop under it.
 xpmirror ncore pdiode vdd vdd sg13_lv_pmos w=160u l=1u ng=40  ; 1:20, 1 mA
 xdcore ncore ncore vss vss sg13_lv_nmos w=80u l=1u ng=40      ; forty units

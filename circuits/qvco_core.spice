@@ -1,7 +1,8 @@
 .subckt qvco_core ip in qp qn b0 b1 b2 b3 b4 nb_core nb_cpl en vdd vss
 
 * The enable switches sit between the pairs and their tails. The tail sources stay on vss
-* and their gates stay biased, so enabling shares no charge with the gate lines.
+* and their gates stay biased, so enabling hands only the tails' channel charge to the gate
+* lines, which the bias block takes out within a few ns.
 
 * I CORE
 xmi1 ip in ti vss sg13_lv_nmos w=40u l=0.13u ng=10         ; loop gain above 3 at ss_hot, code 31
@@ -21,15 +22,15 @@ xrci2 qn gqn vss rppd w=1u l=4.4u b=0    ; twin of xrci1
 xmq1 qp qn tq vss sg13_lv_nmos w=40u l=0.13u ng=10    ; sized as the I core
 xmq2 qn qp tq vss sg13_lv_nmos w=40u l=0.13u ng=10    ; twin of xmq1
 xmeq tq en sq vss sg13_lv_nmos w=120u l=0.13u ng=20    ; twin of xmei
-xmtq sq nb_core vss vss sg13_lv_nmos w=192u l=1u ng=32
+xmtq sq nb_core vss vss sg13_lv_nmos w=192u l=1u ng=32    ; twin of xmti
 
 * Q COUPLING, DRIVEN BY -I
-xmcq1 qp gin tcq vss sg13_lv_nmos w=20u l=0.13u ng=5
-xmcq2 qn gip tcq vss sg13_lv_nmos w=20u l=0.13u ng=5
-xmecq tcq en scq vss sg13_lv_nmos w=54u l=0.13u ng=9
-xmtcq scq nb_cpl vss vss sg13_lv_nmos w=88u l=1u ng=22
-xrcq1 ip gip vss rppd w=1u l=4.4u b=0
-xrcq2 in gin vss rppd w=1u l=4.4u b=0    ; twin of xrci1
+xmcq1 qp gin tcq vss sg13_lv_nmos w=20u l=0.13u ng=5    ; twin of xmci1, gate on -I
+xmcq2 qn gip tcq vss sg13_lv_nmos w=20u l=0.13u ng=5    ; twin of xmci2, gate on -I
+xmecq tcq en scq vss sg13_lv_nmos w=54u l=0.13u ng=9    ; twin of xmeci
+xmtcq scq nb_cpl vss vss sg13_lv_nmos w=88u l=1u ng=22    ; twin of xmtci
+xrcq1 ip gip vss rppd w=1u l=4.4u b=0    ; twin of xrci1
+xrcq2 in gin vss rppd w=1u l=4.4u b=0    ; twin of xrci2
 
 * FIXED TANK CAPACITANCE
 xcfi ip in cap_cmim w=16.5u l=16.5u           ; sets the top of the range with the bank at code 0, extracted

@@ -351,9 +351,9 @@ one case:
 - ss transistors with bcs passives at 1.08 V and 125 C: the divider does not count at either
   code end. The first stage toggles, with about 0.39 V of differential swing, but the second stage
   stays at its balance point for the whole run and div_out stays high, also after a second offset
-  current at 10 ns. The rppd latch loads are 18% lower at bcs, so the first stage's swing and the
-  second stage's loop gain are both lower than at ss_hot with wcs passives, where the divider
-  works. The quad and start-up benches held there (phase error -0.011 degree, swing 460 mV, 90% in
+  current at 10 ns. The rppd latch loads are 18% lower at bcs, which lowers the first stage's
+  swing and the second stage's loop gain against ss_hot with wcs passives, where the divider
+  works. We take this to be the cause, but it is not confirmed. The quad and start-up benches held there (phase error -0.011 degree, swing 460 mV, 90% in
   10.6 ns). This case is on the pending list and is not mended yet.
 
 The other figures at the crossed corners: code 31 at 3.733 GHz (ss, bcs, -40 C, against 3.76 GHz),

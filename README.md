@@ -76,7 +76,8 @@ the bank cell that it places twice. The cell is 148 um by 252 um (37,634 um2).
   their own tracks with vss shields between them. Every line spans the channel, so each drop of
   one pair crosses both lines of the other. Short Metal5 tabs cancel the 0.27 fF that each
   coupling device puts from its tank onto its own gate.
-- The tank nodes are 6 um straps on both top metals and agree within 0.13 fF to vss. A Metal1
+- The tank nodes are 6 um straps on both top metals and agree within 0.13 fF to vss (sum of
+  the capacitors on each node in the extracted netlist of `make extract`). A Metal1
   plate under each p strap balances the fixed capacitor's bottom plate.
 - In every bank bit the p and n capacitors and their pull-downs mirror about the switch.
 
