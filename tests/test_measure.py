@@ -278,6 +278,14 @@ def test_too_few_divider_periods(tmp_path):
     fails(["range", path, *RANGE], "too few divider periods")
 
 
+def test_fewer_divider_periods_when_asked(tmp_path, capsys):
+    # 110 VCO periods hold 26 or 27 divider periods
+    path = range_file(tmp_path / "range.txt", 4, 110)
+    result = figures(["range", path, *RANGE, "--min-periods", "20"], capsys)
+    assert result["div_ratio"] == pytest.approx(4.0, abs=1e-4)
+    fails(["range", path, *RANGE, "--min-periods", "28"], "need 28")
+
+
 def test_range_named_by_code(tmp_path, capsys):
     path = range_file(tmp_path / "range.txt", 4, 130)
     result = figures(["range", path, *RANGE, "--code", "31"], capsys)
