@@ -1,4 +1,4 @@
-.subckt cml_latch dp dn cp cn qp qn nb en vdd vss
+.subckt cml_latch dp dn cp cn qp qn cb en vdd vss
 
 * LOADS
 xrp vdd qp vss rppd w=1u l=3.4u b=0 ; about 950 ohm, swing for the second stage clock at 125 C
@@ -13,25 +13,17 @@ xm3 qn qp hold vss sg13_lv_nmos w=10u l=0.13u ng=4 ; loop gain above 1 at 125 C
 xm4 qp qn hold vss sg13_lv_nmos w=10u l=0.13u ng=4 ; same as xm3
 
 * CLOCK COUPLING
-* The clock is AC-coupled and re-biased from a replica. A clock at the common mode of a CML output drives the clock pair into triode, and the second divider stage then fails to toggle.
+* The clock is AC-coupled and re-biased from the divider's clock_bias replica on cb. A clock at the common mode of a CML output drives the clock pair into triode, and the second divider stage then fails to toggle.
 xcp cp gp cap_cmim w=8u l=8u ; about 100 fF, seven times the clock gate
 xcn cn gn cap_cmim w=8u l=8u ; same as xcp
 xbp gp cb vss rppd w=0.5u l=19u b=0 ; about 10 kohm, high-pass corner near 150 MHz
 xbn gn cb vss rppd w=0.5u l=19u b=0 ; same as xbp
 
-* CLOCK BIAS
-xm7 pg nb ps vss sg13_lv_nmos w=2u l=1u ; one mirror unit, 25 uA
-xm8 ps en vss vss sg13_lv_nmos w=1u l=0.13u ; enable switch for one unit
-xm9 pg pg vdd vdd sg13_lv_pmos w=2u l=0.5u ; long for a steady copy into cb
-xm10 cb pg vdd vdd sg13_lv_pmos w=2u l=0.5u ; same as xm9
-xm11 cb cb cs vss sg13_lv_nmos w=1u l=0.13u ; one finger of the clock pair, 25 uA
-xm12 cs en vss vss sg13_lv_nmos w=1u l=0.13u ; copy of the clock pair switch finger
-
 * CLOCK PAIR
-* No current source under the clock pair. At 1.08 V the data pair, clock pair, tail and switch do not fit, so the clock pair mirrors xm11 and sets 0.6 mA at balance itself. A full clock raises the running current to about 0.9 mA at typical.
-xm5 track gp sw vss sg13_lv_nmos w=12u l=0.13u ng=12 ; 12 fingers of xm11, 0.3 mA each at balance
+* No current source under the clock pair. At 1.08 V the data pair, clock pair, tail and switch do not fit, so the clock pair mirrors the replica and sets 0.6 mA at balance itself. A full clock raises the running current to about 0.9 mA at typical.
+xm5 track gp sw vss sg13_lv_nmos w=12u l=0.13u ng=12 ; 12 replica fingers, 0.3 mA each at balance
 xm6 hold gn sw vss sg13_lv_nmos w=12u l=0.13u ng=12 ; same as xm5
-xm13 sw en vss vss sg13_lv_nmos w=24u l=0.13u ng=24 ; enable switch, 24 units of xm12
+xm13 sw en vss vss sg13_lv_nmos w=24u l=0.13u ng=24 ; enable switch, 24 replica switch fingers
 
 * WIRING
 xc1 qp vss cparasitic c=3f ; output route
@@ -41,6 +33,5 @@ xc4 cn vss cparasitic c=3f ; capacitor bottom plate
 xc5 track vss cparasitic c=1f ; internal node
 xc6 hold vss cparasitic c=1f ; internal node
 xc7 sw vss cparasitic c=1f ; internal node
-xc8 cb vss cparasitic c=2f ; internal node
 
 .ends cml_latch

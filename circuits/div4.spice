@@ -1,12 +1,15 @@
 .subckt div4 cp cn div_out nb en vdd vss
 
+* CLOCK BIAS
+xcb cb nb en vdd vss clock_bias
+
 * FIRST STAGE
-xl1 q2n q2p cp cn q1p q1n nb en vdd vss cml_latch
-xl2 q1p q1n cn cp q2p q2n nb en vdd vss cml_latch
+xl1 q2n q2p cp cn q1p q1n cb en vdd vss cml_latch
+xl2 q1p q1n cn cp q2p q2n cb en vdd vss cml_latch
 
 * SECOND STAGE
-xl3 q4n q4p q2p q2n q3p q3n nb en vdd vss cml_latch
-xl4 q3p q3n q2n q2p q4p q4n nb en vdd vss cml_latch
+xl3 q4n q4p q2p q2n q3p q3n cb en vdd vss cml_latch
+xl4 q3p q3n q2n q2p q4p q4n cb en vdd vss cml_latch
 
 * OUTPUT
 xout q4p q4n div_out nb en vdd vss cml2cmos

@@ -16,7 +16,7 @@ module bank_search (
   // Step timing in reference cycles, counted from the cycle the trial code is applied
   localparam logic [4:0] WINDOW_OPEN  = 5'd0;
   localparam logic [4:0] WINDOW_CLOSE = 5'd16;
-  localparam logic [4:0] COUNT_READ   = 5'd19;
+  localparam logic [4:0] COUNT_READ   = 5'd17;
   localparam logic [4:0] WAKE_LAST    = 5'd1;   // two wake cycles
 
   typedef enum logic [1:0] {
@@ -101,7 +101,8 @@ module bank_search (
             if (step_cycle == WINDOW_OPEN)  window <= 1'b1;
             if (step_cycle == WINDOW_CLOSE) window <= 1'b0;
 
-            // The counter has been idle for three cycles, so its bus is static
+            // The counter stops two div_clk edges after the window closes, so one
+            // idle cycle leaves its bus static for any div_clk above 150 MHz
             if (step_cycle == COUNT_READ) begin
               step_cycle <= '0;
               count      <= div_count;

@@ -11,7 +11,7 @@ module bank_search_tb;
   localparam real TARGET         = 240.0;
   localparam real VCO_STARTUP    = 3.0;
   localparam int  SEARCH_CYCLES  = 130;  // bound on any search, in reference cycles
-  localparam int  MIN_CYCLES     = 100;  // five steps of 20 cycles
+  localparam int  MIN_CYCLES     = 90;   // five steps of 18 cycles
 
   logic       ref_clk = 1'b0;
   logic       div_clk = 1'b0;
@@ -265,7 +265,7 @@ module bank_search_tb;
     run_table(16);
   endtask
 
-  // Trial codes must change every 20 reference cycles.
+  // Trial codes must change every 18 reference cycles.
   task automatic case_step_timing();
     realtime changes[5];
     realtime en_time;
@@ -280,8 +280,8 @@ module bank_search_tb;
       index++;
     end
     for (int step = 1; step < 5; step++) begin
-      if ((changes[step] - changes[step - 1]) - 40.0 * REF_HALF > 1.0e-6 ||
-          (changes[step] - changes[step - 1]) - 40.0 * REF_HALF < -1.0e-6)
+      if ((changes[step] - changes[step - 1]) - 36.0 * REF_HALF > 1.0e-6 ||
+          (changes[step] - changes[step - 1]) - 36.0 * REF_HALF < -1.0e-6)
         fail($sformatf("step %0d took %0.6f ns", step, changes[step] - changes[step - 1]));
     end
     if (changes[0] - en_time > 6.0 * 2.0 * REF_HALF)
