@@ -2,12 +2,14 @@
 
 * Off switches sit at vdd/2, set by a divider from the inverted bit, so that neither
 * junction nor gate oxide sees the tank peak on top of vdd, and no bias current flows when on.
+* The switch gates hang on the bit lines, which the logic drives rail to rail and holds after the
+* search, so the bank makes only the complement for that divider. A gate tied hard to the bit line
+* read 0.28% lower in frequency and 4% lower in swing, so each gate takes the line through 10k.
 
 * BIT 0
-xdn0a g0n b0 vss vss sg13_lv_nmos w=0.5u l=0.13u      ; local driver, static
+xdn0a g0n b0 vss vss sg13_lv_nmos w=0.5u l=0.13u      ; complement for the off bias, static
 xdp0a g0n b0 vdd vdd sg13_lv_pmos w=1u l=0.13u    ; twice the NMOS, mid-rail threshold
-xdn0b g0 g0n vss vss sg13_lv_nmos w=1u l=0.13u    ; drives the switch gate, static
-xdp0b g0 g0n vdd vdd sg13_lv_pmos w=2u l=0.13u    ; twice the NMOS
+xrg0 b0 g0 vss rhigh w=0.5u l=3.3u b=0     ; 10k, the gate follows the channel at the tank frequency
 xca0 tp xa0 cap_cmim w=4.45u l=4.45u            ; 30f, LSB about 0.8% of frequency
 xcb0 tn xb0 cap_cmim w=4.45u l=4.45u            ; twin of xca0
 xsw0 xa0 g0 xb0 vss sg13_lv_nmos w=9u l=0.13u ng=3      ; Q of the bit about 30
@@ -19,10 +21,9 @@ xra0 xa0 vm0 vss rhigh w=0.5u l=17u b=0      ; 50k, light load on the tank when 
 xrb0 xb0 vm0 vss rhigh w=0.5u l=17u b=0    ; twin of xra0
 
 * BIT 1
-xdn1a g1n b1 vss vss sg13_lv_nmos w=0.5u l=0.13u      ; local driver, static
+xdn1a g1n b1 vss vss sg13_lv_nmos w=0.5u l=0.13u      ; complement for the off bias, static
 xdp1a g1n b1 vdd vdd sg13_lv_pmos w=1u l=0.13u    ; twice the NMOS, mid-rail threshold
-xdn1b g1 g1n vss vss sg13_lv_nmos w=1u l=0.13u    ; drives the switch gate, static
-xdp1b g1 g1n vdd vdd sg13_lv_pmos w=2u l=0.13u    ; twice the NMOS
+xrg1 b1 g1 vss rhigh w=0.5u l=3.3u b=0     ; same as xrg0
 xca1 tp xa1 cap_cmim w=6.29u l=6.29u          ; twice bit 0
 xcb1 tn xb1 cap_cmim w=6.29u l=6.29u    ; twin of xca1
 xsw1 xa1 g1 xb1 vss sg13_lv_nmos w=18u l=0.13u ng=6    ; twice bit 0, same Q
@@ -34,10 +35,9 @@ xra1 xa1 vm1 vss rhigh w=0.5u l=17u b=0    ; 50k, light load on the tank when of
 xrb1 xb1 vm1 vss rhigh w=0.5u l=17u b=0    ; twin of xra1
 
 * BIT 2
-xdn2a g2n b2 vss vss sg13_lv_nmos w=0.5u l=0.13u      ; local driver, static
+xdn2a g2n b2 vss vss sg13_lv_nmos w=0.5u l=0.13u      ; complement for the off bias, static
 xdp2a g2n b2 vdd vdd sg13_lv_pmos w=1u l=0.13u    ; twice the NMOS, mid-rail threshold
-xdn2b g2 g2n vss vss sg13_lv_nmos w=1u l=0.13u    ; drives the switch gate, static
-xdp2b g2 g2n vdd vdd sg13_lv_pmos w=2u l=0.13u    ; twice the NMOS
+xrg2 b2 g2 vss rhigh w=0.5u l=3.3u b=0     ; same as xrg0
 xca2 tp xa2 cap_cmim w=8.9u l=8.9u          ; four times bit 0
 xcb2 tn xb2 cap_cmim w=8.9u l=8.9u    ; twin of xca2
 xsw2 xa2 g2 xb2 vss sg13_lv_nmos w=36u l=0.13u ng=12    ; four times bit 0
@@ -49,10 +49,9 @@ xra2 xa2 vm2 vss rhigh w=0.5u l=17u b=0    ; 50k, light load on the tank when of
 xrb2 xb2 vm2 vss rhigh w=0.5u l=17u b=0    ; twin of xra2
 
 * BIT 3
-xdn3a g3n b3 vss vss sg13_lv_nmos w=0.5u l=0.13u      ; local driver, static
+xdn3a g3n b3 vss vss sg13_lv_nmos w=0.5u l=0.13u      ; complement for the off bias, static
 xdp3a g3n b3 vdd vdd sg13_lv_pmos w=1u l=0.13u    ; twice the NMOS, mid-rail threshold
-xdn3b g3 g3n vss vss sg13_lv_nmos w=1u l=0.13u    ; drives the switch gate, static
-xdp3b g3 g3n vdd vdd sg13_lv_pmos w=2u l=0.13u    ; twice the NMOS
+xrg3 b3 g3 vss rhigh w=0.5u l=3.3u b=0     ; same as xrg0
 xca3 tp xa3 cap_cmim w=12.58u l=12.58u        ; eight times bit 0
 xcb3 tn xb3 cap_cmim w=12.58u l=12.58u    ; twin of xca3
 xsw3 xa3 g3 xb3 vss sg13_lv_nmos w=72u l=0.13u ng=24    ; eight times bit 0
@@ -64,10 +63,9 @@ xra3 xa3 vm3 vss rhigh w=0.5u l=17u b=0    ; 50k, light load on the tank when of
 xrb3 xb3 vm3 vss rhigh w=0.5u l=17u b=0    ; twin of xra3
 
 * BIT 4
-xdn4a g4n b4 vss vss sg13_lv_nmos w=0.5u l=0.13u      ; local driver, static
+xdn4a g4n b4 vss vss sg13_lv_nmos w=0.5u l=0.13u      ; complement for the off bias, static
 xdp4a g4n b4 vdd vdd sg13_lv_pmos w=1u l=0.13u    ; twice the NMOS, mid-rail threshold
-xdn4b g4 g4n vss vss sg13_lv_nmos w=1u l=0.13u    ; drives the switch gate, static
-xdp4b g4 g4n vdd vdd sg13_lv_pmos w=2u l=0.13u    ; twice the NMOS
+xrg4 b4 g4 vss rhigh w=0.5u l=3.3u b=0     ; same as xrg0
 xca4 tp xa4 cap_cmim w=17.8u l=17.8u          ; sixteen times bit 0
 xcb4 tn xb4 cap_cmim w=17.8u l=17.8u    ; twin of xca4
 xsw4 xa4 g4 xb4 vss sg13_lv_nmos w=144u l=0.13u ng=48    ; sixteen times bit 0

@@ -99,7 +99,7 @@ proc bank::align {name label y} {
 
 # ONE BIT
 #
-# Rows from the bottom: substrate tie, xrd, xrt, drivers, vm channel, xra and xrb, pull-downs
+# Rows from the bottom: substrate tie, xrd, xrt, inverter and gate resistor, vm channel, xra and xrb, pull-downs
 # and gate bus, then the switch between the two capacitors. The tp half lies left of the
 # centre line and the tn half is its mirror image.
 
@@ -124,7 +124,7 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     wire m1 0.3 $xrd_l $yrd_l $xrd_l $ytie
     rect m2 [expr {$xrd_l - 0.2}] [expr {$yrd_l - 0.2}] [expr {$xrd_l + 0.2}] [expr {$yrd_l + 0.2}]
 
-    # DRIVERS
+    # INVERTER
     set yr [expr {$yb + 3.4}]
     set yrail_s [expr {$yr + 0.2}]
     set ys [expr {$yr + 1.2}]
@@ -134,9 +134,7 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     set yrail_d [expr {$yr + 4.8}]
     device xdn${n}a sg13_lv_nmos -5.6 $yg {w 0.5 l 0.13 nf 1 guard 1 viasrc 0 viadrn 0}
     device xdp${n}a sg13_lv_pmos -3.2 $yg {w 1 l 0.13 nf 1 guard 1 viasrc 0}
-    device xdp${n}b sg13_lv_pmos 3.2 $yg {w 2 l 0.13 nf 1 guard 1 viasrc 0}
-    device xdn${n}b sg13_lv_nmos 5.6 $yg {w 1 l 0.13 nf 1 guard 1 viasrc 0}
-    foreach d [list xdn${n}a xdp${n}a xdp${n}b xdn${n}b] {
+    foreach d [list xdn${n}a xdp${n}a] {
         align $d G $yg
     }
 
@@ -146,7 +144,7 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     via $vdd_x $yrail_d 2 4
 
     # sources to their own rings, rings to the rails
-    foreach d [list xdn${n}a xdn${n}b xdp${n}a xdp${n}b] {
+    foreach d [list xdn${n}a xdp${n}a] {
         lassign [pin $d/S] sx sy
         lassign [pin $d/B] bx by
         lassign [pin $d/D] dx dy
@@ -181,22 +179,23 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     lassign [pin xdp${n}a/D] dx dy
     via $dx $dy 2 3 0.15 0.15
     wire m3 0.2 $dx $dy $dx $yda
-    set x_gn 2.0
-    wire m3 0.2 $xrt_l $yda $x_gn $yda
-    via $x_gn $yda 2 3
-    wire m2 0.2 $x_gn $yda $x_gn $yg
-    lassign [pin xdn${n}b/G] gx2
-    wire m2 0.2 $x_gn $yg $gx2 $yg
+    wire m3 0.2 $xrt_l $yda $dx $yda
     via $xrt_l $yda 2 3
     wire m2 0.3 $xrt_l $yda $xrt_l $yrt_l
 
-    # output drains (g$n)
-    foreach d [list xdp${n}b xdn${n}b] {
-        lassign [pin $d/D] dx dy
-        via $dx $ydb 2 3 0.15 0.25
-    }
-    lassign [pin xdn${n}b/D] dxb
-    wire m3 0.2 0 $ydb $dxb $ydb
+    # GATE RESISTOR
+    # From the bit line on the left end to the gate bus at x = 0, which now starts at yg.
+    device xrg$n rhigh 4.6 $ydb {w 0.5 l 3.3 bar 0 guard 0} {{rotate 90}}
+    lassign [pin xrg$n/R1] xrg_a yrg_a
+    lassign [pin xrg$n/R2] xrg_b yrg_b
+    set xrg_l [expr {min($xrg_a, $xrg_b)}]
+    set xrg_r [expr {max($xrg_a, $xrg_b)}]
+    via $b_x $ydb 2 3 0.15 0.15
+    wire m3 0.2 $b_x $ydb $xrg_l $ydb
+    via $xrg_l $ydb 2 3
+    via $xrg_r $ydb 2 3
+    wire m3 0.2 $xrg_r $ydb $xrg_r $yg
+    wire m3 0.2 $xrg_r $yg 0 $yg
 
     # VM CHANNEL
     set yvm [expr {$yr + 5.5}]
@@ -237,7 +236,7 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     }
     wire m2 0.3 -2.6 $ygb 2.6 $ygb
     via 0 $ygb 2 3
-    wire m3 0.2 0 $ydb 0 $ygb
+    wire m3 0.2 0 $yg 0 $ygb
 
     # SWITCH AND CAPACITORS
     #
