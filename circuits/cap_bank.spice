@@ -3,8 +3,8 @@
 * Off switches sit at vdd/2, set by a divider from the inverted bit, so that neither
 * junction nor gate oxide sees the tank peak on top of vdd, and no bias current flows when on.
 * The switch gates hang on the bit lines, which the logic drives rail to rail and holds after the
-* search, so the bank makes only the complement for that divider. A gate tied hard to the bit line
-* read 0.28% lower in frequency and 4% lower in swing, so each gate takes the line through 10k.
+* search, so the bank makes only the complement for that divider. Each gate takes its line through
+* 10k, because a gate held at AC ground adds loss to an on switch.
 
 * BIT 0
 xdn0a g0n b0 vss vss sg13_lv_nmos w=0.5u l=0.13u      ; complement for the off bias, static

@@ -18,7 +18,7 @@ drawn in Magic, and every transistor bench simulates the core from its extracted
         |                                                |
    [cml_buffer I] -> out_ip/out_in (100 fF)       [cml_buffer Q] -> out_qp/out_qn (100 fF)
         |                                                |
-   [div4: 4 x cml_latch, cml2cmos] -> div_out     [div2_dummy: 2 x cml_latch]
+   [div4: 4 x cml_latch, cml2cmos] -> div_out     [div2_dummy: 4 x cml_latch]
         |
    ref_clk (66 MHz) -> [bank_search] -> b4..b0 to both banks
 ```
@@ -126,7 +126,8 @@ The 30 mismatch samples of the quad bench make the next largest share.
 | Bias mirror | `circuits/bias.spice` | iref nb_core nb_cpl nb_buf nb_div vdd vss |
 | Tank inductor (lumped, Q = 10) | `circuits/tank_inductor.spice` | a b |
 | CML buffer | `circuits/cml_buffer.spice` | inp inn outp outn nb en vdd vss |
-| CML latch | `circuits/cml_latch.spice` | dp dn cp cn qp qn nb en vdd vss |
+| CML latch | `circuits/cml_latch.spice` | dp dn cp cn qp qn cb en vdd vss |
+| Latch clock bias, one per divider | `circuits/clock_bias.spice` | cb nb en vdd vss |
 | CML to CMOS | `circuits/cml2cmos.spice` | inp inn out nb en vdd vss |
 | Divide-by-4 | `circuits/div4.spice` | cp cn div_out nb en vdd vss |
 | Q-side divider twin | `circuits/div2_dummy.spice` | cp cn nb en vdd vss |
