@@ -1,8 +1,10 @@
 .subckt cml_latch dp dn cp cn qp qn cb en vdd vss
 
 * LOADS
-xrp vdd qp vss rppd w=1u l=3.4u b=0 ; about 950 ohm, swing for the second stage clock at 125 C
-xrn vdd qn vss rppd w=1u l=3.4u b=0 ; same as xrp
+* At ss, 125 C and bcs passives the second stage stayed at its balance point with 950 ohm loads
+* (866 ohm there) and toggled from about 0.91 kohm. These loads read 1.05 kohm at that corner.
+xrp vdd qp vss rppd w=1u l=4.2u b=0 ; about 1.15 kohm, loop gain of the second stage
+xrn vdd qn vss rppd w=1u l=4.2u b=0 ; same as xrp
 
 * DATA PAIR
 xm1 qn dp track vss sg13_lv_nmos w=10u l=0.13u ng=4 ; wide for gain at 125 C and a low gate-source drop

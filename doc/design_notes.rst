@@ -87,7 +87,8 @@ Other latch and buffer fixes
 - Tails drawn with 10 um fingers ran 19% above the current of the 2 um bias unit. Every tail now
   uses the unit's finger width.
 - At ss_hot, 4.7 GHz and 0.35 V of tank swing, the second stage failed with 780 ohm latch loads,
-  because the first stage's output was too small to clock it. The loads are now 950 ohm.
+  because the first stage's output was too small to clock it. The loads were raised to 950 ohm,
+  and later to 1.15 kohm for low-resistance passives (see Latch loads at low-resistance passives).
 - The cml2cmos tail sits in triode at the slow corners (source node about 0.06 V at ss_cold). The
   stage then draws 0.2 to 0.3 mA where 0.4 mA was planned, and still swings rail to rail with a duty
   cycle of 0.48 to 0.51. This is accepted and noted beside the device.
@@ -346,15 +347,10 @@ ranges allow but the locked corners do not hold (extracted core, benches of the 
 the range bench's second divider offset): ff_hot at 1.08 V, ss_cold at 1.32 V, tt at -40 and
 125 C (range only), and slow transistors against fast passives (ss, bcs, 1.08 V, -40 and 125 C)
 and fast transistors against slow passives (ff, wcs, 1.32 V, -40 and 125 C). Every row held except
-one case:
-
-- ss transistors with bcs passives at 1.08 V and 125 C: the divider does not count at either
-  code end. The first stage toggles, with about 0.39 V of differential swing, but the second stage
-  stays at its balance point for the whole run and div_out stays high, also after a second offset
-  current at 10 ns. The rppd latch loads are 18% lower at bcs, which lowers the first stage's
-  swing and the second stage's loop gain against ss_hot with wcs passives, where the divider
-  works. We take this to be the cause, but it is not confirmed. The quad and start-up benches held there (phase error -0.011 degree, swing 460 mV, 90% in
-  10.6 ns). This case is on the pending list and is not mended yet.
+the range rows at ss transistors with bcs passives, 1.08 V and 125 C. There the divider did not
+count at either code end. The first stage toggled, but the second stage stayed at its balance
+point and div_out stayed high, also after the second offset current at 10 ns. The quad and
+start-up benches held there (phase error -0.011 degree, swing 460 mV, 90% in 10.6 ns).
 
 The other figures at the crossed corners: code 31 at 3.733 GHz (ss, bcs, -40 C, against 3.76 GHz),
 code 0 at 4.213 GHz (ff, wcs, 125 C, against 4.16 GHz), swing at least 460 mV, frequency error
@@ -365,3 +361,27 @@ for the same reason: its second stage waits at its balance point until the first
 bench now gives the second stage a second offset at 10 ns and measures from 16 ns. Its four
 locked corners gave the same frequencies as the README's run and divider ratios of 3.9997 to
 3.9999.
+
+Latch loads at low-resistance passives
+--------------------------------------
+
+Probe runs of the range deck at code 0 showed in the failing case the first stage's output (q2) at
+0.30 V peak differential, which reached the second stage's clock gates as 0.24 V. At ss_hot with
+wcs passives the same nodes read 0.36 V and 0.30 V. The second stage stayed balanced within 1 mV.
+The offset current at 10 ns moved it to 0.18 V differential, and it fell back to balance within
+3 ns after the pulse, so its balance point was stable and the stage could not hold a state. The
+950 ohm loads read 866 ohm at bcs and 125 C, against 1044 ohm at wcs.
+
+Longer loads in the second stage alone (1.05 kohm there) made it toggle with an even smaller clock
+(0.23 V at the gates), and longer loads in the first stage alone, which raised the clock to 0.27 V,
+did too. The cause is the second stage's loop gain at the low load, which a larger clock can partly
+make up. With every latch load drawn longer, the second stage toggled with 913 ohm at bcs and 125 C
+and failed with 866 ohm.
+
+The latch loads are now 4.2 um long, about 1.15 kohm. They read 1.05 kohm at bcs and 125 C, close
+to the 1.04 kohm that the old loads had at wcs, and 1.27 kohm at wcs. The clock pair's replica sets
+the latch current, so power does not rise (26.32 mW at tt against 26.57 mW). The range figures at
+the four locked corners and at the three other crossed corners (ss with bcs at -40 C, ff with wcs
+at -40 and 125 C) did not move in their fourth decimal. At ss, bcs and 125 C the divider now
+counts, with 4.503 GHz at code 0 and 3.709 GHz at code 31. The quad and start-up benches have not
+been run again at the crossed corners.

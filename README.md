@@ -109,7 +109,8 @@ to its CPU time.
 After this run the range bench gained a second offset for the divider's second stage and measures
 from 16 ns. Its four corners were run again alone and gave the same frequencies and divider ratios
 of 3.9997 to 3.9999, within 0.0002 of the table. A crossed corner (slow transistors, fast passives,
-125 C) stops the divider and stands on the pending list.
+125 C) stopped the divider. Longer latch loads have since mended it and left those figures
+unchanged in their fourth decimal.
 
 The whole of CI took 147 CPU-minutes and 67 minutes on this machine, within the 150 CPU-minutes
 that the sign-off may take but over the 100 that we aimed at. The co-simulated search is the
