@@ -9,13 +9,38 @@
 
 * ENABLE
 * The IP is enabled at the operating point, so the bias lines start settled. Start-up after
-* en is the start-up bench's, and the tank kick and divider offsets below start the run.
+* en is the start-up bench's, and the kicks of drive.spice start each run.
 ven ensrc 0 {vdd}
 renlead ensrc en 100
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* DIRECTION
+* I kicked alone starts both directions alike, and within 1 ns Q lags I by about a quarter period
+* if the core runs the right way or leads it if not. Every trial gets its Q kick to match.
+set qamp = 25m
+tran 1p 1.5n 0 4p
+let vi = v(xdut.ip) - v(xdut.in)
+let vq = v(xdut.qp) - v(xdut.qn)
+let irise = 0
+let inext = 0
+let qrise = 0
+meas tran irise when vi=0 rise=1 td=0.5n
+meas tran inext when vi=0 rise=2 td=0.5n
+meas tran qrise when vq=0 rise=1 td=$&irise
+if inext <= irise | qrise <= irise
+  echo "quad: no direction found in the pilot run"
+  quit 1
+end
+if qrise - irise > 0.5*(inext - irise)
+  set qamp = -25m
+end
+echo "Q kick $qamp"
+alterparam qkick = $qamp
+destroy all
+setplot const
 
 * SEARCH STATE
 * Every vector that the loop keeps is made here, in the constant plot, so that it outlives the
@@ -41,7 +66,8 @@ set upperplot = none
 * Every trial is the whole measurement and its plot is kept, so the chosen code needs no second
 * run. A pair of neighbouring codes moves until it brackets the target, by one code while only
 * one side is known and by the bank's law (1/f^2 linear in code) once both are. Each trial is
-* measured from 7 ns, when the kicked tank is settled, and its 6.5 ns hold about 25 cycles of each edge.
+* measured from 3.5 ns, once the kicked core and its bias lines have settled, and its 6.5 ns hold
+* about 25 cycles of each edge.
 while steps < 12
   let steps = steps + 1
   let runtrial = 0
@@ -111,12 +137,12 @@ while steps < 12
     reset
     save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vdd) i(vsupref) v(vdd) v(supref)
     save v(xdut.xcore.ti) v(xdut.xcore.tq) v(xdut.xcore.tci) v(xdut.xcore.gqp) v(xdut.xcore.xbanki_xa4) v(xdut.xcore.xbanki_g4) v(xdut.xcore.xbanki_xa0) v(xdut.xcore.xbanki_xb0) v(xdut.xcore.xbanki_g0) v(xdut.xbufi.tail)
-    tran 1p 13.5n 0 4p
+    tran 1p 10n 0 4p
     let vi = v(xdut.ip) - v(xdut.in)
     let ta = 0
     let tb = 0
-    meas tran ta when vi=0 rise=1 td=7n
-    meas tran tb when vi=0 rise=21 td=7n
+    meas tran ta when vi=0 rise=1 td=3.5n
+    meas tran tb when vi=0 rise=21 td=3.5n
     if tb <= ta
       echo "quad: no oscillation at code $&trial"
       quit 1
@@ -147,7 +173,7 @@ else
   setplot $upperplot
 end
 let supply = -(v(vdd)*i(vdd) + v(supref)*i(vsupref))
-meas tran psupply avg supply from=7n to=13.5n
+meas tran psupply avg supply from=3.5n to=10n
 let power_mw = 1e3*psupply
 print power_mw
 
