@@ -82,7 +82,7 @@ Other latch and buffer fixes
 
 - A perfectly symmetric divider stayed at its metastable balance in simulation. A 0.5 fF load on
   one latch output started it, but left an asymmetry in the product cell. The latch is now
-  symmetric, and every bench injects a 2 ns offset current of 50 uA into one output of each
+  symmetric, and every bench injects a short offset current of 50 uA into one output of each
   divider stage, which leaves no load behind.
 - Tails drawn with 10 um fingers ran 19% above the current of the 2 um bias unit. Every tail now
   uses the unit's finger width.
@@ -311,13 +311,14 @@ bracket 3960 MHz the search jumps by the bank's law (1/f squared linear in code)
 nearer of the two codes that bracket 3960 MHz, in two trials at tt and four at the other corners.
 
 The IP is enabled at the operating point in this bench, so the bias lines start settled, and a
-tank kick and the divider offsets start the run. The kicked core settles within 0.003% in
-frequency by 5.5 ns (core bench, extracted, tt), and the window runs from 7 to 13.5 ns, about 25
-cycles of each edge. A quad run at tt then takes about 60 s of CPU on the extracted core against
-122 s with the enable at 0.6 ns and the window from 16 to 22.5 ns. Frequency moved by 0.005% and
+tank kick and the divider offsets start the run. The core kicked in one tank settled within
+0.003% in frequency by 5.5 ns (core bench, extracted, tt), and the window ran from 7 to 13.5 ns,
+about 25 cycles of each edge. A quad run at tt then took about 60 s of CPU on the extracted core
+against 122 s with the enable at 0.6 ns and the window from 16 to 22.5 ns. Frequency moved by 0.005% and
 phase error by 0.0006 degree between the two. Power read 2.6% higher with the IP enabled at the
 operating point, because the divider line was still settling 16 ns after enable. Start-up after
-enable is judged by the start-up bench.
+enable is judged by the start-up bench. The present kicks and windows are given under Benches
+settled slowly after their kick.
 
 Divider started late after enable
 ---------------------------------
@@ -333,7 +334,7 @@ and a longer offset current made no difference.
 The range bench now enables the IP at the operating point, as the quad bench does, and the
 divider then toggles within a few ns at ss_cold. At ss_hot and code 31 it still starts only about
 12 ns after its offset current, also with six times that current, for a cause we have not found.
-The divider is therefore measured from 14 ns, with 21 periods after that at the slowest corner.
+The divider was therefore measured from 14 ns, with 21 periods after that at the slowest corner.
 In the IP, the search waits two reference cycles (30 ns) after en before its first count, which
 covers the slow start at ss_cold. The cml2cmos switch above its tail, as in the core and the
 buffers, would remove the line's kick and has not been tried.
@@ -362,6 +363,76 @@ code 0 at 4.213 GHz (ff, wcs, 125 C, against 4.16 GHz), swing at least 460 mV, f
 
 The range bench's divider once started only about 12 ns after its offset at ss_hot and code 31,
 for the same reason: its second stage waits at its balance point until the first stage runs. The
-bench now gives the second stage a second offset at 10 ns and measures from 16 ns. Its four
+bench then gave the second stage a second offset at 10 ns and measured from 16 ns. Its four
 locked corners gave the same frequencies as the README's run and divider ratios of 3.9997 to
 3.9999.
+
+Benches settled slowly after their kick
+---------------------------------------
+
+The quad and range benches started the core with a 0.1 ns, 200 uA pulse into one tank node and
+each divider stage with a 2 ns offset current at 1 ns. The quad trials ran 13.5 ns and were
+measured from 7 ns, the range runs 38 and 43 ns from 16 ns. We ran the IP for 30 ns at the
+searched code of each corner and measured 6.5 ns windows against the window from 20 to 26.5 ns.
+Three things settled slowly:
+
+- The core grew from about 10 mV and locked its phase over 5.5 to 7 ns.
+- Once the core and the latches switch, their tail and clock gates move charge onto the bias
+  lines. The core line rose by about 1 mV, each clock bias line fell by about 15 mV and the
+  divider line by about 5 mV. They recovered with time constants of 4 to 6 ns, and frequency,
+  swing and supply current followed them.
+- At ss_hot the divider toggled only from about 5 ns, and the window from 7 ns read a phase error
+  of -0.034 degree against -0.012 degree settled.
+
+``benches/drive.spice`` now starts the IP near the steady state:
+
+- I gets a 40 ps pulse of 0.75 pC, about its settled swing at 3.96 GHz, and Q the same pulse a
+  quarter period later.
+- The sign of the Q pulse comes from a pilot run of 1.5 ns with I kicked alone, in which Q lags
+  or leads I within 1 ns. A Q pulse of fixed sign started the core of the planted fault (Q ports
+  swapped) running the wrong way. It read -0.85 degree from 3.5 ns and was still turning round at
+  7 ns, so the fault would have passed. With the pilot it reads 180 degrees at tt and ss_hot.
+- The first divider stages get their offset from 0.2 ns and the second stages from 0.6 ns, once
+  the first stage toggles. The divider output then toggles from 1.6 to 2.2 ns at every corner and
+  both code ends, so the range bench needs no second offset.
+- The core line, each clock bias line and the divider line get a pulse of opposite charge
+  (25 fC, 60 fC and 10.5 fC) as their blocks start.
+
+With I kicked alone and the line pulses, the phase error at ss_hot was still 0.006 degree off in
+the window from 7 ns, so the pilot run of 1.5 ns costs far less than the later window it avoids. The quad trials now run 10 ns and are
+measured from 3.5 ns, the range runs 26 and 31 ns from 4 ns. Against the 30 ns runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Frequency
+     - Phase error
+     - Swing
+     - Power
+   * - tt
+     - -1.4 ppm
+     - +0.0005 degree
+     - +0.04%
+     - -0.43%
+   * - ss_cold
+     - -9.9 ppm
+     - +0.0004 degree
+     - +0.29%
+     - -0.31%
+   * - ss_hot
+     - +0.4 ppm
+     - -0.0016 degree
+     - +0.33%
+     - +0.06%
+   * - ff_hot
+     - +2.4 ppm
+     - +0.0002 degree
+     - -0.03%
+     - -0.04%
+
+The old bench read -13.5, -19.4, -11.7 and -2.8 ppm, 0.0011 to 0.022 degree and 0.8 to 1.1% low
+in power at the same corners. The range frequencies are within 6.5 ppm at both code ends and every
+corner (old bench 4.7 ppm), and the divider ratios within 0.00021 (old bench 0.00022), against
+runs of 45 and 50 ns measured from 20 ns. A quad run at tt takes 42 s of CPU against 56 s and a
+range run 103 s against 152 s, two runs at a time on the shared machine.

@@ -106,10 +106,17 @@ to its CPU time.
 | core | extracted core, 25 ns at code 14 | 3 | 23 s | 1.2 min |
 | core, planted layout fault | layout rebuilt, then as core | 3 | 30 s | 1.5 min |
 
-After this run the range bench gained a second offset for the divider's second stage and measures
-from 16 ns. Its four corners were run again alone and gave the same frequencies and divider ratios
-of 3.9997 to 3.9999, within 0.0002 of the table. A crossed corner (slow transistors, fast passives,
-125 C) stops the divider and stands on the pending list.
+After this run the range bench gained a second offset for the divider's second stage and was
+measured from 16 ns. Its four corners were run again alone and gave the same frequencies and
+divider ratios of 3.9997 to 3.9999, within 0.0002 of the table. A crossed corner (slow
+transistors, fast passives, 125 C) stops the divider and stands on the pending list.
+
+Since then the quad and range benches start the IP from kicks near its steady state, described in
+the design notes under Benches settled slowly after their kick. The quad trials run 10 ns and the
+range runs 26 and 31 ns. Run two at a time, a quad run at tt took 42 s of CPU and a range run
+103 s, against 56 s and 152 s for the benches of the table's run. At ss_hot the quad bench now
+reads a phase error of -0.0136 degree, because the table's -0.0337 degree was measured before the
+divider had settled.
 
 The whole of CI took 147 CPU-minutes and 67 minutes on this machine, within the 150 CPU-minutes
 that the sign-off may take but over the 100 that we aimed at. The co-simulated search is the
