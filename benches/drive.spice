@@ -14,9 +14,9 @@ rb4 b4src b4 1k
 * The transient is noiseless, so the run starts from kicks near the settled oscillation. I gets a
 * 40 ps differential pulse of 0.75 pC, about its settled swing at 3.96 GHz. Q gets its pulse
 * (qkick) a quarter period later, with the sign of the direction in which the core runs. The deck
-* takes that sign from a short run with I kicked alone, because a Q kick of fixed sign would start
-* a core that runs the wrong way in the right direction, and it would stay there for several ns.
-* The sources leave no load on the tanks once over.
+* takes that sign from a short run with I kicked alone, because a Q kick of fixed sign would hold
+* a core that runs Q first in the I-first mode for several ns. The sources leave no load on the
+* tanks once over.
 .param qkick=0
 ikicki xdut.in xdut.ip pulse(0 25m 0.2n 10p 10p 20p 1)
 ikickq xdut.qn xdut.qp pulse(0 {qkick} 0.263n 10p 10p 20p 1)

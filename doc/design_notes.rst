@@ -419,9 +419,9 @@ Three things settled slowly:
   (25 fC, 60 fC and 10.5 fC) as their blocks start.
 
 With I kicked alone and the line pulses, the phase error at ss_hot was still 0.006 degree off in
-the window from 7 ns, so the pilot run of 1.5 ns costs far less than the later window it avoids. The quad trials now
-run 10 ns and are
-measured from 3.5 ns, the range runs 26 and 31 ns from 4 ns. Against the 30 ns runs:
+the window from 7 ns, so the pilot run of 1.5 ns costs far less than the later window it avoids.
+The quad trials now run 10 ns and are measured from 3.5 ns, the range runs 26 and 31 ns from 4 ns.
+Against the 30 ns runs:
 
 .. list-table::
    :header-rows: 1
