@@ -179,6 +179,51 @@ not frequency, and keeps a 10 ps limit with its noise held for 100 ps. Against 5
 90% times 0.02 to 0.18 ns later at ss_hot. The check decks were made while designing and are not
 kept in the repository.
 
+We ran the check again on the extracted core with the shared clock bias, at code 13 and tt, with
+60 ns runs measured from 40 to 60 ns (phase error at the buffer outputs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Frequency
+     - Phase error
+     - Time points
+     - Newton iterations
+   * - Gear, reltol 1e-4, 1 ps (reference)
+     - 3.96660 GHz
+     - -0.008640 degree
+     - 60,032
+     - 178,879
+   * - Trapezoidal, 4 ps
+     - -0.0675%
+     - -0.008655 degree
+     - 15,034
+     - 45,552
+   * - Trapezoidal, 4.5 ps
+     - -0.0913%
+     - -0.008688 degree
+     - 13,366
+     - 41,087
+   * - Trapezoidal, 5 ps
+     - -0.1180%
+     - -0.008809 degree
+     - 12,034
+     - 37,689
+   * - Trapezoidal, 1 ps
+     - +0.0168%
+     - -0.008632 degree
+     - 60,032
+     - 178,591
+
+5 ps fails the rule, and 4.5 ps meets it by only 0.009% against a reference that itself reads
+about 0.02% low, for about 10% fewer iterations. We keep 4 ps. The same 4 ps run also tried the
+solver settings. Every run needs about three Newton iterations a point, and every PSP instance is
+evaluated in each of them, because the OSDI devices have no bypass. abstol of 1e-9 saved 1.6% of
+the iterations, KLU gave the same iterations and figures, and vntol, chgtol, bypass and noopiter
+changed nothing, so the options stay as they were. These decks were made while designing and are
+not kept in the repository.
+
 Operating point by transient fallback
 -------------------------------------
 
