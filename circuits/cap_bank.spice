@@ -4,7 +4,7 @@
 * junction nor gate oxide sees the tank peak on top of vdd, and no bias current flows when on.
 * The switch gates hang on the bit lines, which the logic drives rail to rail and holds after the
 * search, so the bank makes only the complement for that divider. Each gate takes its line through
-* 10k, because a gate held at AC ground adds loss to an on switch.
+* 10k. Tied hard to the line, the gates read 0.28% lower in frequency and 4% less swing at tt.
 
 * BIT 0
 xdn0a g0n b0 vss vss sg13_lv_nmos w=0.5u l=0.13u      ; complement for the off bias, static

@@ -432,6 +432,46 @@ at -40 and 125 C) did not move in their fourth decimal. At ss, bcs and 125 C the
 counts, with 4.503 GHz at code 0 and 3.709 GHz at code 31. The quad and start-up benches have not
 been run again at the crossed corners.
 
+The crossing of slow transistors, bcs passives, 1.08 V and 125 C is now a corner of the sign-off
+(ss_bcs_hot), so every row is held there in CI. On the design of the README's sign-off run (commit
+934a9d7) we ran the quad, start-up and range benches once more at the other crossings, outside
+CI: ss with bcs at 1.08 V and -40 C, ff with wcs at 1.32 V and -40 and 125 C, ff with bcs at
+1.08 V and 125 C, ss with wcs at 1.32 V and -40 C, and tt at -40 and 125 C (range only). Every row
+held:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst
+     - Where
+   * - Phase error
+     - -0.0126 degree
+     - ff, wcs, 1.32 V, 125 C
+   * - Buffer swing
+     - 469 mV
+     - ff, bcs, 1.08 V, 125 C
+   * - Frequency error at the searched code
+     - -0.33%
+     - ss, wcs, 1.32 V, -40 C
+   * - Enable to 90% amplitude
+     - 10.7 ns
+     - ff, wcs, 1.32 V, 125 C
+   * - Enables with Q leading
+     - 0
+     - every crossing
+   * - Code 0
+     - 4.212 GHz
+     - ff, wcs, 1.32 V, 125 C
+   * - Code 31
+     - 3.736 GHz
+     - ss, bcs, 1.08 V, -40 C
+   * - Divider ratio
+     - 3.9993
+     - ff, wcs, 1.32 V, -40 C
+
+The largest voltage across a device was 1.346 V, at ss with wcs, 1.32 V and -40 C.
+
 Benches settled slowly after their kick
 ---------------------------------------
 

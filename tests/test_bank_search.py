@@ -18,6 +18,7 @@ TESTBENCH_CASES = [
     "tie",
     "threshold",
     "code0_below",
+    "slow_divider",
     "code0_upper",
     "code0_lower",
     "code31_end",

@@ -178,6 +178,13 @@ module bank_search_tb;
     run_table(0);
   endtask
 
+  // div_clk at 160 MHz, close to the slowest for which the count is static
+  // one reference cycle after the window closes
+  task automatic case_slow_divider();
+    linear_table(640.0, 0.0);
+    run_table(0);
+  endtask
+
   task automatic case_code0_upper();
     linear_table(3910.0, 20.0);
     vco_mhz[0] = 3990.0;
@@ -306,6 +313,7 @@ module bank_search_tb;
     else if (case_name == "threshold") case_threshold();
     else if (case_name == "code0_below") case_code0_below();
     else if (case_name == "code0_upper") case_code0_upper();
+    else if (case_name == "slow_divider") case_slow_divider();
     else if (case_name == "code0_lower") case_code0_lower();
     else if (case_name == "code31_end") case_code31_end();
     else if (case_name == "code31_lower") case_code31_lower();
