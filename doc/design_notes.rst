@@ -131,9 +131,17 @@ The search still cannot reach 20 CPU-minutes. It now starts 1 ns after reset wit
 but the logic needs about 1.6 us to finish, and at the 4 ps step limit that the accuracy rule
 allows (see below) this is about 400,000 time points and 1.3 million iterations, one step a
 point. The time per iteration then sets the CPU time. On the schematic core the search took
-3020 s on a loaded machine, and on the extracted core 3761 s in the sign-off run of the README, so
-its time-out is now 130 minutes. On a machine half as fast the search alone would take about two
-hours, longer than CI's limit, so its cost is still open.
+3020 s on a loaded machine, and on the extracted core 3761 s in the sign-off run on commit
+09fe2da. On a machine half as fast it would have taken about two hours, longer than CI's limit.
+
+The search now reads its count one reference cycle after the window closes, where it read three
+cycles after. The counter stops two div_clk edges after the window falls, so the bus is static
+at the read for any div_clk above 150 MHz (the logic testbench runs it at 160 MHz). A trial then
+takes 18 reference cycles, and at tt done came 1.44 us after en against 1.59 us. With this and
+the smaller device count (Every PSP device costs the same), the search took 2075 s in the sign-off
+run of the README, and its time-out is 90 minutes. It is still the longest run and sets CI's wall
+time, and it still needs about 370,000 time points at the 4 ps step limit, so 20 CPU-minutes
+stays out of reach by the step.
 
 Integration error in the tank frequency
 ---------------------------------------
@@ -542,3 +550,57 @@ in power at the same corners. The range frequencies are within 6.5 ppm at both c
 corner (old bench 4.7 ppm), and the divider ratios within 0.00021 (old bench 0.00022), against
 runs of 45 and 50 ns measured from 20 ns. A quad run at tt takes 42 s of CPU against 56 s and a
 range run 103 s against 152 s, two runs at a time on the shared machine.
+
+Every PSP device costs the same
+-------------------------------
+
+In a 5 ns quad run at tt, 82% of the CPU went into loading the matrix and 10% into factoring and
+solving it. The PSP devices are evaluated in every Newton iteration, static or not, and taking
+out 40 static bank drivers cut the load time about as much as taking out 48 devices of the
+latches. The IP had 223 PSP devices, so we took out those that do no work of their own:
+
+- Each latch had its own clock-bias replica. One replica per divider (``clock_bias``, four units
+  at 25 uA and four replica fingers) now sets cb for all four latches, which takes out 36
+  devices. With four times the current it charges four times the clock gates, so cb settles
+  after enable as fast as before.
+- Each bank bit had two inverters, one for the complement of the off bias and one to drive the
+  switch gate. The switch gates now take the bit lines through 10 kohm, which takes out 20
+  devices. A first version tied the gates hard to the bit lines. Code 13 at tt then read
+  3.9527 GHz against 3.9639 GHz and 538 mV of swing against 560 mV. With 10 kohm the same run
+  read 3.9651 GHz and 564 mV.
+
+The IP now has 167 PSP devices. The README gives the CPU time of every bench from the sign-off run.
+
+
+Cleared bits settle slowly
+--------------------------
+
+When the search clears a bit, the bit's plates climb from vss to vdd/2 through the 50 kohm plate
+resistors and the 100 kohm divider, and the off capacitance falls as they rise. We stepped the
+code from 16 to 8 at tt (extracted core, quad bench's deck, 300 ns) and measured the frequency
+against a run that stayed at code 8 (4.0986 GHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - After the step
+     - Frequency error
+   * - 15 to 40 ns
+     - -0.20%
+   * - 40 to 80 ns
+     - -0.13%
+   * - 80 to 130 ns
+     - -0.078%
+   * - 130 to 180 ns
+     - -0.045%
+   * - 180 to 257 ns
+     - -0.024%
+   * - 15 to 257 ns, the count window
+     - -0.076%
+
+The plate bias (vm4) stood at 0.16 V when the window opened and at 0.56 V at its end. Over the
+window the count reads 0.18 of a count low. At tt this trial sits 8 counts above the target, and
+the search later clears only bit 1, whose plates carry an eighth of bit 4's capacitance. The
+co-simulated search at tt picked the same code as the quad bench. At the slow corners the searched code is 8 or 9, so the trial just after
+bit 4 is cleared sits close to the target there. We have not changed the plate bias for this. The
+model's search rows, which are not built yet, must weigh it.

@@ -146,3 +146,51 @@ to 15 from the first landing's waveforms. No limit was eased.
      - Minor
      - The cell is symmetric, and the benches start the dividers.
      - ``range`` (divider ratio at both codes) and ``quad``.
+
+Third round
+-----------
+
+Three changes made to cut the sign-off's cost (one clock-bias replica per divider, bank switch
+gates on the bit lines through 10 kohm, the count read one reference cycle after the window) were
+read by a reviewer with no part in them, by reading only. The reviewer worked the impedance and
+settling of the shared cb line, the mismatch and I/Q symmetry of the two replicas, the gate
+settling, stress and coupling through the shared bit lines, and the count bus's crossing at the
+slowest div_clk, and found no serious or moderate fault in them. Findings 16 and 17 are minor;
+finding 18 is older than the changes and was measured with a code step at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 9 35 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16. The gate resistor's comment gave a mechanism that was not shown
+     - The comment said a gate held at AC ground adds loss to an on switch. By symmetry the gate is
+       a differential AC ground for any resistor, and only the tanks' common mode at twice the
+       frequency sees it.
+     - Minor
+     - The comment gives the measured figures instead (0.28% lower in frequency and 4% less swing
+       with the gates tied hard to the bit lines).
+     - The runs in the design notes (Every PSP device costs the same).
+   * - 17. The one-cycle read was never shown near its slowest div_clk
+     - The logic testbench ran div_clk at 600 MHz or more, while the read holds down to about
+       140 MHz.
+     - Minor
+     - A testbench case runs every code at 640 MHz (div_clk 160 MHz) and expects code 0 and an
+       exact count.
+     - ``slow_divider`` case of the logic testbench. A read at the window's close fails it.
+   * - 18. A cleared bit's plates settle slowly
+     - When a bit is cleared, its plates climb from vss to vdd/2 through the bias resistors. For
+       bit 4 at tt this takes about 84 ns, so the count window after it sees the off capacitance
+       drift.
+     - Minor
+     - None yet. A code step from 16 to 8 at tt read the frequency 0.20% low 15 to 40 ns after
+       the step and 0.076% low on average over the count window, against 4.0986 GHz settled. That
+       is 0.18 of a count, in a trial that sits 8 counts from the target at tt. At the slow
+       corners the same trial sits close to the target (code 8 or 9 is the searched code), so the
+       model's search rows must weigh it.
+     - The code-step run in the design notes (Cleared bits settle slowly). The search's transistor
+       code at tt is judged by the ``search`` bench.

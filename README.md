@@ -25,41 +25,45 @@ drawn in Magic, and every transistor bench simulates the core from its extracted
 
 ## Results
 
-The figures below come from the sign-off run of CI on commit 09fe2da (2026-12-20), in a clean
-clone with an empty HOME, at the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot
-(1.08 V, 125 C) and ff_hot (1.32 V, 125 C), with 30 mismatch samples at tt. The quadrature core
-and both banks are simulated from their extracted layout (capacitance only, fingers merged); the
-bias, buffers, divider and inductors are schematic, with estimated wire loads. `signoff/core.toml`
-signed off as SIGNOFF PASS and `signoff/numqlo.toml` as SIGNOFF OPEN: every row that is not built
-yet stands in `signoff/pending`. The sign-off's own table calls the IP's rows met on the
-schematic, because the bias, buffers and divider have no layout. In the column Netlist, extracted
-core means the IP with its core from the extracted layout.
+The figures below come from the sign-off run of CI on commit 934a9d7 (2026-12-20), in a clean
+clone with an empty HOME. The corners are the four of the specification, tt (1.2 V, 27 C),
+ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C), and one crossing of
+our own, ss_bcs_hot (slow transistors with low-resistance passives, 1.08 V, 125 C), with 30
+mismatch samples at tt. The quadrature core and both banks are simulated from their extracted
+layout (capacitance only, fingers merged); the bias, buffers, divider and inductors are
+schematic, with estimated wire loads. `signoff/core.toml` signed off as SIGNOFF PASS and
+`signoff/numqlo.toml` as SIGNOFF OPEN: every row that is not built yet stands in
+`signoff/pending`. The sign-off's own table calls the IP's rows met on the schematic, because the
+bias, buffers and divider have no layout. In the column Netlist, extracted core means the IP with
+its core from the extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist |
 |---|---|---|---|---|---|---|---|
-| Frequency error from 3960 MHz after the co-simulated search, transistors | at least -1, at most 1 | 0.099198 | % | tt | 0.099198 | 0.099198 | extracted core |
+| Frequency error from 3960 MHz after the co-simulated search, transistors | at least -1, at most 1 | 0.12897 | % | tt | 0.12897 | 0.12897 | extracted core |
 | Enables after which Q leads I | at most 0 | 0 | enables | tt | 0 | 0 | extracted core |
-| Enable to 90% of the settled amplitude, worst enable | at most 20 | 18.535 | ns | ss_hot | 7.295 | 18.535 | extracted core |
-| Quadrature phase error at the searched code, I leading Q by 90 degrees | at least -3, at most 3 | -0.033701 | deg | ss_hot | -0.033701 | -0.004428 | extracted core |
-| Quadrature phase error, mean and three sigma over mismatch at typical | at least -6, at most 6 | -1.5506 | deg | tt, 3sigma of 30 samples | -1.5506 | 1.2898 | extracted core |
-| Buffer differential swing into 100 fF a side, peak, worse of I and Q | at least 400 | 486.85 | mV | ss_hot | 486.85 | 563.11 | extracted core |
-| Frequency error from 3960 MHz at the searched code, transistors | at least -1, at most 1 | 0.29777 | % | ss_cold | -0.19138 | 0.29777 | extracted core |
-| Total power at typical process, 1.2 V and 27 C | at most 40 | 26.628 | mW | tt | 26.628 | 26.628 | extracted core |
-| Frequency at code 0 | at least 4.16 | 4.2145 | GHz | ss_hot | 4.2145 | 4.5014 | extracted core |
-| Frequency at code 31 | at most 3.76 | 3.7036 | GHz | ff_hot | 3.3977 | 3.7036 | extracted core |
-| VCO to divider output period ratio at code 0 | at least 3.99, at most 4.01 | 3.9998 |  | ss_hot | 3.9998 | 3.9999 | extracted core |
-| VCO to divider output period ratio at code 31 | at least 3.99, at most 4.01 | 3.9997 |  | ss_hot | 3.9997 | 3.9999 | extracted core |
-| Quadrature phase error of the extracted core at code 14, tanks and buffer input pairs as load | at least -1, at most 1 | -0.011169 | deg | ss_cold | -0.011169 | -0.005751 | extracted core alone |
+| Enable to 90% of the settled amplitude, worst enable | at most 20 | 18.535 | ns | ss_hot | 7.3 | 18.535 | extracted core |
+| Quadrature phase error at the searched code, I leading Q by 90 degrees | at least -3, at most 3 | -0.013608 | deg | ss_hot | -0.013608 | -0.002491 | extracted core |
+| Quadrature phase error, mean and three sigma over mismatch at typical | at least -6, at most 6 | -1.351 | deg | tt, 3sigma of 30 samples | -1.351 | 1.1243 | extracted core |
+| Buffer differential swing into 100 fF a side, peak, worse of I and Q | at least 400 | 465.49 | mV | ss_bcs_hot | 465.49 | 568.1 | extracted core |
+| Frequency error from 3960 MHz at the searched code, transistors | at least -1, at most 1 | -0.32685 | % | ss_cold | -0.32685 | 0.12955 | extracted core |
+| Total power at typical process, 1.2 V and 27 C | at most 40 | 26.463 | mW | tt | 26.463 | 26.463 | extracted core |
+| Frequency at code 0 | at least 4.16 | 4.2125 | GHz | ss_hot | 4.2125 | 4.5029 | extracted core |
+| Frequency at code 31 | at most 3.76 | 3.7097 | GHz | ss_bcs_hot | 3.3983 | 3.7097 | extracted core |
+| VCO to divider output period ratio at code 0 | at least 3.99, at most 4.01 | 3.9997 |  | tt | 3.9997 | 4.0001 | extracted core |
+| VCO to divider output period ratio at code 31 | at least 3.99, at most 4.01 | 3.9998 |  | tt | 3.9998 | 4.0001 | extracted core |
+| Quadrature phase error of the extracted core at code 14, tanks and buffer input pairs as load | at least -1, at most 1 | -0.010719 | deg | ss_cold | -0.010719 | -0.0058 | extracted core alone |
 
 At tt the co-simulated search picked code 13, the code that the quad bench finds nearest
-3960 MHz by transistor frequency, and asserted done 1.59 us after en. The inductor places code
-13 0.10% above 3960 MHz there. The quad bench picked code 13 in all 30 mismatch samples. The peak
-voltage across any device (own check, budget 1.5 V) was 1.35 V, at ff_hot in the quad bench. Power
-is 19.2 to 31.9 mW over the corners. The rows of the Python model (search error, agreement, phase
+3960 MHz by transistor frequency, and asserted done 1.44 us after en. The inductor places code
+13 0.13% above 3960 MHz there. The quad bench picked code 13 in all 30 mismatch samples. The peak
+voltage across any device (own check, budget 1.5 V) was 1.34 V, at ff_hot in the quad bench. Power
+is 19.3 to 31.8 mW over the corners. The rows of the Python model (search error, agreement, phase
 noise), the logic testbench, the reset test and the OpenROAD flow are not built yet.
 
 The start-up time at ss_hot (18.5 ns) is within the 20 ns of the specification but over the plan's
-12 ns budget. The design notes say why.
+12 ns budget. The design notes say why. Outside CI, the quad, start-up and range benches also held
+every row at the other crossings of process, passives, supply and temperature that the
+specification allows (design notes, Crossed corners).
 
 ## Layout
 
@@ -87,7 +91,7 @@ out. `make extract` runs the LVS match and merges Magic's per-finger devices int
 `signoff/core.toml` holds the drawn core to zero DRC errors, an LVS match and its own row: the
 extracted core with the lumped inductors, a bench mirror and the buffers' input pairs as load must
 keep the phase error at code 14 within 1 degree. It read -0.011 degree at worst over tt, ss_cold
-and ff_hot. Its planted layout fault (Q straps 8 um wide) read 0.998 to 1.060 degrees, outside
+and ff_hot. Its planted layout fault (Q straps 8 um wide) read 0.997 to 1.063 degrees, outside
 the row at ss_cold and ff_hot, so it was caught.
 
 ## Run time
@@ -98,26 +102,22 @@ to its CPU time.
 
 | Bench | What it runs | Runs | Time at tt | All runs |
 |---|---|---|---|---|
-| search | whole IP with the logic under d_cosim, to done and 30 ns more (about 1.6 us) | 1 | 3761 s | 62.7 min |
-| quad | two to four trials of 13.5 ns, the IP enabled at the operating point | 34 | 69 s | 44.5 min |
-| startup | noise runs, then six enables at codes 0 and 31 (211 ns) | 4 | 257 s | 17.0 min |
-| range | 36 ns at code 0 and 41 ns at code 31 (now 38 and 43 ns) | 4 | 201 s | 12.6 min |
-| quad, planted circuit fault | as quad, at every corner | 4 | 61 s | 7.0 min |
-| core | extracted core, 25 ns at code 14 | 3 | 23 s | 1.2 min |
-| core, planted layout fault | layout rebuilt, then as core | 3 | 30 s | 1.5 min |
+| search | whole IP with the logic under d_cosim, to done and 30 ns more (about 1.47 us) | 1 | 2075 s | 34.6 min |
+| quad | direction pilot of 1.5 ns, then two to four trials of 10 ns | 35 | 34 s | 20.5 min |
+| startup | noise runs, then six enables at codes 0 and 31 (211 ns) | 5 | 151 s | 12.2 min |
+| range | direction pilot, then 26 ns at code 0 and 31 ns at code 31 | 5 | 77 s | 6.5 min |
+| quad, planted circuit fault | as quad, at every corner | 5 | 36 s | 5.1 min |
+| core | extracted core, 25 ns at code 14 | 3 | 16 s | 0.8 min |
+| core, planted layout fault | layout rebuilt, then as core | 3 | 15 s | 0.8 min |
 
-After this run the range bench gained a second offset for the divider's second stage and measures
-from 16 ns. Its four corners were run again alone and gave the same frequencies and divider ratios
-of 3.9997 to 3.9999, within 0.0002 of the table. A crossed corner (slow transistors, fast passives,
-125 C) stopped the divider. Longer latch loads have since mended it and left those figures
-unchanged in their fourth decimal.
-
-The whole of CI took 147 CPU-minutes and 67 minutes on this machine, within the 150 CPU-minutes
-that the sign-off may take but over the 100 that we aimed at. The co-simulated search is the
-longest single run and sets the wall time. It needs about 400,000 time points at the 4 ps step
-limit that the accuracy rule allows, one step a point, so its step cannot shorten it. On a machine
-half as fast it would take about two hours alone, longer than CI's limit, and its cost stays open.
-The 30 mismatch samples of the quad bench make the next largest share.
+The runs add up to 80 minutes, and with the builds of the two faults to 82 CPU-minutes. The whole of CI
+took 37 minutes on this machine, with the search as its longest run. We cut the cost from 147
+CPU-minutes in three ways: the IP has 167 PSP devices where it had 223 (shared clock bias of the
+latches, one inverter a bank bit), the search reads its count one reference cycle after each
+window, and the quad and range benches start near the steady state and measure sooner. The
+design notes give the runs behind each step. The search needs about 370,000 time points at the
+4 ps step limit that the accuracy rule allows, so it cannot come down to 20 CPU-minutes by its
+step.
 
 ## Blocks
 
@@ -136,7 +136,7 @@ The 30 mismatch samples of the quad bench make the next largest share.
 | Bank search | `rtl/bank_search.sv` | ref_clk div_clk rst_n en, code[4:0] done count[8:0] |
 
 Code 0 is the highest frequency and b4 is the MSB. `en` is a CMOS input, active high. The search
-starts two reference cycles after `en` is high and asserts `done` about 1.6 us after `en`.
+starts two reference cycles after `en` is high and asserts `done` about 1.45 us after `en`.
 
 ## Sign-off and tests
 
