@@ -106,6 +106,11 @@ Changes to the planned ports and blocks
 - The enable switches of the core and the buffers sit above their tails (see above). The latches
   and cml2cmos keep theirs under the mirror devices, and their line comes from the bias diode that
   stands on an always-on replica switch.
+- Each divider has one ``clock_bias`` block that biases the clock gates of its four latches on
+  ``cb``, in place of a replica inside every latch, so ``cml_latch`` takes ``cb`` where it took
+  ``nb`` (see Every PSP device costs the same).
+- Each bank bit has one inverter, for the complement that biases the off plates, and its switch
+  gate and pull-downs take the bit line through 10 kohm, where the plan had a local driver.
 
 Start-up at ss_hot over its budget
 ----------------------------------
