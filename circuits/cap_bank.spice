@@ -4,12 +4,13 @@
 * junction nor gate oxide sees the tank peak on top of vdd, and no bias current flows when on.
 * The switch gates hang on the bit lines, which the logic drives rail to rail and holds after the
 * search, so the bank makes only the complement for that divider. Each gate takes its line through
-* 10k. Tied hard to the line, the gates read 0.28% lower in frequency and 4% less swing at tt.
+* 10k. With the gates tied hard to the line, code 13 read 0.28% lower in frequency and 4% less
+* swing at tt.
 
 * BIT 0
 xdn0a g0n b0 vss vss sg13_lv_nmos w=0.5u l=0.13u      ; complement for the off bias, static
 xdp0a g0n b0 vdd vdd sg13_lv_pmos w=1u l=0.13u    ; twice the NMOS, mid-rail threshold
-xrg0 b0 g0 vss rhigh w=0.5u l=3.3u b=0     ; 10k, the gate follows the channel at the tank frequency
+xrg0 b0 g0 vss rhigh w=0.5u l=3.3u b=0     ; 10k, gate settles in about 3 ns, well before the count window
 xca0 tp xa0 cap_cmim w=4.45u l=4.45u            ; 30f, LSB about 0.8% of frequency
 xcb0 tn xb0 cap_cmim w=4.45u l=4.45u            ; twin of xca0
 xsw0 xa0 g0 xb0 vss sg13_lv_nmos w=9u l=0.13u ng=3      ; Q of the bit about 30

@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and the fix. Figures are from
-schematic simulations at typical (tt, 1.2 V, 27 C) unless a corner is named. They come from block
+schematic simulations at typical (tt, 1.2 V, 27 C) unless a corner or the extracted core is
+named. They come from block
 and whole-IP decks run while designing, which are not kept in the repository, except where an
 entry names the sign-off run of the README.
 
@@ -424,7 +425,7 @@ locked corners gave the same frequencies as the README's run and divider ratios 
 Latch loads at low-resistance passives
 --------------------------------------
 
-Probe runs of the range deck at code 0 showed in the failing case the first stage's output (q2) at
+Probe runs of the range deck at code 0 (extracted core) showed in the failing case the first stage's output (q2) at
 0.30 V peak differential, which reached the second stage's clock gates as 0.24 V. At ss_hot with
 wcs passives the same nodes read 0.36 V and 0.30 V. The second stage stayed balanced within 1 mV.
 The offset current at 10 ns moved it to 0.18 V differential, and it fell back to balance within
@@ -490,7 +491,7 @@ Benches settled slowly after their kick
 
 The quad and range benches started the core with a 0.1 ns, 200 uA pulse into one tank node and
 each divider stage with a 2 ns offset current at 1 ns. The quad trials ran 13.5 ns and were
-measured from 7 ns, the range runs 38 and 43 ns from 16 ns. We ran the IP for 30 ns at the
+measured from 7 ns, the range runs 38 and 43 ns from 16 ns. We ran the IP (extracted core) for 30 ns at the
 searched code of each corner and measured 6.5 ns windows against the window from 20 to 26.5 ns.
 Three things settled slowly:
 
@@ -559,7 +560,7 @@ range run 103 s against 152 s, two runs at a time on the shared machine.
 Every PSP device costs the same
 -------------------------------
 
-In a 5 ns quad run at tt, 82% of the CPU went into loading the matrix and 10% into factoring and
+In a 5 ns quad run at tt (extracted core), 82% of the CPU went into loading the matrix and 10% into factoring and
 solving it. The PSP devices are evaluated in every Newton iteration, static or not, and taking
 out 40 static bank drivers cut the load time about as much as taking out 48 devices of the
 latches. The IP had 223 PSP devices, so we took out those that do no work of their own:
@@ -609,3 +610,22 @@ the search later clears only bit 1, whose plates carry an eighth of bit 4's capa
 co-simulated search at tt picked the same code as the quad bench. At the slow corners the searched code is 8 or 9, so the trial just after
 bit 4 is cleared sits close to the target there. We have not changed the plate bias for this. The
 model's search rows, which are not built yet, must weigh it.
+
+Gate resistor's via over the generator's terminal
+-------------------------------------------------
+
+The first drawing of the bank's gate resistors stacked our own Metal1 to Metal3 via on each of
+the resistor generator's terminals, which already carry Via1 and Metal2. The two Via1 shapes
+merged into cuts that were not 0.19 um square, and DRC found 20 errors of rule V1.a, one at each
+end of the ten resistors. The stack now starts at Metal2, and DRC and LVS pass.
+
+Core bench without the dividers
+-------------------------------
+
+The core bench of the drawn core loaded the buffers with the 100 fF mixer capacitors but not with
+the divider and its twin, which the IP benches do. It now carries both dividers on their own
+divider line, the routes of the top level and the logic input on div_out. At tt the phase error
+moved from -0.0095 to -0.0097 degree (extracted core, runs while designing), and the planted
+layout fault read 1.001 to 1.067 degrees over the three corners, outside the 1 degree row at all
+of them.
+

@@ -89,8 +89,8 @@ the bank cell that it places twice. The cell is 148 um by 252 um (37,634 um2).
 out. `make extract` runs the LVS match and merges Magic's per-finger devices into one device each
 (`layout/merge_fingers.py`), which simulates four times faster with the same result.
 `signoff/core.toml` holds the drawn core to zero DRC errors, an LVS match and its own row: the
-extracted core with the lumped inductors, a bench mirror and the buffers' input pairs as load must
-keep the phase error at code 14 within 1 degree. It read -0.011 degree at worst over tt, ss_cold
+extracted core with the lumped inductors, a bench mirror, the buffers, their mixer loads and both
+dividers must keep the phase error at code 14 within 1 degree. It read -0.011 degree at worst over tt, ss_cold
 and ff_hot. Its planted layout fault (Q straps 8 um wide) read 0.997 to 1.063 degrees, outside
 the row at ss_cold and ff_hot, so it was caught.
 
