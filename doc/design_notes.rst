@@ -66,8 +66,9 @@ ns. The buffers ran at about half current for the whole quad transient, and the 
 toggle at code 0.
 
 The buffer switch now sits above its tail, as in the core (it drops about 20 mV with its gate at
-vdd), and the buffer line comes from the core's diode with 5 pF (250 ohm since the change below). The latches take only
-one small mirror unit each from their line, so the divider line keeps its 10 kohm.
+vdd), and the buffer line comes from the core's diode with 5 pF (250 ohm since the change below).
+The latches take only one small mirror unit each from their line, so the divider line keeps its 10
+kohm.
 
 Divider latches did not fit at 1.08 V
 -------------------------------------
@@ -251,10 +252,11 @@ the mirror of cml2cmos, and the source nodes of both core pairs and both couplin
 0.9 V, set by the leakage of the pair against its off switch). These are set by leakage in the
 picoampere range at -40 C, and every one of them is driven again within a nanosecond of enable.
 
-We treat this as a matter of the simulator and add ``rshunt=1e12`` to the simulator options of
-both configurations. With it the operating point converges directly. Trapezoidal integration at
-reltol 1e-3 alone also let dynamic gmin stepping converge, but we keep the shunt. At 1.3 V the shunt carries 1.3 pA, far below any current in the IP, and its
-noise is below the tank's by five orders of magnitude.
+We treat this as a matter of the simulator and add ``rshunt=1e12`` to the simulator options of both
+configurations. With it the operating point converges directly. Trapezoidal integration at reltol
+1e-3 alone also let dynamic gmin stepping converge, but we keep the shunt. At 1.3 V the shunt
+carries 1.3 pA, far below any current in the IP, and its noise is below the tank's by five orders of
+magnitude.
 
 Tail lines settled slowly after enable
 --------------------------------------
@@ -370,15 +372,15 @@ its neighbour on the side that the first points to, and once a pair is known tha
 bracket 3960 MHz the search jumps by the bank's law (1/f squared linear in code). It picks the
 nearer of the two codes that bracket 3960 MHz, in two trials at tt and four at the other corners.
 
-The IP is enabled at the operating point in this bench, so the bias lines start settled, and a
-tank kick and the divider offsets start the run. The core kicked in one tank settled within
-0.003% in frequency by 5.5 ns (core bench, extracted, tt), and the window ran from 7 to 13.5 ns,
-about 25 cycles of each edge. A quad run at tt then took about 60 s of CPU on the extracted core
-against 122 s with the enable at 0.6 ns and the window from 16 to 22.5 ns. Frequency moved by 0.005% and
-phase error by 0.0006 degree between the two. Power read 2.6% higher with the IP enabled at the
-operating point, because the divider line was still settling 16 ns after enable. Start-up after
-enable is judged by the start-up bench. The present kicks and windows are given under Benches
-settled slowly after their kick.
+The IP is enabled at the operating point in this bench, so the bias lines start settled, and a tank
+kick and the divider offsets start the run. The core kicked in one tank settled within 0.003% in
+frequency by 5.5 ns (core bench, extracted, tt), and the window ran from 7 to 13.5 ns, about 25
+cycles of each edge. A quad run at tt then took about 60 s of CPU on the extracted core against 122
+s with the enable at 0.6 ns and the window from 16 to 22.5 ns. Frequency moved by 0.005% and phase
+error by 0.0006 degree between the two. Power read 2.6% higher with the IP enabled at the operating
+point, because the divider line was still settling 16 ns after enable. Start-up after enable is
+judged by the start-up bench. The present kicks and windows are given under Benches settled slowly
+after their kick.
 
 Divider started late after enable
 ---------------------------------
@@ -425,12 +427,12 @@ locked corners gave the same frequencies as the README's run and divider ratios 
 Latch loads at low-resistance passives
 --------------------------------------
 
-Probe runs of the range deck at code 0 (extracted core) showed in the failing case the first stage's output (q2) at
-0.30 V peak differential, which reached the second stage's clock gates as 0.24 V. At ss_hot with
-wcs passives the same nodes read 0.36 V and 0.30 V. The second stage stayed balanced within 1 mV.
-The offset current at 10 ns moved it to 0.18 V differential, and it fell back to balance within
-3 ns after the pulse, so its balance point was stable and the stage could not hold a state. The
-950 ohm loads read 866 ohm at bcs and 125 C, against 1044 ohm at wcs.
+Probe runs of the range deck at code 0 (extracted core) showed in the failing case the first stage's
+output (q2) at 0.30 V peak differential, which reached the second stage's clock gates as 0.24 V. At
+ss_hot with wcs passives the same nodes read 0.36 V and 0.30 V. The second stage stayed balanced
+within 1 mV. The offset current at 10 ns moved it to 0.18 V differential, and it fell back to
+balance within 3 ns after the pulse, so its balance point was stable and the stage could not hold a
+state. The 950 ohm loads read 866 ohm at bcs and 125 C, against 1044 ohm at wcs.
 
 Longer loads in the second stage alone (1.05 kohm there) made it toggle with an even smaller clock
 (0.23 V at the gates), and longer loads in the first stage alone, which raised the clock to 0.27 V,
@@ -489,9 +491,9 @@ The largest voltage across a device was 1.346 V, at ss with wcs, 1.32 V and -40 
 Benches settled slowly after their kick
 ---------------------------------------
 
-The quad and range benches started the core with a 0.1 ns, 200 uA pulse into one tank node and
-each divider stage with a 2 ns offset current at 1 ns. The quad trials ran 13.5 ns and were
-measured from 7 ns, the range runs 38 and 43 ns from 16 ns. We ran the IP (extracted core) for 30 ns at the
+The quad and range benches started the core with a 0.1 ns, 200 uA pulse into one tank node and each
+divider stage with a 2 ns offset current at 1 ns. The quad trials ran 13.5 ns and were measured from
+7 ns, the range runs 38 and 43 ns from 16 ns. We ran the IP (extracted core) for 30 ns at the
 searched code of each corner and measured 6.5 ns windows against the window from 20 to 26.5 ns.
 Three things settled slowly:
 
@@ -560,10 +562,10 @@ range run 103 s against 152 s, two runs at a time on the shared machine.
 Every PSP device costs the same
 -------------------------------
 
-In a 5 ns quad run at tt (extracted core), 82% of the CPU went into loading the matrix and 10% into factoring and
-solving it. The PSP devices are evaluated in every Newton iteration, static or not, and taking
-out 40 static bank drivers cut the load time about as much as taking out 48 devices of the
-latches. The IP had 223 PSP devices, so we took out those that do no work of their own:
+In a 5 ns quad run at tt (extracted core), 82% of the CPU went into loading the matrix and 10% into
+factoring and solving it. The PSP devices are evaluated in every Newton iteration, static or not,
+and taking out 40 static bank drivers cut the load time about as much as taking out 48 devices of
+the latches. The IP had 223 PSP devices, so we took out those that do no work of their own:
 
 - Each latch had its own clock-bias replica. One replica per divider (``clock_bias``, four units
   at 25 uA and four replica fingers) now sets cb for all four latches, which takes out 36
@@ -605,11 +607,11 @@ against a run that stayed at code 8 (4.0986 GHz):
      - -0.076%
 
 The plate bias (vm4) stood at 0.16 V when the window opened and at 0.56 V at its end. Over the
-window the count reads 0.18 of a count low. At tt this trial sits 8 counts above the target, and
-the search later clears only bit 1, whose plates carry an eighth of bit 4's capacitance. The
-co-simulated search at tt picked the same code as the quad bench. At the slow corners the searched code is 8 or 9, so the trial just after
-bit 4 is cleared sits close to the target there. We have not changed the plate bias for this. The
-model's search rows, which are not built yet, must weigh it.
+window the count reads 0.18 of a count low. At tt this trial sits 8 counts above the target, and the
+search later clears only bit 1, whose plates carry an eighth of bit 4's capacitance. The
+co-simulated search at tt picked the same code as the quad bench. At the slow corners the searched
+code is 8 or 9, so the trial just after bit 4 is cleared sits close to the target there. We have not
+changed the plate bias for this. The model's search rows, which are not built yet, must weigh it.
 
 Gate resistor's via over the generator's terminal
 -------------------------------------------------

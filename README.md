@@ -90,9 +90,9 @@ out. `make extract` runs the LVS match and merges Magic's per-finger devices int
 (`layout/merge_fingers.py`), which simulates four times faster with the same result.
 `signoff/core.toml` holds the drawn core to zero DRC errors, an LVS match and its own row: the
 extracted core with the lumped inductors, a bench mirror, the buffers, their mixer loads and both
-dividers must keep the phase error at code 14 within 1 degree. It read -0.011 degree at worst over tt, ss_cold
-and ff_hot. Its planted layout fault (Q straps 8 um wide) read 0.997 to 1.063 degrees, outside
-the row at ss_cold and ff_hot, so it was caught.
+dividers must keep the phase error at code 14 within 1 degree. It read -0.011 degree at worst over
+tt, ss_cold and ff_hot. Its planted layout fault (Q straps 8 um wide) read 0.997 to 1.063 degrees,
+outside the row at ss_cold and ff_hot, so it was caught.
 
 ## Run time
 
