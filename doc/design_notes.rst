@@ -142,13 +142,13 @@ point. The time per iteration then sets the CPU time. On the schematic core the 
 09fe2da. On a machine half as fast it would have taken about two hours, longer than CI's limit.
 
 The search now reads its count one reference cycle after the window closes, where it read three
-cycles after. The counter stops two div_clk edges after the window falls, so the bus is static
-at the read for any div_clk above 150 MHz (the logic testbench runs it at 160 MHz). A trial then
-takes 18 reference cycles, and at tt done came 1.44 us after en against 1.59 us. With this and
-the smaller device count (Every PSP device costs the same), the search took 2075 s in the sign-off
-run of the README, and its time-out is 90 minutes. It is still the longest run and sets CI's wall
-time, and it still needs about 370,000 time points at the 4 ps step limit, so 20 CPU-minutes
-stays out of reach by the step.
+cycles after. The counter stops two div_clk edges after the window falls, so the bus is static at
+the read for any div_clk above 150 MHz (the logic testbench runs it at 160 MHz). A trial then takes
+18 reference cycles, and at tt done came 1.44 us after en against 1.59 us. With this and the smaller
+device count (Every PSP device costs the same), the search took 2075 s in the CI run on commit
+934a9d7 and 2484 s in the sign-off run of the README, on the same deck, and its time-out is 90
+minutes. It is still the longest run and sets CI's wall time, and it still needs about 370,000 time
+points at the 4 ps step limit, so 20 CPU-minutes stays out of reach by the step.
 
 Integration error in the tank frequency
 ---------------------------------------
@@ -449,11 +449,11 @@ counts, with 4.503 GHz at code 0 and 3.709 GHz at code 31. The quad and start-up
 been run again at the crossed corners.
 
 The crossing of slow transistors, bcs passives, 1.08 V and 125 C is now a corner of the sign-off
-(ss_bcs_hot), so every row is held there in CI. On the design of the README's sign-off run (commit
-934a9d7) we ran the quad, start-up and range benches once more at the other crossings, outside
-CI: ss with bcs at 1.08 V and -40 C, ff with wcs at 1.32 V and -40 and 125 C, ff with bcs at
-1.08 V and 125 C, ss with wcs at 1.32 V and -40 C, and tt at -40 and 125 C (range only). Every row
-held:
+(ss_bcs_hot), so every row is held there in CI. On the circuits of commit 934a9d7, which are those
+of the README's sign-off run, we ran the quad, start-up and range benches once more at the other
+crossings, outside CI: ss with bcs at 1.08 V and -40 C, ff with wcs at 1.32 V and -40 and 125 C, ff
+with bcs at 1.08 V and 125 C, ss with wcs at 1.32 V and -40 C, and tt at -40 and 125 C (range only).
+Every row held:
 
 .. list-table::
    :header-rows: 1

@@ -25,7 +25,7 @@ drawn in Magic, and every transistor bench simulates the core from its extracted
 
 ## Results
 
-The figures below come from the sign-off run of CI on commit 934a9d7 (2026-12-20), in a clean
+The figures below come from the sign-off run of CI on commit 80850d0 (2026-12-20), in a clean
 clone with an empty HOME. The corners are the four of the specification, tt (1.2 V, 27 C),
 ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C), and one crossing of
 our own, ss_bcs_hot (slow transistors with low-resistance passives, 1.08 V, 125 C), with 30
@@ -51,7 +51,7 @@ its core from the extracted layout.
 | Frequency at code 31 | at most 3.76 | 3.7097 | GHz | ss_bcs_hot | 3.3983 | 3.7097 | extracted core |
 | VCO to divider output period ratio at code 0 | at least 3.99, at most 4.01 | 3.9997 |  | tt | 3.9997 | 4.0001 | extracted core |
 | VCO to divider output period ratio at code 31 | at least 3.99, at most 4.01 | 3.9998 |  | tt | 3.9998 | 4.0001 | extracted core |
-| Quadrature phase error of the extracted core at code 14, tanks and buffer input pairs as load | at least -1, at most 1 | -0.010719 | deg | ss_cold | -0.010719 | -0.0058 | extracted core alone |
+| Quadrature phase error of the extracted core at code 14, with its tanks, buffers, mixer loads and dividers | at least -1, at most 1 | -0.010795 | deg | ss_cold | -0.010795 | -0.006043 | extracted core, rest schematic |
 
 At tt the co-simulated search picked code 13, the code that the quad bench finds nearest
 3960 MHz by transistor frequency, and asserted done 1.44 us after en. The inductor places code
@@ -91,33 +91,39 @@ out. `make extract` runs the LVS match and merges Magic's per-finger devices int
 `signoff/core.toml` holds the drawn core to zero DRC errors, an LVS match and its own row: the
 extracted core with the lumped inductors, a bench mirror, the buffers, their mixer loads and both
 dividers must keep the phase error at code 14 within 1 degree. It read -0.011 degree at worst over
-tt, ss_cold and ff_hot. Its planted layout fault (Q straps 8 um wide) read 0.997 to 1.063 degrees,
-outside the row at ss_cold and ff_hot, so it was caught.
+tt, ss_cold and ff_hot. Its planted layout fault (Q straps 8 um wide) read 1.001 to 1.067 degrees,
+outside the row at all three corners, so it was caught.
 
 ## Run time
 
-Elapsed time of each run in the same sign-off, one ngspice thread a run on an Intel Xeon at
-2.00 GHz with 8 cores. At most eight runs shared the eight cores, so a run's elapsed time is close
-to its CPU time.
+Elapsed time of each run in the same sign-off (commit 80850d0), one ngspice thread a run on an
+Intel Xeon at 2.00 GHz with 8 cores. At most eight runs shared the eight cores, so a run's elapsed
+time is close to its CPU time.
 
 | Bench | What it runs | Runs | Time at tt | All runs |
 |---|---|---|---|---|
-| search | whole IP with the logic under d_cosim, to done and 30 ns more (about 1.47 us) | 1 | 2075 s | 34.6 min |
-| quad | direction pilot of 1.5 ns, then two to four trials of 10 ns | 35 | 34 s | 20.5 min |
-| startup | noise runs, then six enables at codes 0 and 31 (211 ns) | 5 | 151 s | 12.2 min |
-| range | direction pilot, then 26 ns at code 0 and 31 ns at code 31 | 5 | 77 s | 6.5 min |
-| quad, planted circuit fault | as quad, at every corner | 5 | 36 s | 5.1 min |
-| core | extracted core, 25 ns at code 14 | 3 | 16 s | 0.8 min |
-| core, planted layout fault | layout rebuilt, then as core | 3 | 15 s | 0.8 min |
+| search | whole IP with the logic under d_cosim, to done and 30 ns more (about 1.47 us) | 1 | 2484 s | 41.4 min |
+| quad | direction pilot of 1.5 ns, then two to four trials of 10 ns | 35 | 43 s | 31.7 min |
+| startup | noise runs, then six enables at codes 0 and 31 (211 ns) | 5 | 218 s | 16.9 min |
+| range | direction pilot, then 26 ns at code 0 and 31 ns at code 31 | 5 | 98 s | 7.9 min |
+| quad, planted circuit fault | as quad, at every corner | 5 | 42 s | 6.4 min |
+| core | extracted core with buffers and dividers, 25 ns at code 14 | 3 | 38 s | 1.8 min |
+| core, planted layout fault | layout rebuilt, then as core | 3 | 38 s | 1.9 min |
 
-The runs add up to 80 minutes, and with the builds of the two faults to 82 CPU-minutes. The whole of CI
-took 37 minutes on this machine, with the search as its longest run. We cut the cost from 147
-CPU-minutes in three ways: the IP has 167 PSP devices where it had 223 (shared clock bias of the
-latches, one inverter a bank bit), the search reads its count one reference cycle after each
-window, and the quad and range benches start near the steady state and measure sooner. The
-design notes give the runs behind each step. The search needs about 370,000 time points at the
-4 ps step limit that the accuracy rule allows, so it cannot come down to 20 CPU-minutes by its
-step.
+The runs add up to 108 minutes, and with the builds of the two faults to 110 CPU-minutes, within
+the 150 that the sign-off may take. The whole of CI took 45 minutes, with the search as its longest
+run. This machine's speed varies from run to run. The CI run on commit 934a9d7, an hour earlier,
+ran the same decks (all but the core bench, which had no dividers then) in 20% to 30% less time
+each: 2075 s for the search, 34 s for a quad run at tt, 82 CPU-minutes in all and 37 minutes for
+CI. Both runs are over the 20 CPU-minutes that we hoped for the search, and the later one is over
+the 100 CPU-minutes that we aimed at for the whole sign-off.
+
+We cut the cost from 147 CPU-minutes in three ways: the IP has 167 PSP devices where it had 223
+(shared clock bias of the latches, one inverter a bank bit), the search reads its count one
+reference cycle after each window, and the quad and range benches start near the steady state and
+measure sooner. The design notes give the runs behind each step. The search needs about 370,000
+time points at the 4 ps step limit that the accuracy rule allows, so it cannot come down to 20
+CPU-minutes by its step.
 
 ## Blocks
 
