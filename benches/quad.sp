@@ -59,15 +59,24 @@ let newlower = 0
 let chosen = -1
 let steps = 0
 let runtrial = 0
+let trials = 0
+let lowerfull = 0
+let upperfull = 0
+let lastcode = -1
+let full = 0
+let chosenfull = 0
 set lowerplot = none
 set upperplot = none
 
 * SEARCH BY TRANSISTOR FREQUENCY
-* Every trial is the whole measurement and its plot is kept, so the chosen code needs no second
-* run. A pair of neighbouring codes moves until it brackets the target, by one code while only
-* one side is known and by the bank's law (1/f^2 linear in code) once both are. Each trial is
-* measured from 3.5 ns, once the kicked core and its bias lines have settled, and its 6.5 ns hold
-* about 25 cycles of each edge.
+* A pair of neighbouring codes moves until it brackets the target, by one code while only one
+* side is known and by the bank's law (1/f^2 linear in code) once both are. Every trial is
+* compared over the same window, six periods from 3.5 ns, once the kicked core and its bias lines
+* have settled. The first trial, at the code placed at tt, runs the whole 9 ns measurement at
+* once, because it was the code chosen at tt and in every mismatch sample of the sign-off run.
+* Every later trial stops at 5.6 ns, which holds the six periods down to 3.34 GHz. The chosen code
+* is resumed to 9 ns if it was the last trial, or run again whole if not. The measurement from
+* 3.5 to 9 ns holds at least 20 whole periods of each edge down to 3.92 GHz, 1% below the target.
 while steps < 12
   let steps = steps + 1
   let runtrial = 0
@@ -111,12 +120,14 @@ while steps < 12
       set upperplot = "$lowerplot"
       let fupper = flower
       let hasupper = haslower
+      let upperfull = lowerfull
       let haslower = 0
     else
       if newlower = lower + 1
         set lowerplot = "$upperplot"
         let flower = fupper
         let haslower = hasupper
+        let lowerfull = upperfull
         let hasupper = 0
       else
         let haslower = 0
@@ -137,25 +148,36 @@ while steps < 12
     reset
     save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vdd) i(vsupref) v(vdd) v(supref)
     save v(xdut.xcore.ti) v(xdut.xcore.tq) v(xdut.xcore.tci) v(xdut.xcore.gqp) v(xdut.xcore.xbanki_xa4) v(xdut.xcore.xbanki_g4) v(xdut.xcore.xbanki_xa0) v(xdut.xcore.xbanki_xb0) v(xdut.xcore.xbanki_g0) v(xdut.xbufi.tail)
-    tran 1p 10n 0 4p
+    let full = 0
+    if trials = 0
+      let full = 1
+    else
+      delete all
+      stop when time > 5.6n
+    end
+    tran 1p 9n 0 4p
+    let trials = trials + 1
+    let lastcode = trial
     let vi = v(xdut.ip) - v(xdut.in)
     let ta = 0
     let tb = 0
     meas tran ta when vi=0 rise=1 td=3.5n
-    meas tran tb when vi=0 rise=21 td=3.5n
+    meas tran tb when vi=0 rise=7 td=3.5n
     if tb <= ta
       echo "quad: no oscillation at code $&trial"
       quit 1
     end
-    let ftrial = 20/(tb - ta)
+    let ftrial = 6/(tb - ta)
     echo "trial code $&trial at $&ftrial Hz"
     if trial = lower
       let flower = ftrial
       let haslower = 1
+      let lowerfull = full
       set lowerplot = $curplot
     else
       let fupper = ftrial
       let hasupper = 1
+      let upperfull = full
       set upperplot = $curplot
     end
   end
@@ -166,14 +188,33 @@ if chosen < 0
 end
 echo "code = $&chosen"
 
-* MEASUREMENT AT THE CHOSEN CODE
-if chosen = lower
-  setplot $lowerplot
-else
-  setplot $upperplot
+* WHOLE RUN OF THE CHOSEN CODE
+let chosenfull = lowerfull
+if chosen = upper
+  let chosenfull = upperfull
 end
+if chosenfull = 1
+  if chosen = lower
+    setplot $lowerplot
+  else
+    setplot $upperplot
+  end
+else
+  delete all
+  if chosen = lastcode
+    resume
+  else
+    alterparam code = $&chosen
+    reset
+    save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vdd) i(vsupref) v(vdd) v(supref)
+    save v(xdut.xcore.ti) v(xdut.xcore.tq) v(xdut.xcore.tci) v(xdut.xcore.gqp) v(xdut.xcore.xbanki_xa4) v(xdut.xcore.xbanki_g4) v(xdut.xcore.xbanki_xa0) v(xdut.xcore.xbanki_xb0) v(xdut.xcore.xbanki_g0) v(xdut.xbufi.tail)
+    tran 1p 9n 0 4p
+  end
+end
+
+* MEASUREMENT AT THE CHOSEN CODE
 let supply = -(v(vdd)*i(vdd) + v(supref)*i(vsupref))
-meas tran psupply avg supply from=3.5n to=10n
+meas tran psupply avg supply from=3.5n to=9n
 let power_mw = 1e3*psupply
 print power_mw
 

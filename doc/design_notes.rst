@@ -366,11 +366,23 @@ Quad bench cost and window
 
 The first quad bench ran up to eight short trial transients and then 60 ns at the chosen code,
 measured from 40 to 60 ns after enable, and took 5 to 10 minutes a run. Its 30 mismatch samples
-made most of the sign-off's cost. Every trial is now the whole measurement and its waveforms are
-kept, so the chosen code needs no second run. The first trial is the code placed at tt, the next
-its neighbour on the side that the first points to, and once a pair is known that does not
-bracket 3960 MHz the search jumps by the bank's law (1/f squared linear in code). It picks the
-nearer of the two codes that bracket 3960 MHz, in two trials at tt and four at the other corners.
+made most of the sign-off's cost. The first trial is the code placed at tt, the next its
+neighbour on the side that the first points to, and once a pair is known that does not bracket
+3960 MHz the search jumps by the bank's law (1/f squared linear in code). It picks the nearer of
+the two codes that bracket 3960 MHz, in two trials at tt and four at the other corners.
+
+For a while every trial was the whole measurement, so the chosen code needed no second run, but at
+tt and in every mismatch sample the second trial was thrown away. The codes are now compared over
+six periods from 3.5 ns. The first trial runs the whole measurement at once, because it is the
+code chosen at tt and in every sample of the sign-off run, and the later trials stop at 5.6 ns.
+The chosen code is resumed to the end if it was the last trial (ss_cold, ss_hot) and run again
+whole if not (ff_hot). Over six periods the trials read the frequencies of the twenty-period
+trials of the sign-off run on 934a9d7 to within 18 ppm at tt, ss_cold, ss_hot and ff_hot (5 ppm
+or less at the two codes that bracket 3960 MHz), and picked the same codes. The whole
+measurement also ends at 9 ns instead of 10 ns, which still holds 20 whole periods of each edge
+down to 3.92 GHz, 1% below the target. On the extracted core, phase error moved by 0.0001 to
+0.0005 degree and frequency by at most 0.0001% at those four corners. Two runs at a time on this
+machine, a quad run took 29.5 s against 37.0 s at tt and 47.7 s against 63.8 s at ss_hot.
 
 The IP is enabled at the operating point in this bench, so the bias lines start settled, and a tank
 kick and the divider offsets start the run. The core kicked in one tank settled within 0.003% in
@@ -521,7 +533,8 @@ Three things settled slowly:
 
 With I kicked alone and the line pulses, the phase error at ss_hot was still 0.006 degree off in
 the window from 7 ns, so the pilot run of 1.5 ns costs far less than the later window it avoids.
-The quad trials now run 10 ns and are measured from 3.5 ns, the range runs 26 and 31 ns from 4 ns.
+The quad trials then ran 10 ns (9 ns since, see Quad bench cost and window) and are measured from
+3.5 ns, the range runs 26 and 31 ns from 4 ns.
 Against the 30 ns runs:
 
 .. list-table::
