@@ -179,11 +179,11 @@ def mean_period(rising, falling, min_cycles, what):
 
 # QUADRATURE PHASE
 
-def nearest(times, targets):
-    after = np.clip(np.searchsorted(times, targets), 0, times.size - 1)
-    before = np.maximum(after - 1, 0)
-    closer = np.abs(times[before] - targets) <= np.abs(times[after] - targets)
-    return np.where(closer, times[before], times[after])
+def first_in_period(times, starts, periods):
+    """The first of times at or after each start and before the period's end, and whether there is one."""
+    index = np.searchsorted(times, starts, side="left")
+    found = times[np.minimum(index, times.size - 1)]
+    return found, (index < times.size) & (found < starts + periods)
 
 
 def phase_error(time, i_signal, q_signal, min_amp, min_cycles=MIN_CYCLES):
@@ -195,11 +195,11 @@ def phase_error(time, i_signal, q_signal, min_amp, min_cycles=MIN_CYCLES):
     for direction, i_times, q_times in zip(("rising", "falling"), i_edges, q_edges):
         if i_times.size < 2 or q_times.size == 0:
             raise MeasureError(f"too few cycles on I and Q: no {direction} pairs in the window")
+        # Each I period is paired with the Q edge of the same direction inside it, so every period
+        # counts whatever the phase, 180 degrees of error included.
         start = i_times[:-1]
         period = np.diff(i_times)
-        target = start + 0.25 * period
-        found = nearest(q_times, target)
-        keep = np.abs(found - target) <= 0.5 * period
+        found, keep = first_in_period(q_times, start, period)
         if np.count_nonzero(keep) < min_cycles:
             raise MeasureError(f"too few cycles on I and Q: {np.count_nonzero(keep)} {direction} pairs in the window, need {min_cycles}")
         lag = 360.0 * (found[keep] - start[keep]) / period[keep]

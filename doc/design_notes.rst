@@ -644,3 +644,26 @@ moved from -0.0095 to -0.0097 degree (extracted core, runs while designing), and
 layout fault read 1.001 to 1.067 degrees over the three corners, outside the 1 degree row at all
 of them.
 
+
+Phase pairs lost at 180 degrees
+-------------------------------
+
+With the quad measurement ending at 9 ns, the CI run on 1fe83f3 failed its planted circuit fault
+(Q ports swapped): at tt, ff_hot and ss_bcs_hot the measure found only 17 to 19 rising pairs of I
+and Q edges in the window, against 20 needed, so those runs gave no phase error. The measure
+paired each I edge with the Q edge nearest a quarter period after it and dropped pairs more than
+half a period away. At 180 degrees of error the Q edge sits exactly half a period from that point,
+so rounding dropped some pairs. Each I period is now paired with the Q edge of the same direction
+inside it, which counts every period whatever the phase. A test with 21 whole periods at 180
+degrees fails on the old pairing and passes on the new. On the normal circuit the phase errors of
+the runs at tt, ss_hot and ff_hot read the same to the last printed digit, and the faulted IP read
+179.99 and 180.00 degrees at tt and ff_hot (runs while designing, extracted core).
+
+Runs slowed each other
+----------------------
+
+In the same CI run, eight runs at a time on eight cores, the 30 mismatch samples of the quad
+bench took 25 to 44 s each for the same work, and a quad run at tt alone took 25.3 s. Eight
+copies of that run side by side took 28 to 33 s each, and four copies 26 to 28 s. The
+co-simulated search is one run and sets CI's wall time either way, so `.ci/run` now lets signoff
+start at most four runs at once.

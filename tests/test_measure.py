@@ -124,9 +124,11 @@ def test_rising_and_falling_edges_both_used(tmp_path, capsys):
     i_rising, i_falling = measure.crossings(time, record.differential("v(xdut.ip)", "v(xdut.in)"), 0.0, 0.06)
     q_rising, q_falling = measure.crossings(time, record.differential("v(xdut.qp)", "v(xdut.qn)"), 0.0, 0.06)
     i_rising, i_falling = i_rising[1:-1], i_falling[1:-1]
-    period = 1.0 / F0
-    rising_only = 360.0 * np.mean(measure.nearest(q_rising, i_rising + period / 4) - i_rising) / period - 90.0
-    falling_only = 360.0 * np.mean(measure.nearest(q_falling, i_falling + period / 4) - i_falling) / period - 90.0
+    q_at_rising, kept_rising = measure.first_in_period(q_rising, i_rising, np.full(i_rising.size, 1.0 / F0))
+    q_at_falling, kept_falling = measure.first_in_period(q_falling, i_falling, np.full(i_falling.size, 1.0 / F0))
+    assert kept_rising.all() and kept_falling.all()
+    rising_only = 360.0 * F0 * np.mean(q_at_rising - i_rising) - 90.0
+    falling_only = 360.0 * F0 * np.mean(q_at_falling - i_falling) - 90.0
     assert rising_only == pytest.approx(-shift, abs=0.05)
     assert falling_only == pytest.approx(shift, abs=0.05)
 
@@ -143,6 +145,21 @@ def test_buffer_columns(tmp_path, capsys):
     assert result["phase_error_deg"] == pytest.approx(2.0, abs=0.01)
     assert result["swing_mv"] == pytest.approx(500.0, abs=0.5)
     assert result["freq_ghz"] == pytest.approx(3.96, rel=1e-5)
+
+
+@pytest.mark.parametrize("lead_deg, expected", [(-90.0, 180.0), (-87.0, -177.0), (-93.0, 177.0)])
+def test_half_turn_in_a_short_window(tmp_path, capsys, lead_deg, expected):
+    # 21.3 periods: every one of the 21 whole I periods holds its Q edge, also at 180 degrees.
+    path = quad_file(tmp_path / "quad.txt", lead_deg=lead_deg)
+    result = figures(["quad", path, *TANK, "--t0", "2e-9", "--t1", f"{2e-9 + 21.3 / F0:.6e}"], capsys)
+    assert abs(measure.wrap_deg(result["phase_error_deg"] - expected)) < 0.01
+
+
+def test_first_in_period():
+    times = np.array([1.0, 2.0, 3.0])
+    found, kept = measure.first_in_period(times, np.array([0.5, 2.0, 2.1, 3.5]), np.array([1.0, 1.0, 0.5, 1.0]))
+    assert list(kept) == [True, True, False, False]
+    assert list(found[kept]) == [1.0, 2.0]
 
 
 def test_too_few_cycles(tmp_path):
