@@ -102,7 +102,8 @@ to 15 from the first landing's waveforms. No limit was eased.
      - One integration method and step, chosen by an accuracy check against gear at 1 ps, in every
        bench that measures frequency. Fewer trial runs in quad, a shorter window after the bias
        fix, no idle lead before the search. The extracted core's fingers are merged into one
-       device each.
+       device each. Quad compares its codes over six periods, and CI starts at most four runs at
+       once.
      - The README's CPU table from the named sign-off run.
    * - 10. The inductance is set in two places
      - The inductor model held 1.0 nH and the top level overrode it with 1.0006 nH, so a model

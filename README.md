@@ -25,7 +25,7 @@ drawn in Magic, and every transistor bench simulates the core from its extracted
 
 ## Results
 
-The figures below come from the sign-off run of CI on commit 80850d0 (2026-12-20), in a clean
+The figures below come from the sign-off run of CI on commit 2719ded (2026-12-20), in a clean
 clone with an empty HOME. The corners are the four of the specification, tt (1.2 V, 27 C),
 ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C), and one crossing of
 our own, ss_bcs_hot (slow transistors with low-resistance passives, 1.08 V, 125 C), with 30
@@ -42,11 +42,11 @@ its core from the extracted layout.
 | Frequency error from 3960 MHz after the co-simulated search, transistors | at least -1, at most 1 | 0.12897 | % | tt | 0.12897 | 0.12897 | extracted core |
 | Enables after which Q leads I | at most 0 | 0 | enables | tt | 0 | 0 | extracted core |
 | Enable to 90% of the settled amplitude, worst enable | at most 20 | 18.535 | ns | ss_hot | 7.3 | 18.535 | extracted core |
-| Quadrature phase error at the searched code, I leading Q by 90 degrees | at least -3, at most 3 | -0.013608 | deg | ss_hot | -0.013608 | -0.002491 | extracted core |
-| Quadrature phase error, mean and three sigma over mismatch at typical | at least -6, at most 6 | -1.351 | deg | tt, 3sigma of 30 samples | -1.351 | 1.1243 | extracted core |
+| Quadrature phase error at the searched code, I leading Q by 90 degrees | at least -3, at most 3 | -0.013901 | deg | ss_hot | -0.013901 | -0.002281 | extracted core |
+| Quadrature phase error, mean and three sigma over mismatch at typical | at least -6, at most 6 | -1.3504 | deg | tt, 3sigma of 30 samples | -1.3504 | 1.1241 | extracted core |
 | Buffer differential swing into 100 fF a side, peak, worse of I and Q | at least 400 | 465.49 | mV | ss_bcs_hot | 465.49 | 568.1 | extracted core |
-| Frequency error from 3960 MHz at the searched code, transistors | at least -1, at most 1 | -0.32685 | % | ss_cold | -0.32685 | 0.12955 | extracted core |
-| Total power at typical process, 1.2 V and 27 C | at most 40 | 26.463 | mW | tt | 26.463 | 26.463 | extracted core |
+| Frequency error from 3960 MHz at the searched code, transistors | at least -1, at most 1 | -0.32686 | % | ss_cold | -0.32686 | 0.12955 | extracted core |
+| Total power at typical process, 1.2 V and 27 C | at most 40 | 26.448 | mW | tt | 26.448 | 26.448 | extracted core |
 | Frequency at code 0 | at least 4.16 | 4.2125 | GHz | ss_hot | 4.2125 | 4.5029 | extracted core |
 | Frequency at code 31 | at most 3.76 | 3.7097 | GHz | ss_bcs_hot | 3.3983 | 3.7097 | extracted core |
 | VCO to divider output period ratio at code 0 | at least 3.99, at most 4.01 | 3.9997 |  | tt | 3.9997 | 4.0001 | extracted core |
@@ -96,34 +96,35 @@ outside the row at all three corners, so it was caught.
 
 ## Run time
 
-Elapsed time of each run in the same sign-off (commit 80850d0), one ngspice thread a run on an
-Intel Xeon at 2.00 GHz with 8 cores. At most eight runs shared the eight cores, so a run's elapsed
-time is close to its CPU time.
+Elapsed time of each run in the same sign-off (commit 2719ded), one ngspice thread a run on an
+Intel Xeon at 2.00 GHz with 8 cores. `.ci/run` lets signoff start at most four runs at once, so a
+run's elapsed time is close to its CPU time.
 
 | Bench | What it runs | Runs | Time at tt | All runs |
 |---|---|---|---|---|
-| search | whole IP with the logic under d_cosim, to done and 30 ns more (about 1.47 us) | 1 | 2484 s | 41.4 min |
-| quad | direction pilot of 1.5 ns, then two to four trials of 10 ns | 35 | 43 s | 31.7 min |
-| startup | noise runs, then six enables at codes 0 and 31 (211 ns) | 5 | 218 s | 16.9 min |
-| range | direction pilot, then 26 ns at code 0 and 31 ns at code 31 | 5 | 98 s | 7.9 min |
-| quad, planted circuit fault | as quad, at every corner | 5 | 42 s | 6.4 min |
-| core | extracted core with buffers and dividers, 25 ns at code 14 | 3 | 38 s | 1.8 min |
-| core, planted layout fault | layout rebuilt, then as core | 3 | 38 s | 1.9 min |
+| search | whole IP with the logic under d_cosim, to done and 30 ns more (about 1.47 us) | 1 | 2093 s | 34.9 min |
+| quad | direction pilot of 1.5 ns, a first trial of 9 ns, then trials to 5.6 ns and the chosen code resumed or run again to 9 ns | 35 | 29 s | 17.5 min |
+| startup | noise runs, then six enables at codes 0 and 31 (211 ns) | 5 | 166 s | 13.6 min |
+| range | direction pilot, then 26 ns at code 0 and 31 ns at code 31 | 5 | 77 s | 6.8 min |
+| quad, planted circuit fault | as quad, at every corner | 5 | 29 s | 4.1 min |
+| core | extracted core with buffers and dividers, 25 ns at code 14 | 3 | 30 s | 1.6 min |
+| core, planted layout fault | layout rebuilt, then as core | 3 | 29 s | 1.5 min |
+| DRC, LVS, extraction and the faults' builds | | | | 0.8 min |
 
-The runs add up to 108 minutes, and with the builds of the two faults to 110 CPU-minutes, within
-the 150 that the sign-off may take. The whole of CI took 45 minutes, with the search as its longest
-run. This machine's speed varies from run to run. The CI run on commit 934a9d7, an hour earlier,
-ran the same decks (all but the core bench, which had no dividers then) in 20% to 30% less time
-each: 2075 s for the search, 34 s for a quad run at tt, 82 CPU-minutes in all and 37 minutes for
-CI. Both runs are over the 20 CPU-minutes that we hoped for the search, and the later one is over
-the 100 CPU-minutes that we aimed at for the whole sign-off.
+The runs add up to 80.7 CPU-minutes, within the 100 that we aimed at and the 150 that the sign-off
+may take. The whole of CI took 38 minutes, with the search as its longest run. The search is over
+the 20 CPU-minutes that we hoped for: it needs about 370,000 time points at the 4 ps step limit
+that the accuracy rule allows, so its step cannot bring it down, and it sets CI's wall time.
 
-We cut the cost from 147 CPU-minutes in three ways: the IP has 167 PSP devices where it had 223
-(shared clock bias of the latches, one inverter a bank bit), the search reads its count one
-reference cycle after each window, and the quad and range benches start near the steady state and
-measure sooner. The design notes give the runs behind each step. The search needs about 370,000
-time points at the 4 ps step limit that the accuracy rule allows, so it cannot come down to 20
-CPU-minutes by its step.
+This machine's speed varies from run to run, and runs side by side slow each other. In the CI run on
+commit 1fe83f3 (which failed its planted circuit fault, see the design notes under Phase pairs lost
+at 180 degrees), with eight runs at once, the same quad deck took 25 to 44 s a mismatch sample
+against 25.3 s alone. The sign-off run on 80850d0, with eight runs at once and quad runs of 10 ns,
+was counted at 110 CPU-minutes. We cut the cost from 147 CPU-minutes in four ways: the IP has 167
+PSP devices where it had 223 (shared clock bias of the latches, one inverter a bank bit), the search
+reads its count one reference cycle after each window, the quad and range benches start near the
+steady state and measure sooner, and the quad bench compares its codes over six periods and runs its
+later trials only that far. The design notes give the runs behind each step.
 
 ## Blocks
 
