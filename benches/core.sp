@@ -37,17 +37,17 @@ xlqp vdd qp tank_inductor
 xlqn vdd qn tank_inductor
 xbufi ip in oip oin nb_buf en vdd 0 cml_buffer
 xbufq qp qn oqp oqn nb_buf en vdd 0 cml_buffer
-xcl1 oip 0 cap_cmim w=8.16u l=8.16u
-xcl2 oin 0 cap_cmim w=8.16u l=8.16u
-xcl3 oqp 0 cap_cmim w=8.16u l=8.16u
-xcl4 oqn 0 cap_cmim w=8.16u l=8.16u
-xwoip oip 0 cparasitic c=15f
-xwoin oin 0 cparasitic c=15f
-xwoqp oqp 0 cparasitic c=15f
-xwoqn oqn 0 cparasitic c=15f
+xcl1 oip 0 cap_cmim w=8.16u l=8.16u ; 100 fF, the mixer input of the specification
+xcl2 oin 0 cap_cmim w=8.16u l=8.16u ; same as xcl1
+xcl3 oqp 0 cap_cmim w=8.16u l=8.16u ; same as xcl1
+xcl4 oqn 0 cap_cmim w=8.16u l=8.16u ; same as xcl1
+xwoip oip 0 cparasitic c=15f ; route to the mixer and divider, as in the top level
+xwoin oin 0 cparasitic c=15f ; same as xwoip
+xwoqp oqp 0 cparasitic c=15f ; same as xwoip
+xwoqn oqn 0 cparasitic c=15f ; same as xwoip
 xdiv oip oin div_out nb_div en vdd 0 div4
 xdummy oqp oqn nb_div en vdd 0 div2_dummy
-xwdiv div_out 0 cparasitic c=5f
+xwdiv div_out 0 cparasitic c=5f ; route to the search logic, as in the top level
 xloadn loady div_out 0 0 sg13_lv_nmos w=0.74u l=0.13u ; logic input, the kit's sg13g2_inv_1
 xloadp loady div_out vdd vdd sg13_lv_pmos w=1.12u l=0.13u ; same cell
 

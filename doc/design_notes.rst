@@ -376,16 +376,17 @@ the two codes that bracket 3960 MHz, in two trials at tt and four at the other c
 
 For a while every trial was the whole measurement, so the chosen code needed no second run, but at
 tt and in every mismatch sample the second trial was thrown away. The codes are now compared over
-six periods from 3.5 ns. The first trial runs the whole measurement at once, because it is the
-code chosen at tt and in every sample of the sign-off run, and the later trials stop at 5.6 ns.
-The chosen code is resumed to the end if it was the last trial (ss_cold, ss_hot) and run again
-whole if not (ff_hot). Over six periods the trials read the frequencies of the twenty-period
-trials of the sign-off run on 934a9d7 to within 18 ppm at tt, ss_cold, ss_hot and ff_hot (5 ppm
-or less at the two codes that bracket 3960 MHz), and picked the same codes. The whole
-measurement also ends at 9 ns instead of 10 ns, which still holds 20 whole periods of each edge
-down to 3.92 GHz, 1% below the target. On the extracted core, phase error moved by 0.0001 to
-0.0005 degree and frequency by at most 0.0001% at those four corners. Two runs at a time on this
-machine, a quad run took 29.5 s against 37.0 s at tt and 47.7 s against 63.8 s at ss_hot.
+six periods from 3.5 ns. The first trial runs the whole measurement at once, because it is the code
+chosen at tt and in every sample of the sign-off run, and the later trials stop at 5.6 ns. The
+chosen code is resumed to the end if it was the last trial (ss_cold, ss_hot) and run again whole if
+not (ff_hot). Over six periods the trials read the frequencies of the twenty-period trials of the
+sign-off run on 934a9d7 to within 18 ppm at tt, ss_cold, ss_hot and ff_hot (5 ppm or less at the two
+codes that bracket 3960 MHz), and picked the same codes. The whole measurement also ends at 9 ns
+instead of 10 ns, which still holds 20 whole periods of each edge down to 3.92 GHz, 1% below the
+target. In runs while designing (extracted core), against the old deck, phase error moved by 0.0001
+to 0.0005 degree and frequency by at most 0.0001% at those four corners. In runs while designing,
+two at a time on this machine, a quad run took 29.5 s against 37.0 s at tt and 47.7 s against 63.8 s
+at ss_hot.
 
 The IP is enabled at the operating point in this bench, so the bias lines start settled, and a tank
 kick and the divider offsets start the run. The core kicked in one tank settled within 0.003% in
@@ -666,7 +667,8 @@ Runs slowed each other
 ----------------------
 
 In the same CI run, eight runs at a time on eight cores, the 30 mismatch samples of the quad
-bench took 25 to 44 s each for the same work, and a quad run at tt alone took 25.3 s. Eight
-copies of that run side by side took 28 to 33 s each, and four copies 26 to 28 s. The
+bench took 25 to 44 s each for the same work. In runs while designing (extracted core), a quad
+run at tt alone took 25.3 s, eight copies of it side by side 28 to 33 s each, and four copies 26
+to 28 s. The
 co-simulated search is one run and sets CI's wall time either way, so `.ci/run` now lets signoff
 start at most four runs at once.

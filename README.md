@@ -119,12 +119,13 @@ that the accuracy rule allows, so its step cannot bring it down, and it sets CI'
 This machine's speed varies from run to run, and runs side by side slow each other. In the CI run on
 commit 1fe83f3 (which failed its planted circuit fault, see the design notes under Phase pairs lost
 at 180 degrees), with eight runs at once, the same quad deck took 25 to 44 s a mismatch sample
-against 25.3 s alone. The sign-off run on 80850d0, with eight runs at once and quad runs of 10 ns,
-was counted at 110 CPU-minutes. We cut the cost from 147 CPU-minutes in four ways: the IP has 167
-PSP devices where it had 223 (shared clock bias of the latches, one inverter a bank bit), the search
-reads its count one reference cycle after each window, the quad and range benches start near the
-steady state and measure sooner, and the quad bench compares its codes over six periods and runs its
-later trials only that far. The design notes give the runs behind each step.
+against 25.3 s for a run alone while designing. The sign-off run on 80850d0, with eight runs at once
+and quad runs of 10 ns, was counted at 110 CPU-minutes. We cut the cost from 147 CPU-minutes in four
+ways: the IP has 167 PSP devices where it had 223 (shared clock bias of the latches, one inverter a
+bank bit), the search reads its count one reference cycle after each window, the quad and range
+benches start near the steady state and measure sooner, and the quad bench compares its codes over
+six periods and runs its later trials only that far. The design notes give the runs behind each
+step.
 
 ## Blocks
 
