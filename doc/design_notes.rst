@@ -147,11 +147,13 @@ the read for any div_clk above 150 MHz (the logic testbench runs it at 160 MHz).
 18 reference cycles, and at tt done came 1.44 us after en against 1.59 us. With this and the smaller
 device count (Every PSP device costs the same), the search took 2075 s in the CI run on commit
 934a9d7, 2484 s in that on 80850d0 and 2093 s in the sign-off run of the README (2719ded), on the
-same deck, and its time-out is 90 minutes. It is still the longest run and sets CI's wall time, and
-it still needs about 370,000 time points at the 4 ps step limit, so 20 CPU-minutes stays out of
-reach by the step. The co-simulation itself now costs little: 120 ns of the search deck at tt (run
-while designing, extracted core) took 203 s with the logic and 191 s with the bank code held by
-sources in its place, both with 30,144 time points and about three Newton iterations a point.
+same deck. In the last CI run, on 8b31521 with the same deck, the machine ran slower and the search
+took 2897 s, so its time-out is now 100 minutes, more than twice that. It is still the longest run
+and sets CI's wall time, and it still needs about 370,000 time points at the 4 ps step limit, so 20
+CPU-minutes stays out of reach by the step. The co-simulation itself now costs little: 120 ns of the
+search deck at tt (run while designing, extracted core) took 203 s with the logic and 191 s with the
+bank code held by sources in its place, both with 30,144 time points and about three Newton
+iterations a point.
 
 Integration error in the tank frequency
 ---------------------------------------

@@ -127,6 +127,13 @@ benches start near the steady state and measure sooner, and the quad bench compa
 six periods and runs its later trials only that far. The design notes give the runs behind each
 step.
 
+CI ran once more at the end, on commit 8b31521, whose decks differ from 2719ded only in comments.
+It was green, gave the same figures to the last printed digit, and took 52 minutes and 109.4
+CPU-minutes: the search took 2897 s against 2093 s, mostly as the only run on the machine, and the
+other benches 11% to 57% longer. That is within the 150 CPU-minutes of the sign-off but over the
+100 that we aimed at, so this machine's speed alone moves the total by about a third. The search's
+time-out is now 100 minutes, more than twice its slower run.
+
 ## Blocks
 
 | Block | File | Ports |
