@@ -214,28 +214,39 @@ def measure_quad(record, options):
     time = record.time[inside]
     tank_i = record.differential(options.ip, options.inn)[inside]
 
+    tank_q = None
+    if options.qp and options.qn:
+        tank_q = record.differential(options.qp, options.qn)[inside]
+    elif options.qp or options.qn:
+        raise MeasureError("give both of --qp --qn or neither")
+
     buffered = [options.oip, options.oin, options.oqp, options.oqn]
     if all(buffered):
         i_signal = record.differential(options.oip, options.oin)[inside]
         q_signal = record.differential(options.oqp, options.oqn)[inside]
     elif any(buffered):
         raise MeasureError("give all four of --oip --oin --oqp --oqn or none")
-    elif options.qp and options.qn:
-        i_signal = tank_i
-        q_signal = record.differential(options.qp, options.qn)[inside]
+    elif tank_q is not None:
+        i_signal, q_signal = tank_i, tank_q
     else:
         raise MeasureError("quad needs --qp and --qn, or the buffer columns")
 
     period = mean_period(*edges(time, tank_i, options.min_amp, "tank I"), MIN_CYCLES, "tank I")
-    # Rounded before the wrap so that the printed value never reads -180
-    error = float(wrap_deg(round(phase_error(time, i_signal, q_signal, options.min_amp), 6)))
     freq_ghz = 1e-9 / period
-    return [
-        ("phase_error_deg", error),
+    figures = [
+        ("phase_error_deg", rounded_error(time, i_signal, q_signal, options.min_amp)),
         ("freq_ghz", freq_ghz),
         ("freq_error_pct", 100.0 * (freq_ghz - TARGET_GHZ) / TARGET_GHZ),
         ("swing_mv", 1e3 * min(amplitude(i_signal), amplitude(q_signal))),
     ]
+    if all(buffered) and tank_q is not None:
+        figures.append(("tank_phase_error_deg", rounded_error(time, tank_i, tank_q, options.min_amp)))
+    return figures
+
+
+def rounded_error(time, i_signal, q_signal, min_amp):
+    # Rounded before the wrap so that the printed value never reads -180
+    return float(wrap_deg(round(phase_error(time, i_signal, q_signal, min_amp), 6)))
 
 
 def half_cycle_peaks(time, signal, band):
@@ -399,7 +410,8 @@ def build_parser():
                  "freq_ghz is from the mean period of the tank I signal and freq_error_pct is its error "
                  "from 3.96 GHz. swing_mv is half the peak-to-peak differential signal, the smaller of "
                  "I and Q. When the four buffer columns are given, phase and swing are taken from the "
-                 "buffer outputs and the tank Q columns are not needed.")
+                 "buffer outputs and the tank Q columns are not needed. With both, "
+                 "tank_phase_error_deg is the same phase error between the tanks.")
     tank(quad, "optional")
     for name, text in (("oip", "buffer I plus"), ("oin", "buffer I minus"), ("oqp", "buffer Q plus"), ("oqn", "buffer Q minus")):
         quad.add_argument(f"--{name}", metavar="COL", help=f"{text} column")

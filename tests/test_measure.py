@@ -147,6 +147,38 @@ def test_buffer_columns(tmp_path, capsys):
     assert result["freq_ghz"] == pytest.approx(3.96, rel=1e-5)
 
 
+BUFFERS = ["--oip", "v(xdut.oip)", "--oin", "v(xdut.oin)", "--oqp", "v(xdut.oqp)", "--oqn", "v(xdut.oqn)"]
+
+
+def tanks_and_buffers(path, tank_lead_deg, buffer_lead_deg):
+    time = time_grid(12e-9)
+    angle = 2 * math.pi * F0 * time
+    delayed = angle - math.radians(40.0)
+    columns = pair("i", 0.8 * np.sin(angle)) | pair("q", 0.8 * np.sin(angle - math.radians(tank_lead_deg)))
+    columns |= pair("oi", 0.5 * np.sin(delayed)) | pair("oq", 0.5 * np.sin(delayed - math.radians(buffer_lead_deg)))
+    return write_wrdata(path, time, columns)
+
+
+@pytest.mark.parametrize("tank_lead_deg, buffer_lead_deg", [(88.5, 92.0), (92.0, 88.5)])
+def test_tank_phase_beside_buffer_phase(tmp_path, capsys, tank_lead_deg, buffer_lead_deg):
+    path = tanks_and_buffers(tmp_path / "quad.txt", tank_lead_deg, buffer_lead_deg)
+    result = figures(["quad", path, *TANK, *BUFFERS], capsys)
+    assert result["phase_error_deg"] == pytest.approx(buffer_lead_deg - 90.0, abs=0.01)
+    assert result["tank_phase_error_deg"] == pytest.approx(tank_lead_deg - 90.0, abs=0.01)
+    assert result["swing_mv"] == pytest.approx(500.0, abs=0.5)
+
+
+def test_no_tank_phase_without_tank_q(tmp_path, capsys):
+    path = tanks_and_buffers(tmp_path / "quad.txt", 90.0, 92.0)
+    result = figures(["quad", path, "--ip", "v(xdut.ip)", "--in", "v(xdut.in)", *BUFFERS], capsys)
+    assert "tank_phase_error_deg" not in result
+
+
+def test_lone_tank_q_column(tmp_path):
+    path = tanks_and_buffers(tmp_path / "quad.txt", 90.0, 92.0)
+    fails(["quad", path, "--ip", "v(xdut.ip)", "--in", "v(xdut.in)", "--qp", "v(xdut.qp)", *BUFFERS], "both of --qp --qn")
+
+
 @pytest.mark.parametrize("lead_deg, expected", [(-90.0, 180.0), (-87.0, -177.0), (-93.0, 177.0)])
 def test_half_turn_in_a_short_window(tmp_path, capsys, lead_deg, expected):
     # 21.3 periods: every one of the 21 whole I periods holds its Q edge, also at 180 degrees.
