@@ -3,7 +3,7 @@ CONFIG := signoff/numqlo.toml
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl layout extract layout-image core quad startup range search check test clean
+.PHONY: all rtl layout extract layout-image core quad startup range startup-seeds search check test clean
 
 all: rtl
 
@@ -47,6 +47,11 @@ core: extract
 
 search: rtl extract
 	$(SIGNOFF) sim $(CONFIG) search --corner tt --samples 0
+
+# START-UP OVER NOISE SEEDS
+# Outside CI, which keeps seed 1. The start-up deck runs once a seed, at ss_hot unless CORNER is given.
+startup-seeds: extract
+	python3 benches/startup_seeds.py --corner $(if $(filter file,$(origin CORNER)),ss_hot,$(CORNER)) --seeds 1,2,5,9
 
 # WHOLE SIGN-OFF AND TESTS
 check:

@@ -16,8 +16,8 @@ set bank_y 12.0
 set bank_half 27.0
 set bank_pins {b0 -1.0 b1 -0.5 b2 0.0 b3 0.5 b4 1.0 vdd 1.65 vss -1.65}   ;# Metal4 trunks
 set landing 5.0                 ;# coupling gate lines land this far from the pair axis
-set cap_side 16.5               ;# fixed tank capacitor xcfi and xcfq, um a side
-set trim 8.2                    ;# height of the balance plate under each p strap
+set cap_side 15.8               ;# fixed tank capacitor xcfi and xcfq, um a side
+set trim 7.2                    ;# height of the balance plate under each p strap
 set tab_gate 5.7                ;# neutralising tab lengths past the strap edge
 set tab_resistor 0.6
 
@@ -239,7 +239,10 @@ proc half {which} {
     large me_$which $enable_y 6 0.13 20 6.5 4.5
     link 4.0 [expr {$enable_y - 1.1}] [expr {$tail_y + 0.9}]
     link -4.0 [expr {$enable_y - 1.1}] [expr {$tail_y + 0.9}]
-    lassign [pair m_$which $pair_y 10 4 2 [list -$s $s] [list -$s $s 0 0]] drain_y gate_y
+    # The 15 units of each core device run past the straps, so the buses reach the last unit.
+    set units 15
+    set row_end [expr {max($s, [unit_u [expr {2 * $units - 1}] [expr {2 * $units}]] + 0.355)}]
+    lassign [pair m_$which $pair_y $units 4 2 [list -$row_end $row_end] [list -$row_end $row_end 0 0]] drain_y gate_y
     foreach u {-6.0 6.0} { link $u [expr {$pair_y - 0.095}] [expr {$enable_y + 0.9}] }
     foreach u [list -$s $s] {
         stack [gx $u] $drain_y 3 6
