@@ -3,7 +3,7 @@ CONFIG := signoff/numqlo.toml
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl layout extract layout-image core quad startup range search check test clean
+.PHONY: all rtl layout extract layout-image core quad startup range search codestep check test clean
 
 all: rtl
 
@@ -47,6 +47,11 @@ core: extract
 
 search: rtl extract
 	$(SIGNOFF) sim $(CONFIG) search --corner tt --samples 0
+
+# RECORDED RUNS
+# The code step runs outside CI, from its own configuration.
+codestep: extract
+	$(SIGNOFF) sim benches/records.toml codestep --corner $(CORNER) --samples 0
 
 # WHOLE SIGN-OFF AND TESTS
 check:
