@@ -49,9 +49,10 @@ search: rtl extract
 	$(SIGNOFF) sim $(CONFIG) search --corner tt --samples 0
 
 # RECORDED RUNS
-# The code step runs outside CI, from its own configuration.
+# The code step runs outside CI, from its own configuration. Each corner has its own folder, so
+# that two corners can run side by side.
 codestep: extract
-	$(SIGNOFF) sim benches/records.toml codestep --corner $(CORNER) --samples 0
+	$(SIGNOFF) sim benches/records.toml codestep --corner $(CORNER) --samples 0 --out $(BUILD)/signoff/codestep.$(CORNER)
 
 # WHOLE SIGN-OFF AND TESTS
 check:

@@ -69,7 +69,6 @@ let wstop[2] = 100n
 let fheld = vector(3)
 let fstep = vector(3)
 let frequency = vector(3)
-let plate = 0
 let error = vector(3)
 let window = 0
 let run = 0
@@ -101,7 +100,7 @@ foreach first 16 31
     end
     alterparam next = $last
     reset
-    save v(xdut.ip) v(xdut.in) v(xdut.xcore.xbanki_xa4) v(xdut.xcore.xbanki_vm4)
+    save v(xdut.ip) v(xdut.in)
     tran 1p 107n 0 4p
     let vi = v(xdut.ip) - v(xdut.in)
 
@@ -124,10 +123,6 @@ foreach first 16 31
       let fheld = frequency
     else
       let fstep = frequency
-      let t0 = tstep + 15n
-      meas tran plate find v(xdut.xcore.xbanki_xa4) at=$&t0
-      let plate_bit4_at_15ns_$label = plate
-      print plate_bit4_at_15ns_$label
     end
     destroy all
     let run = run + 1

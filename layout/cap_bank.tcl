@@ -99,11 +99,30 @@ proc bank::align {name label y} {
 
 # ONE BIT
 #
-# Rows from the bottom: substrate tie, xrd, xrt, inverter and gate resistor, vm channel, xra and xrb, pull-downs
-# and gate bus, then the switch between the two capacitors. The tp half lies left of the
-# centre line and the tn half is its mirror image.
+# Rows from the bottom: substrate tie, inverter and gate resistor, g_n channel, the plate
+# resistors from g_n, the plate resistors to vss, pull-downs and gate bus, then the switch
+# between the two capacitors. The tp half lies left of the centre line and the tn half is its
+# mirror image.
 
-proc bank::bit {n yb side ng vss_x b_x vdd_x} {
+# Place a plate resistor of one half, its inner end on the plate wire at x = s * 1.0, and
+# return its inner and outer pins.
+proc bank::plate_resistor {name kind s y len} {
+    set turns [expr {$s < 0 ? {{rotate 90}} : {{rotate 90} sideways}}]
+    set half [expr {($len + 0.56) / 2.0}]
+    device $name $kind [expr {$s * (1.0 + $half)}] $y [list w 0.5 l $len bar 0 guard 0] $turns
+    lassign [pin $name/R1] x1 y1
+    lassign [pin $name/R2] x2 y2
+    if {abs($x1) > abs($x2)} {
+        lassign [list $x2 $y2 $x1 $y1] x1 y1 x2 y2
+    }
+    set dx [snap [expr {$s * 1.0 - $x1}]]
+    select cell $name
+    move ${dx}um 0
+    select clear
+    return [list [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]
+}
+
+proc bank::bit {n yb side ng vss_x b_x vdd_x pmos_units kind ltop lbot} {
     variable capgap
 
     # SUBSTRATE TIE
@@ -113,38 +132,34 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     rect psubdiffcont -18.4 [expr {$ytie - 0.15}] 18.4 [expr {$ytie + 0.15}]
     via $vss_x $ytie 1 4
 
-    # DIVIDER RESISTORS
-    set yrd [expr {$yb + 1.4}]
-    set yrt [expr {$yb + 2.6}]
-    device xrd$n rhigh 0 $yrd {w 0.5 l 33 bar 0 guard 0} {{rotate 90}}
-    device xrt$n rhigh 0 $yrt {w 0.5 l 33 bar 0 guard 0} {{rotate 90}}
-    lassign [pin xrd$n/R2] xrd_l yrd_l
-    lassign [pin xrd$n/R1] xrd_r yrd_r
-    lassign [pin xrt$n/R2] xrt_l yrt_l
-    wire m1 0.3 $xrd_l $yrd_l $xrd_l $ytie
-    rect m2 [expr {$xrd_l - 0.2}] [expr {$yrd_l - 0.2}] [expr {$xrd_l + 0.2}] [expr {$yrd_l + 0.2}]
-
     # INVERTER
-    set yr [expr {$yb + 3.4}]
+    # A wider PMOS is drawn as several devices of 1 um, side by side, so the row keeps its height.
+    set yr [expr {$yb + 1.0}]
     set yrail_s [expr {$yr + 0.2}]
     set ys [expr {$yr + 1.2}]
     set yda [expr {$yr + 1.8}]
     set ydb [expr {$yr + 2.5}]
     set yg [expr {$yr + 3.3}]
     set yrail_d [expr {$yr + 4.8}]
-    device xdn${n}a sg13_lv_nmos -5.6 $yg {w 0.5 l 0.13 nf 1 guard 1 viasrc 0 viadrn 0}
-    device xdp${n}a sg13_lv_pmos -3.2 $yg {w 1 l 0.13 nf 1 guard 1 viasrc 0}
-    foreach d [list xdn${n}a xdp${n}a] {
+    set pmos {}
+    for {set k 0} {$k < $pmos_units} {incr k} {
+        set name xdp${n}[lindex {a b c d} $k]
+        device $name sg13_lv_pmos [expr {-3.2 - 2.4 * $k}] $yg {w 1 l 0.13 nf 1 guard 1 viasrc 0}
+        lappend pmos $name
+    }
+    set xn [expr {-5.6 - 2.4 * ($pmos_units - 1)}]
+    device xdn${n}a sg13_lv_nmos $xn $yg {w 0.5 l 0.13 nf 1 guard 1 viasrc 0 viadrn 0}
+    foreach d [concat xdn${n}a $pmos] {
         align $d G $yg
     }
 
-    wire m2 0.4 -6.4 $yrail_s 6.4 $yrail_s
-    wire m2 0.4 -6.4 $yrail_d 6.4 $yrail_d
+    wire m2 0.4 [expr {$xn - 0.8}] $yrail_s 6.4 $yrail_s
+    wire m2 0.4 [expr {$xn - 0.8}] $yrail_d 6.4 $yrail_d
     via $vss_x $yrail_s 2 4
     via $vdd_x $yrail_d 2 4
 
     # sources to their own rings, rings to the rails
-    foreach d [list xdn${n}a xdp${n}a] {
+    foreach d [concat xdn${n}a $pmos] {
         lassign [pin $d/S] sx sy
         lassign [pin $d/B] bx by
         lassign [pin $d/D] dx dy
@@ -176,12 +191,14 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     rect via1 [expr {$dx - 0.1}] [expr {$dy - 0.1}] [expr {$dx + 0.1}] [expr {$dy + 0.1}]
     rect via2 [expr {$dx - 0.1}] [expr {$dy - 0.1}] [expr {$dx + 0.1}] [expr {$dy + 0.1}]
     wire m3 0.2 $dx $dy $dx $yda
-    lassign [pin xdp${n}a/D] dx dy
-    via $dx $dy 2 3 0.15 0.15
-    wire m3 0.2 $dx $dy $dx $yda
-    wire m3 0.2 $xrt_l $yda $dx $yda
-    via $xrt_l $yda 2 3
-    wire m2 0.3 $xrt_l $yda $xrt_l $yrt_l
+    set xdrop [expr {$dx - 1.5}]
+    foreach d $pmos {
+        lassign [pin $d/D] dx dy
+        via $dx $dy 2 3 0.15 0.15
+        wire m3 0.2 $dx $dy $dx $yda
+    }
+    lassign [pin [lindex $pmos 0]/D] dx dy
+    wire m3 0.2 $xdrop $yda $dx $yda
 
     # GATE RESISTOR
     # From the bit line on the left end to the gate bus at x = 0, which now starts at yg.
@@ -197,26 +214,36 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     wire m3 0.2 $xrg_r $ydb $xrg_r $yg
     wire m3 0.2 $xrg_r $yg 0 $yg
 
-    # VM CHANNEL
+    # PLATE RESISTORS
+    # Each plate has its own divider from g_n to vss. The lower row holds the legs from g_n, whose
+    # outer ends drop to the channel, and the upper row the legs to vss, whose outer ends rise to
+    # the vss strip. The rppd rows stand further apart to keep their implant blocks apart.
     set yvm [expr {$yr + 5.5}]
-    wire m2 0.4 $xrd_r $yrd_r $xrd_r $yvm
-    set yra [expr {$yb + 9.8}]
-    set half [expr {(17.0 + 0.56) / 2.0}]
-    device xra$n rhigh [expr {-1.0 - $half}] $yra {w 0.5 l 17 bar 0 guard 0} {{rotate 90}}
-    device xrb$n rhigh [expr {1.0 + $half}] $yra {w 0.5 l 17 bar 0 guard 0} {{rotate 90} sideways}
-    lassign [pin xra$n/R2] xra_o yra_o
-    lassign [pin xra$n/R1] xra_i yra_i
-    lassign [pin xrb$n/R2] xrb_o yrb_o
-    lassign [pin xrb$n/R1] xrb_i yrb_i
-    wire m2 0.4 $xra_o $yvm $xrb_o $yvm
-    wire m2 0.4 $xra_o $yvm $xra_o $yra_o
-    wire m2 0.4 $xrb_o $yvm $xrb_o $yrb_o
+    set ytop_legs [expr {$yvm + 0.9}]
+    set ybottom_legs [expr {$ytop_legs + ($kind eq "rppd" ? 1.5 : 1.2)}]
+    set yvs [expr {$ybottom_legs + 0.75}]
+    wire m3 0.2 $xdrop $yda $xdrop $yvm
+    via $xdrop $yvm 2 3
+    foreach s {-1 1} half {a b} {
+        lassign [plate_resistor xt$half$n $kind $s $ytop_legs $ltop] ti_x ti_y to_x to_y
+        lassign [plate_resistor xb$half$n $kind $s $ybottom_legs $lbot] bi_x bi_y bo_x bo_y
+        set top_$half [list $ti_x $ti_y $to_x $to_y]
+        set bottom_$half [list $bi_x $bi_y $bo_x $bo_y]
+        wire m2 0.4 $to_x $yvm $to_x $to_y
+        via $ti_x $ti_y 2 3
+        via $bi_x $bi_y 2 3
+        rect m1 [expr {$bo_x - 0.15}] $bo_y [expr {$bo_x + 0.15}] $yvs
+
+        # That terminal leaves on Metal1, so its Metal2 needs a pad for the minimum area.
+        rect m2 [expr {$bo_x - 0.2}] [expr {$bo_y - 0.2}] [expr {$bo_x + 0.2}] [expr {$bo_y + 0.2}]
+    }
+    wire m2 0.4 [expr {min($xdrop, [lindex $top_a 2])}] $yvm [lindex $top_b 2] $yvm
+    set outer [expr {max(abs([lindex $bottom_a 2]), abs([lindex $bottom_b 2])) + 0.15}]
 
     # PULL-DOWNS AND VSS STRIP
-    set yvs [expr {$yb + 10.45}]
-    set ypd [expr {$yb + 11.5}]
-    set ygb [expr {$yb + 12.3}]
-    wire m1 0.4 -3.3 $yvs 3.3 $yvs
+    set ypd [expr {$yvs + 1.05}]
+    set ygb [expr {$yvs + 1.85}]
+    rect m1 [expr {-$outer}] [expr {$yvs - 0.2}] $outer [expr {$yvs + 0.2}]
     via $vss_x $yvs 1 4
 
     # At w = 0.3 um the generator's source and drain vias come too close to the gate via, so
@@ -243,7 +270,7 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     # An even finger count gives the drain one strip more than the source. Such a switch is
     # drawn as two halves, the lower one with drain and source exchanged, so that xa and xb
     # get the same strips. Each strip carries vias only at the end facing its own comb.
-    set ym0 [expr {$yb + 12.8}]
+    set ym0 [expr {$yvs + 2.35}]
     if {$ng % 2} {
         set halves [list xsw$n]
         set vias {{viadrn +40 viasrc -40}}
@@ -291,10 +318,8 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
     }
     set d0y [lindex [pin [lindex $halves 0]/D0] 1]
     set ytop [expr {$d0y + 0.1}]
-    wire m3 0.3 -1.0 $ytop -1.0 $yra_i
-    wire m3 0.3 1.0 [expr {$ytop - 0.51}] 1.0 $yrb_i
-    via $xra_i $yra_i 2 3
-    via $xrb_i $yrb_i 2 3
+    wire m3 0.3 -1.0 $ytop -1.0 [lindex $top_a 1]
+    wire m3 0.3 1.0 [expr {$ytop - 0.51}] 1.0 [lindex $top_b 1]
 
     # bottom plates
     foreach s {-1 1} {
@@ -319,6 +344,10 @@ proc bank::bit {n yb side ng vss_x b_x vdd_x} {
 proc draw_cap_bank {} {
     set sides {4.45 6.29 8.9 12.58 17.8}
     set fingers {3 6 12 24 48}
+    set inverter {1 1 1 2 3}            ;# PMOS devices of 1 um, after the divider current
+    set kinds {rhigh rhigh rhigh rhigh rppd}
+    set tops {22.35 22.35 12.20 6.05 20.75}
+    set bottoms {23.57 23.57 13.42 6.66 23.08}
 
     load cap_bank -force
     units microns
@@ -334,7 +363,8 @@ proc draw_cap_bank {} {
     set taps {}
     for {set n 0} {$n < 5} {incr n} {
         lassign [bank::bit $n $yb [lindex $sides $n] [lindex $fingers $n] \
-            $vss_x [lindex $b_x $n] $vdd_x] yb ys
+            $vss_x [lindex $b_x $n] $vdd_x [lindex $inverter $n] [lindex $kinds $n] \
+            [lindex $tops $n] [lindex $bottoms $n]] yb ys
         lappend taps $ys
     }
     set height [expr {$yb - 0.5}]
