@@ -3,7 +3,7 @@ CONFIG := signoff/numqlo.toml
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl layout extract layout-image core quad startup range startup-seeds search check test clean
+.PHONY: all rtl layout extract layout-image core quad startup range search startup-seeds codestep check test clean
 
 all: rtl
 
@@ -48,10 +48,17 @@ core: extract
 search: rtl extract
 	$(SIGNOFF) sim $(CONFIG) search --corner tt --samples 0
 
-# START-UP OVER NOISE SEEDS
-# Outside CI, which keeps seed 1. The start-up deck runs once a seed, at ss_hot unless CORNER is given.
+# RECORDED RUNS
+# Outside CI, which keeps noise seed 1. The start-up deck runs once a seed, at ss_hot unless
+# SEED_CORNER is given. The code step runs from its own configuration, and each corner has its own
+# folder, so that two corners can run side by side.
+SEED_CORNER ?= ss_hot
+
 startup-seeds: extract
-	python3 benches/startup_seeds.py --corner $(if $(filter file,$(origin CORNER)),ss_hot,$(CORNER)) --seeds 1,2,5,9
+	python3 benches/startup_seeds.py --corner $(SEED_CORNER) --seeds 1,2,5,9
+
+codestep: extract
+	$(SIGNOFF) sim benches/records.toml codestep --corner $(CORNER) --samples 0 --out $(BUILD)/signoff/codestep.$(CORNER)
 
 # WHOLE SIGN-OFF AND TESTS
 check:
