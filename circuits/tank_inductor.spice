@@ -1,5 +1,5 @@
 .subckt tank_inductor a b
-.param lval=0.986n
+.param lval=0.9872n
 .param qval=10
 .param fq=3.96e9
 * Lumped model of one tank half: series R gives Q = qval at fq.
