@@ -75,14 +75,17 @@ def main():
     # TABLE
     print(f"\nenable to 90% amplitude at {options.corner} in ns, enables 1 to 3 at code 0, 4 to 6 at code 31")
     print("seed" + "".join(f"{number:8d}" for number in range(1, 7)))
-    worst = None
+    table = {}
     for seed in seeds:
-        times = measure(CONFIG, runs[seed])
-        print(f"{seed:4d}" + "".join(f"{value:8.3f}" for value in times))
-        for number in CODE31_ENABLES:
-            if worst is None or times[number - 1] > worst[0]:
-                worst = (times[number - 1], seed, number)
-    print(f"worst at code 31: {worst[0]:.3f} ns, seed {worst[1]}, enable {worst[2]}")
+        table[seed] = measure(CONFIG, runs[seed])
+        print(f"{seed:4d}" + "".join(f"{value:8.3f}" for value in table[seed]))
+    time, seed, number = worst_enable(table)
+    print(f"worst at code 31: {time:.3f} ns, seed {seed}, enable {number}")
+
+
+def worst_enable(table):
+    """The slowest enable at code 31 over every seed, as (t90, seed, enable)."""
+    return max((times[number - 1], seed, number) for seed, times in table.items() for number in CODE31_ENABLES)
 
 
 if __name__ == "__main__":

@@ -15,9 +15,10 @@ The first bank biased every off plate from one shared vdd/2 divider (100 kohm ea
 divider, so the off plates of the other bits sagged and their capacitance rose. Code 15 came out
 36 fF below the sum of its bits, and code 16 stood only 4 fF above code 15 where an LSB is 35 fF.
 
-We now derive each bit's plate bias from its own divider, fed by the inverted bit. The node sits
-at vdd/2 when the bit is off and at vss when it is on, so no bias current flows in either state and
-the bits add exactly (AC admittance of the bank alone at 3.96 GHz).
+We then derived each bit's plate bias from its own divider, fed by the inverted bit. The node sat
+at vdd/2 when the bit was off and at vss when it was on, so no bias current flowed in either state
+and the bits added exactly (AC admittance of the bank alone at 3.96 GHz). Each plate now has a
+divider of its own (Cleared bits settle slowly), which keeps both properties.
 
 Enable kicked the core's gate line
 ----------------------------------
@@ -117,13 +118,79 @@ Changes to the planned ports and blocks
 Start-up at ss_hot over its budget
 ----------------------------------
 
-The start-up budget of the plan is 12 ns to 90% amplitude. On the schematic, ss_hot and code 31
-took 14.0 ns in the first sign-off run. On the extracted core the same case takes 18.5 ns (worst of
-three enables, sign-off run of the README), within the 20 ns of the specification but well over
-the budget, while the other corners take 7 to 9 ns. The extraction adds about 110 fF across each
-tank, which lowers the tank's parallel resistance at code 31 and with it the small-signal loop
-gain. The next step is a larger core pair or more core current, which costs tank capacitance and
-range, and has not been taken yet.
+The start-up budget of the plan is 12 ns to 90% amplitude. On the extracted core with 40 um core
+pairs, ss_hot and code 31 took 13.7 to 18.5 ns over twelve enables, three at code 31 for each of
+the noise seeds 1, 2, 5 and 9 (``make startup-seeds`` on the circuits of 787c274, mean 16.2 ns,
+sigma 1.6 ns). That is within the 20 ns of the specification, but about one enable in a hundred
+would pass it. The extraction adds about 110 fF across each tank, which lowers the tank's parallel
+resistance at code 31, and the envelope grew from the thermal level near 0.1 mV with a time
+constant of 1.53 ns (26 ns runs kicked with 0.1 fC after enable, made while designing and not
+kept). At the operating point each 40 um device gave 9.1 mS at 1.14 mA with 0.18 V of gate
+overdrive, so the small-signal loop gain at code 31 was well under the 3 that the plan asked for.
+
+We widened the core pairs to 60 um (15 fingers of 4 um a device) at the same tail current. In the
+same kicked run the time constant fell to 0.99 ns, and the settled amplitude rose only from 508 to
+539 mV. A 2.85 mA tail in place of 2.4 mA gave 1.11 ns but 22% more amplitude, which the device
+budget of 1.5 V cannot take at code 0 and the fast corners, so the current was kept.
+
+The wider pairs and their longer buses add about 34 fF across each tank. The fixed tank capacitor
+went from 16.5 um to 15.8 um a side to make up for it. The smaller capacitor puts less bottom plate
+on n, so the balance plate under each p strap went from 8.2 um to 7.2 um, and the four tank nodes
+now agree within 0.03 fF to vss. The pair rows run past the tank straps, and their drain and gate
+buses reach the last finger. The first drawing stopped the buses at the straps and failed LVS.
+
+With the bank of Cleared bits settle slowly and code 13 placed again (ad9446e), the start-up at
+ss_hot reads as follows (``make startup-seeds``, extracted core). Enables 1 to 3 are at code 0 and
+enables 4 to 6 at code 31. Seed 1 is the run that CI makes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+   * - 1
+     - 5.08 ns
+     - 4.41 ns
+     - 4.99 ns
+     - 11.14 ns
+     - 9.68 ns
+     - 12.60 ns
+   * - 2
+     - 4.43 ns
+     - 5.25 ns
+     - 5.41 ns
+     - 10.38 ns
+     - 10.78 ns
+     - 9.36 ns
+   * - 5
+     - 4.90 ns
+     - 4.49 ns
+     - 4.99 ns
+     - 10.17 ns
+     - 10.63 ns
+     - 9.96 ns
+   * - 9
+     - 4.99 ns
+     - 5.07 ns
+     - 4.61 ns
+     - 10.28 ns
+     - 11.28 ns
+     - 10.09 ns
+
+The worst of the twelve enables at code 31 takes 12.6 ns (seed 1, enable 6) against 18.5 ns
+before, and their mean is 10.5 ns against 16.2 ns. That is more than a quarter under the 20 ns of
+the specification, but still 0.6 ns over the plan's budget of 12 ns.
+
+``make startup-seeds`` runs the start-up bench through signoff at ss_hot (``SEED_CORNER`` selects
+another corner), which gives seed 1 as in CI. Trrandom draws from the first ``.option seed`` of
+the deck, and signoff allows no other seed in a deck without mismatch, so the script copies that
+run for seeds 2, 5 and 9, changes only that line, and runs the copies two at a time with the same
+ngspice settings. It prints every enable's 90% time and the worst enable at code 31.
 
 Co-simulated search too slow
 ----------------------------
@@ -323,8 +390,9 @@ loads that stood in for the layout on the schematic were 20 fF a node.
 The fixed tank capacitor went from 18.1 um to 16.5 um a side (494 fF to about 410 fF). On the
 extracted core with the schematic buffers and divider, code 0 then runs at 4.194 GHz at ss_hot
 and code 31 at 3.686 GHz at ff_hot (range bench, before the bench changes below). The balance plate
-under each p strap was retuned to the smaller capacitor, which leaves the four tank nodes within
-0.13 fF of each other to vss.
+under each p strap was retuned to the smaller capacitor, which left the four tank nodes within
+0.13 fF of each other to vss. The capacitor and plate changed again with the wider core pairs
+(Start-up at ss_hot over its budget).
 
 Phase error of the first extracted core
 ---------------------------------------
@@ -363,8 +431,9 @@ The first layout fault left out the balance plate of the Q half, which takes abo
 The core bench read 0.39 degree at tt, inside the 1 degree row, so the fault was not caught. A
 capacitor added to the extracted netlist showed what it takes: 6 fF on qp gave 0.93
 degree, and 5 fF on each Q coupling gate line 0.84 degree. The planted fault now draws the Q
-half's straps 8 um wide against 6 um, which the core bench reads as 0.99 to 1.05 degrees over its
-three corners.
+half's straps 8 um wide against 6 um. With the 60 um core pairs and the shorter bank, the core
+bench reads it as 1.029 to 1.085 degrees over its three corners, all outside the row, against
+-0.013 to -0.007 degree without it (``signoff run signoff/core.toml`` on bcea178).
 
 Quad bench cost and window
 --------------------------
@@ -602,35 +671,110 @@ The IP now has 167 PSP devices. The README gives the CPU time of every bench fro
 Cleared bits settle slowly
 --------------------------
 
-When the search clears a bit, the bit's plates climb from vss to vdd/2 through the 50 kohm plate
-resistors and the 100 kohm divider, and the off capacitance falls as they rise. We stepped the
-code from 16 to 8 at tt (extracted core, quad bench's deck, 300 ns) and measured the frequency
-against a run that stayed at code 8 (4.0986 GHz):
+When the search clears a bit, the bit's plates must rise from vss to about vdd/2, and the off
+capacitance falls as they rise. In the first bank each plate hung on a node of its bit through
+50 kohm, and that node on a 100 kohm divider, so the plates settled with a time constant near
+100 ns. They also started below vss. The switch's gate charge pulls them down as it turns off,
+and a plate below vss forward-biases its junctions on the negative peaks of the tank swing, which
+holds it there. After a step from code 31 to 0, the plate of bit 4 still stood at -0.18 V 15 ns
+after the step (tt, extracted core). The count window, which opens one reference cycle after the
+step, then read a drifting frequency.
+
+``benches/codestep.sp`` measures the effect outside CI (``make codestep CORNER=tt``, through
+``benches/records.toml``, extracted core). It steps the bit lines 5 ns into one transient and
+compares the frequency in windows after the step with a run held at the new code, under the
+quad bench's trapezoidal integration with a 4 ps step limit.
+
+A linear bias network ties the plate's settling to the loss that it puts on the tank. A bit 4 plate
+swings with 0.86 of its tank node and has about 0.56 pF to AC ground, so a resistance R from the
+plate to AC ground settles it with a time constant of R times 0.56 pF and costs the tank a
+differential conductance of 0.86 squared over 2R. To settle before the count window opens, R must
+be near 6 kohm. Switched paths that set the plates and let go did not help in runs of one bit
+while designing. A switch that ends at vdd/2 is weak at 1.08 V and -40 C, and with the tank signal
+on the plate a conducting MOS pumps the plate off its target (0.1 V for an NMOS, 20 mV for a
+transmission gate, with ideal gate pulses). A first attempt kept the shared node and made it
+stiffer (5 kohm plate resistors from a 2 kohm divider on bit 4). On the schematic it read -0.0123%
+from 15 to 40 ns after the step from 31 to 0 at ss_cold, because the divider's resistance adds to
+the time constant but not to the loss.
+
+Each plate now has its own divider from the inverted bit to vss (xta, xba and their twins). No
+leg is shared with the other plate or another bit, and both legs sit at vss when the bit is on,
+so no current flows when on and the bits add exactly (the five bits sum to code 31 within
+0.001 fF). Seen from a plate the legs are 6 kohm on bit 4, 10 kohm on bit 3 and 20 kohm on bit 2.
+Bits 0 and 1 use the longest legs that fit a row, 35 kohm seen from the plate, which settle
+faster than they need. Bit 4 uses rppd, whose resistance hardly moves with temperature, so the
+time constant holds at ss_cold. Each upper leg is shorter than the lower one by twice the
+on-resistance of the inverter PMOS, which feeds both dividers of its bit. That PMOS is three
+1 um devices on bit 4 (100 uA) and two on bit 3 (60 uA). The off plates sit at 0.486 to 0.506 of
+vdd at tt, ss_cold, ss_hot, ff_hot and ff at -40 C (DC runs of the bank, schematic).
+
+The off-state Q of bit 4 falls from 115 to 13.5, but its loss stays well below that of the same
+bit when on (AC runs of the bank alone, schematic, tt, 3.96 GHz, differential, made while
+designing):
 
 .. list-table::
    :header-rows: 1
 
-   * - After the step
-     - Frequency error
-   * - 15 to 40 ns
-     - -0.20%
-   * - 40 to 80 ns
-     - -0.13%
-   * - 80 to 130 ns
-     - -0.078%
-   * - 130 to 180 ns
-     - -0.045%
-   * - 180 to 257 ns
-     - -0.024%
-   * - 15 to 257 ns, the count window
-     - -0.076%
+   * - State
+     - Old bank
+     - New bank
+   * - Bit 4 off
+     - 7.4 uS, Q = 115
+     - 65 uS, Q = 13.5
+   * - Bit 4 on
+     - 161 uS, Q = 37
+     - 161 uS, Q = 37
+   * - Bank at code 0
+     - 32 uS
+     - 135 uS
+   * - Bank at code 13
+     - 143 uS
+     - 204 uS
+   * - Bank at code 31
+     - 312 uS
+     - 312 uS
 
-The plate bias (vm4) stood at 0.16 V when the window opened and at 0.56 V at its end. Over the
-window the count reads 0.18 of a count low. At tt this trial sits 8 counts above the target, and the
-search later clears only bit 1, whose plates carry an eighth of bit 4's capacitance. The
-co-simulated search at tt picked the same code as the quad bench. At the slow corners the searched
-code is 8 or 9, so the trial just after bit 4 is cleared sits close to the target there. We have not
-changed the plate bias for this. The model's search rows, which are not built yet, must weigh it.
+The tank is lossiest at code 31, where start-up is hardest, and that does not change. At code 13
+the added 61 uS is 3% of the inductors' loss. With the old core (b6e6615), the dividers added
+0.24 mW at tt, the buffer swing at ss_bcs_hot fell from 465 to 459 mV, code 0 at ss_hot moved from
+4.212 to 4.209 GHz, and the largest device voltage of the range bench at ff and -40 C fell from
+1.33 to 1.29 V, because code 0 swings less. The legs add thermal noise in proportion to their loss,
+which the model's phase-noise estimate must include.
+
+Frequency error after the step against the held run (``make codestep``, extracted core; before on
+the circuits of 787c274, after on ad9446e with the 60 um core pairs and code 13 placed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and step
+     - 15 to 40 ns, before
+     - 15 to 40 ns, after
+     - 40 to 100 ns, before
+     - 40 to 100 ns, after
+   * - tt, 16 to 8
+     - -0.205%
+     - -0.0014%
+     - -0.118%
+     - -0.0001%
+   * - tt, 31 to 0
+     - -0.355%
+     - -0.0019%
+     - -0.153%
+     - +0.0001%
+   * - ss_cold, 16 to 8
+     - -0.204%
+     - -0.0030%
+     - -0.145%
+     - +0.0001%
+   * - ss_cold, 31 to 0
+     - -0.365%
+     - -0.0060%
+     - -0.220%
+     - 0.0000%
+
+Every window from 15 ns after the step is within 0.01% of the held code. The legs replace the old
+divider rows, so the bank cell is 5.2 um shorter and so are the tank straps.
 
 Gate resistor's via over the generator's terminal
 -------------------------------------------------
@@ -674,3 +818,67 @@ run at tt alone took 25.3 s, eight copies of it side by side 28 to 33 s each, an
 to 28 s. The
 co-simulated search is one run and sets CI's wall time either way, so `.ci/run` now lets signoff
 start at most four runs at once.
+
+Phase error at the LO outputs
+-----------------------------
+
+The quad bench has always taken its phase error at the buffer outputs into their mixer loads,
+from the mean of the rising-edge and falling-edge phases. The tanks' phase error is now printed
+beside it as ``quad.tank_phase_error_deg``, so the buffers' own share can be read in every run and
+sample.
+
+We ran the 30 mismatch samples of the quad bench at tt on the circuits of 787c274 (extracted core,
+``signoff sim signoff/numqlo.toml quad --corner tt --samples 30``) and measured both figures in
+each sample from its waveforms:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Where
+     - Mean
+     - Sigma
+     - Mean less and plus three sigma
+   * - Buffer outputs, both edges (the row)
+     - -0.113 degree
+     - 0.412 degree
+     - -1.350 and +1.124 degrees
+   * - Tanks, both edges
+     - -0.069 degree
+     - 0.388 degree
+     - -1.231 and +1.094 degrees
+   * - Outputs less tanks, each sample
+     - -0.044 degree
+     - 0.114 degree
+     - -0.386 and +0.297 degree
+   * - Buffer outputs, rising edges only
+     - -0.216 degree
+     - 0.706 degree
+     -
+   * - Buffer outputs, falling edges only
+     - -0.011 degree
+     - 0.554 degree
+     -
+
+The buffers add 0.114 degree of sigma, 0.29 of the tanks' 0.388, within the half that we allow
+them, so the input pairs and loads keep their sizes. Read on one edge alone, the outputs show 0.55
+to 0.71 degree. The buffers' offsets (input pair and load resistors) move the rising and falling
+crossings of a differential output by equal and opposite amounts, which changes the duty cycle but
+not the phase of the fundamental that the mixer uses, so the mean of both edges is the figure that
+sets image rejection.
+
+Placement at the window's centre
+--------------------------------
+
+One count of the search is 1/240 of the target, 0.417%. The logic picks code 13 at every window
+phase only while code 13 sits at or above 3960 MHz and code 14 at or below -0.417%, so with a step
+s between the two codes, code 13 must sit between 0 and s - 0.417%. We place it at the centre of
+that window by the inductance, which is defined once in ``tank_inductor.spice``.
+
+With the 60 um core pairs, the new bank and lval at 0.986 nH, the quad bench at tt read code 13 at
++0.167% and code 14 at -0.458% (extracted core, run while designing). The step between these two
+codes is 0.624%, less than the 0.79% that the plan assumed, so the window runs from 0 to +0.208%,
+with its centre at +0.104%.
+With lval at 0.9872 nH the quad bench at tt reads code 13 at +0.107% and code 14 at -0.517%
+(``signoff sim signoff/numqlo.toml quad --corner tt --samples 0`` on ad9446e, extracted core), which
+leaves 0.107% to the lower edge and 0.100% to the upper one. The model must agree with the
+transistors at code 13 well within that, or the search code at tt will depend on the window phase.

@@ -195,3 +195,96 @@ finding 18 is older than the changes and was measured with a code step at tt.
        model's search rows must weigh it.
      - The code-step run in the design notes (Cleared bits settle slowly). The search's transistor
        code at tt is judged by the ``search`` bench.
+
+Fourth round
+------------
+
+The drawn core at 787c274 was read again by a reviewer with no part in it, with runs of the same
+decks at other noise seeds, another mismatch seed and ff at -40 C (findings 19 to 22). A second
+reader then went through the specification, the plan, the landed design and the work still to
+come, by reading and hand arithmetic, with one synthesis and static timing run of the landed RTL
+(findings 23 to 27). No limit was eased. Findings that the model, the logic and the flow will
+cover stand here as not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 9 35 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19. Start-up at ss_hot rests on one noise draw
+     - At ss_hot and code 31 (extracted core), eleven enables over noise seeds 1, 2, 5 and 9
+       reached 90% amplitude in 13.7 to 18.5 ns (mean 16.3, sigma 1.6), so about one enable in a
+       hundred would pass 20 ns while CI's one seed read 18.5 ns.
+     - Serious
+     - The core pairs are 60 um wide at the same tail current, which takes the growth time
+       constant at ss_hot and code 31 from 1.53 to 0.99 ns with about 6% more amplitude. The
+       worst of the twelve seeded enables now takes 12.6 ns.
+     - ``make startup-seeds`` (four seeds, twelve enables at code 31, worst within 15 ns, design
+       notes), and the startup rows at every corner in CI.
+   * - 20. Cleared bank bits settle for about 100 ns
+     - When the search clears bit 4, its plates climb to vdd/2 through 150 kohm, and the count
+       window reads 0.076% low at tt (finding 18). At the slow corners the next trial sits close
+       to the target, so the drift can flip a bit that the model keeps.
+     - Moderate
+     - Each plate has its own divider from the inverted bit, about 6 kohm seen from a bit 4
+       plate, which settles it in about 3 ns. The off-state Q of bit 4 falls from 115 to 13.5,
+       still less loss than the bit takes when on. The worst window read -0.0060%.
+     - ``make codestep`` at tt and ss_cold (16 to 8 and 31 to 0, within 0.01% of the held code
+       from 15 ns after the step, design notes). The agreement bench is not built yet.
+   * - 21. Phase error is measured at the tanks, not where the mixer sees it
+     - 30 mismatch samples read at the buffer outputs gave a sigma of 0.71 degree against the
+       tanks' 0.39.
+     - Serious
+     - The quad bench already measured at the buffer outputs, as the mean of the rising-edge and
+       falling-edge phases. The 0.71 degree is the rising edges alone, which the buffers' offsets
+       move. On both edges the buffers add 0.114 degree of sigma to the tanks' 0.388, so their
+       sizes stay. The tanks' phase error is now printed beside the row's figure.
+     - Rows phase_error and phase_error_mismatch at the buffer outputs, and
+       ``quad.tank_phase_error_deg`` in every run. The circuit fault is still caught.
+   * - 22. The transistor search runs at typical alone
+     - At ss_cold the searched code sits 0.33% below the target and the next one about a step
+       above it, so the cleared-bit drift or the window phase can tip a trial there.
+     - Moderate
+     - A co-simulated search at ss_cold and ff_hot, recorded against the model's reachable codes.
+     - Not built yet (comes with the model).
+   * - 23. The divider-clock counter cannot close at the slow library corner
+     - At 1.2 GHz, slow library and a 5% derate, the landed counter reads -0.66 ns of slack with
+       no wires (three gates between flops where one fits).
+     - Serious
+     - A front end with at most one gate between div_clk flops and no enable or synchronous
+       clear, the count taken as the difference of snapshots. The count bus gets a stated
+       constraint with its reason.
+     - Not built yet (the flow's slack rows and the logic testbench).
+   * - 24. The model's allowance is wider than the placement's margin
+     - The logic picks code 13 at every window phase only while code 13 sits at or above
+       3960 MHz and code 14 at or below -0.417%. A model 0.14% low, within its allowance, names
+       code 12 in 2.4% of window phases.
+     - Serious
+     - Code 13 is placed at the centre of that window at tt on the extracted core (design notes,
+       Placement at the window's centre). The search bench fails when the model's code depends on
+       the window phase.
+     - The placement run in the design notes. Row search_code is not built yet (model).
+   * - 25. One window phase for the whole search does not describe five windows
+     - Windows open 18 reference cycles apart, which is no whole number of divider periods, so
+       each window has its own phase and a model holding one phase disagrees with correct RTL
+       about half the time near a tie.
+     - Serious
+     - The model's search takes one phase per window and gives the set of codes that every
+       combination reaches. The logic testbench checks against that.
+     - Not built yet (model and logic testbench).
+   * - 26. The agreement sweep does not fit the budget as planned
+     - Stepping 32 codes in one transient needs about 15 ns of settling a code, 12 to 17
+       CPU-minutes a corner.
+     - Serious
+     - Each code gets its own short run from near its steady state, as the quad trials do.
+     - Not built yet (agreement bench), then the README's CPU table.
+   * - 27. A short low pulse on en is missed and leaves a wrong code with done high
+     - A 10 ns low pulse on ``en`` during the bit-3 trial is not seen by the synchroniser, but the
+       tank collapses and restarts, so the search ends 4% to 5% high with ``done`` held.
+     - Moderate
+     - The ``en`` synchroniser is cleared asynchronously while ``en`` is low.
+     - Not built yet (logic testbench case).
