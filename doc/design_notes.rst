@@ -184,7 +184,11 @@ enables 4 to 6 at code 31. Seed 1 is the run that CI makes.
 
 The worst of the twelve enables at code 31 takes 12.6 ns (seed 1, enable 6) against 18.5 ns
 before, and their mean is 10.5 ns against 16.2 ns. That is more than a quarter under the 20 ns of
-the specification, but still 0.6 ns over the plan's budget of 12 ns.
+the specification, but still 0.6 ns over the plan's budget of 12 ns. The pairs keep the device
+stress within our budget of 1.5 V: at ff, 1.32 V and -40 C the peak voltage across any device is
+1.34 V in the quad bench and 1.28 V in the range bench (``signoff sim signoff/numqlo.toml quad
+--corner ff_hot --at temp=-40`` on 5412c4f, and the same for range), and 1.33 V at ff_hot (CI run
+of the README).
 
 ``make startup-seeds`` runs the start-up bench through signoff at ss_hot (``SEED_CORNER`` selects
 another corner), which gives seed 1 as in CI. Trrandom draws from the first ``.option seed`` of
@@ -432,7 +436,7 @@ The core bench read 0.39 degree at tt, inside the 1 degree row, so the fault was
 capacitor added to the extracted netlist showed what it takes: 6 fF on qp gave 0.93
 degree, and 5 fF on each Q coupling gate line 0.84 degree. The planted fault now draws the Q
 half's straps 8 um wide against 6 um. With the 60 um core pairs and the shorter bank, the core
-bench reads it as 1.029 to 1.085 degrees over its three corners, all outside the row, against
+bench reads it as 1.0285 to 1.0845 degrees over its three corners, all outside the row, against
 -0.013 to -0.007 degree without it (``signoff run signoff/core.toml`` on bcea178).
 
 Quad bench cost and window
@@ -865,6 +869,42 @@ to 0.71 degree. The buffers' offsets (input pair and load resistors) move the ri
 crossings of a differential output by equal and opposite amounts, which changes the duty cycle but
 not the phase of the fundamental that the mixer uses, so the mean of both edges is the figure that
 sets image rejection.
+
+The wider core pairs and the bank's new plate bias (Start-up at ss_hot over its budget, Cleared
+bits settle slowly) each raised the tanks' sigma. We ran the same 30 samples, with the same seeds,
+on each change alone and on both (extracted core, ``signoff sim signoff/numqlo.toml quad --corner
+tt --samples 30``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuits
+     - Tanks, sigma
+     - Buffer outputs, sigma
+     - Outputs less tanks, sigma
+   * - 787c274
+     - 0.388 degree
+     - 0.412 degree
+     - 0.114 degree
+   * - 60 um core pairs alone (284b40c)
+     - 0.484 degree
+     - 0.496 degree
+     - 0.112 degree
+   * - New plate bias alone (aca92ac)
+     - 0.434 degree
+     - 0.478 degree
+     - 0.110 degree
+   * - Both (5412c4f, the CI run of the README)
+     - 0.528 degree
+     - 0.566 degree
+     - 0.112 degree
+
+The two rises add as independent variances (0.388 squared plus both rises gives 0.522 degree).
+We expect that the wider pairs put more of the core's transconductance against the same coupling
+pairs, and that the low bias legs of bits 4 and 1, which are off at code 13, add loss whose
+mismatch reaches the tank, but no run has separated these causes. Mean plus three sigma is now 1.74 degrees at the
+outputs against the specification's 6, so we accept the rise for the start-up and settling that
+the two changes give. The buffers still add about 0.11 degree, a fifth of the tanks' sigma.
 
 Placement at the window's centre
 --------------------------------

@@ -241,8 +241,9 @@ cover stand here as not built yet.
      - Serious
      - The quad bench already measured at the buffer outputs, as the mean of the rising-edge and
        falling-edge phases. The 0.71 degree is the rising edges alone, which the buffers' offsets
-       move. On both edges the buffers add 0.114 degree of sigma to the tanks' 0.388, so their
-       sizes stay. The tanks' phase error is now printed beside the row's figure.
+       move. On both edges the buffers add 0.114 degree of sigma to the tanks' 0.388 (0.112 to
+       0.528 on the present core and bank), so their sizes stay. The tanks' phase error is now
+       printed beside the row's figure.
      - Rows phase_error and phase_error_mismatch at the buffer outputs, and
        ``quad.tank_phase_error_deg`` in every run. The circuit fault is still caught.
    * - 22. The transistor search runs at typical alone

@@ -25,7 +25,7 @@ drawn in Magic, and every transistor bench simulates the core from its extracted
 
 ## Results
 
-The figures below come from the sign-off run of CI on commit 2719ded (2026-12-20), in a clean
+The figures below come from the sign-off run of CI on commit 5412c4f (2026-12-21), in a clean
 clone with an empty HOME. The corners are the four of the specification, tt (1.2 V, 27 C),
 ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C), and one crossing of
 our own, ss_bcs_hot (slow transistors with low-resistance passives, 1.08 V, 125 C), with 30
@@ -39,100 +39,117 @@ its core from the extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist |
 |---|---|---|---|---|---|---|---|
-| Frequency error from 3960 MHz after the co-simulated search, transistors | at least -1, at most 1 | 0.12897 | % | tt | 0.12897 | 0.12897 | extracted core |
+| Frequency error from 3960 MHz after the co-simulated search, transistors | at least -1, at most 1 | 0.10912 | % | tt | 0.10912 | 0.10912 | extracted core |
 | Enables after which Q leads I | at most 0 | 0 | enables | tt | 0 | 0 | extracted core |
-| Enable to 90% of the settled amplitude, worst enable | at most 20 | 18.535 | ns | ss_hot | 7.3 | 18.535 | extracted core |
-| Quadrature phase error at the searched code, I leading Q by 90 degrees | at least -3, at most 3 | -0.013901 | deg | ss_hot | -0.013901 | -0.002281 | extracted core |
-| Quadrature phase error, mean and three sigma over mismatch at typical | at least -6, at most 6 | -1.3504 | deg | tt, 3sigma of 30 samples | -1.3504 | 1.1241 | extracted core |
-| Buffer differential swing into 100 fF a side, peak, worse of I and Q | at least 400 | 465.49 | mV | ss_bcs_hot | 465.49 | 568.1 | extracted core |
-| Frequency error from 3960 MHz at the searched code, transistors | at least -1, at most 1 | -0.32686 | % | ss_cold | -0.32686 | 0.12955 | extracted core |
-| Total power at typical process, 1.2 V and 27 C | at most 40 | 26.448 | mW | tt | 26.448 | 26.448 | extracted core |
-| Frequency at code 0 | at least 4.16 | 4.2125 | GHz | ss_hot | 4.2125 | 4.5029 | extracted core |
-| Frequency at code 31 | at most 3.76 | 3.7097 | GHz | ss_bcs_hot | 3.3983 | 3.7097 | extracted core |
-| VCO to divider output period ratio at code 0 | at least 3.99, at most 4.01 | 3.9997 |  | tt | 3.9997 | 4.0001 | extracted core |
+| Enable to 90% of the settled amplitude, worst enable | at most 20 | 12.595 | ns | ss_hot | 5.825 | 12.595 | extracted core |
+| Quadrature phase error at the searched code, I leading Q by 90 degrees | at least -3, at most 3 | -0.014681 | deg | ss_cold | -0.014681 | -0.0036 | extracted core |
+| Quadrature phase error, mean and three sigma over mismatch at typical | at least -6, at most 6 | 1.7367 | deg | tt, 3sigma of 30 samples | -1.6577 | 1.7367 | extracted core |
+| Buffer differential swing into 100 fF a side, peak, worse of I and Q | at least 400 | 464.29 | mV | ss_bcs_hot | 464.29 | 567.13 | extracted core |
+| Frequency error from 3960 MHz at the searched code, transistors | at least -1, at most 1 | 0.19812 | % | ff_hot | -0.14541 | 0.19812 | extracted core |
+| Total power at typical process, 1.2 V and 27 C | at most 40 | 26.698 | mW | tt | 26.698 | 26.698 | extracted core |
+| Frequency at code 0 | at least 4.16 | 4.2188 | GHz | ss_hot | 4.2188 | 4.4841 | extracted core |
+| Frequency at code 31 | at most 3.76 | 3.7127 | GHz | ss_bcs_hot | 3.4151 | 3.7127 | extracted core |
+| VCO to divider output period ratio at code 0 | at least 3.99, at most 4.01 | 3.9998 |  | tt | 3.9998 | 4.0001 | extracted core |
 | VCO to divider output period ratio at code 31 | at least 3.99, at most 4.01 | 3.9998 |  | tt | 3.9998 | 4.0001 | extracted core |
-| Quadrature phase error of the extracted core at code 14, with its tanks, buffers, mixer loads and dividers | at least -1, at most 1 | -0.010795 | deg | ss_cold | -0.010795 | -0.006043 | extracted core, rest schematic |
+| Quadrature phase error of the extracted core at code 14, with its tanks, buffers, mixer loads and dividers | at least -1, at most 1 | -0.013081 | deg | ss_cold | -0.013081 | -0.006796 | extracted core, rest schematic |
 
-At tt the co-simulated search picked code 13, the code that the quad bench finds nearest
-3960 MHz by transistor frequency, and asserted done 1.44 us after en. The inductor places code
-13 0.13% above 3960 MHz there. The quad bench picked code 13 in all 30 mismatch samples. The peak
-voltage across any device (own check, budget 1.5 V) was 1.34 V, at ff_hot in the quad bench. Power
-is 19.3 to 31.8 mW over the corners. The rows of the Python model (search error, agreement, phase
-noise), the logic testbench, the reset test and the OpenROAD flow are not built yet.
+The quad bench takes its phase error at the buffer outputs into their mixer loads, which the
+mixer sees, and prints the tanks' phase error beside it (`quad.tank_phase_error_deg`, a figure
+with no row). Both are the mean of the rising-edge and falling-edge phases.
 
-The start-up time at ss_hot (18.5 ns) is within the 20 ns of the specification but over the plan's
-12 ns budget. The design notes say why. Outside CI, the quad, start-up and range benches also held
-every row at the other crossings of process, passives, supply and temperature that the
-specification allows (design notes, Crossed corners).
+| Phase error, same run | Buffer outputs (the rows) | Tanks |
+|---|---|---|
+| At the searched code, over the five corners | -0.0147 to -0.0036 degree | -0.0164 to -0.0036 degree |
+| Mismatch at tt, mean | +0.040 degree | +0.080 degree |
+| Mismatch at tt, sigma | 0.566 degree | 0.528 degree |
+| Mismatch at tt, mean less and plus three sigma | -1.658 and +1.737 degrees | -1.503 and +1.664 degrees |
+
+Taken sample by sample, the buffers add 0.112 degree of sigma to the tanks' 0.528. The tanks'
+sigma was 0.388 degree before the core pairs were widened and the bank was rebiased (design
+notes, Phase error at the LO outputs).
+
+At tt the co-simulated search picked code 13, the code that the quad bench finds nearest 3960 MHz by
+transistor frequency, and asserted done 1.44 us after en. The inductor places code 13 0.107% above
+3960 MHz there and code 14 0.517% below, at the centre of the window in which every window phase
+gives code 13 (design notes, Placement at the window's centre). The quad bench picked code 13 in all
+30 mismatch samples. The peak voltage across any device (own check, budget 1.5 V) was 1.33 V, at
+ff_hot in the quad bench. At ff, 1.32 V and -40 C, a crossing outside CI (`signoff sim
+signoff/numqlo.toml quad --corner ff_hot --at temp=-40` on 5412c4f, and the same for range), it was
+1.34 V in the quad bench and 1.28 V in the range bench. Power is 19.5 to 32.2 mW over the corners.
+The rows of the Python model (search error, agreement, phase noise), the logic testbench, the reset
+test and the OpenROAD flow are not built yet.
+
+The start-up time at ss_hot is 12.6 ns in CI's run (noise seed 1). Over the noise seeds 1, 2, 5 and
+9 (`make startup-seeds` on ad9446e, whose circuits are those of 5412c4f, twelve enables at code 31)
+the worst enable also took 12.6 ns and the mean was 10.5 ns. That is within the 15 ns that we set
+ourselves and the 20 ns of the specification, but 0.6 ns over the plan's budget of 12 ns. A cleared
+bank bit now settles within 0.006% of its code's frequency by 15 ns after the step (`make codestep`
+at tt and ss_cold on ad9446e). The design notes give both runs. The crossed corners of the design
+notes (Crossed corners) were run on the circuits of 787c274 and have not been run again on the
+present core and bank.
 
 ## Layout
 
 ![quadrature core layout](doc/qvco_core_layout.png)
 
 `layout/qvco_core.tcl` draws the core from the kit's Magic generators, and `layout/cap_bank.tcl`
-the bank cell that it places twice. The cell is 148 um by 252 um (37,634 um2).
+the bank cell that it places twice. The cell is 148 um by 249 um (36,864 um2).
 
 - The Q half is the mirror image of the I half, and the p and n sides of each tank mirror about
   the half's own axis.
-- Each cross-coupled pair and coupling pair is a row of 4 um fingers alternating A and B, with
-  shorted dummies at both ends.
+- Each cross-coupled pair (15 fingers a device) and coupling pair (5 fingers a device) is a row
+  of 4 um fingers alternating A and B, with shorted dummies at both ends.
 - The four coupling gate lines run through one channel on Metal4, the I pair and the Q pair on
   their own tracks with vss shields between them. Every line spans the channel, so each drop of
   one pair crosses both lines of the other. Short Metal5 tabs cancel the 0.27 fF that each
   coupling device puts from its tank onto its own gate.
-- The tank nodes are 6 um straps on both top metals and agree within 0.13 fF to vss (sum of
-  the capacitors on each node in the extracted netlist of `make extract`). A Metal1
-  plate under each p strap balances the fixed capacitor's bottom plate.
-- In every bank bit the p and n capacitors and their pull-downs mirror about the switch.
+- The tank nodes are 6 um straps on both top metals. Each carries 71.0 to 71.2 fF to vss in the
+  extracted netlist of `make extract`, the p and n nodes of a tank within 0.1 fF and the I and Q
+  nodes within 0.01 fF. A Metal1 plate under each p strap balances the fixed capacitor's bottom
+  plate.
+- In every bank bit the p and n capacitors, their pull-downs and their bias dividers mirror
+  about the switch.
 
 `make layout` writes `build/layout/qvco_core.gds` and adds the resistor markers that Magic leaves
 out. `make extract` runs the LVS match and merges Magic's per-finger devices into one device each
 (`layout/merge_fingers.py`), which simulates four times faster with the same result.
 `signoff/core.toml` holds the drawn core to zero DRC errors, an LVS match and its own row: the
 extracted core with the lumped inductors, a bench mirror, the buffers, their mixer loads and both
-dividers must keep the phase error at code 14 within 1 degree. It read -0.011 degree at worst over
-tt, ss_cold and ff_hot. Its planted layout fault (Q straps 8 um wide) read 1.001 to 1.067 degrees,
+dividers must keep the phase error at code 14 within 1 degree. It read -0.013 degree at worst over
+tt, ss_cold and ff_hot. Its planted layout fault (Q straps 8 um wide) read 1.0285 to 1.0845 degrees,
 outside the row at all three corners, so it was caught.
 
 ## Run time
 
-Elapsed time of each run in the same sign-off (commit 2719ded), one ngspice thread a run on an
+Elapsed time of each run in the same sign-off (commit 5412c4f), one ngspice thread a run on an
 Intel Xeon at 2.00 GHz with 8 cores. `.ci/run` lets signoff start at most four runs at once, so a
 run's elapsed time is close to its CPU time.
 
 | Bench | What it runs | Runs | Time at tt | All runs |
 |---|---|---|---|---|
-| search | whole IP with the logic under d_cosim, to done and 30 ns more (about 1.47 us) | 1 | 2093 s | 34.9 min |
-| quad | direction pilot of 1.5 ns, a first trial of 9 ns, then trials to 5.6 ns and the chosen code resumed or run again to 9 ns | 35 | 29 s | 17.5 min |
-| startup | noise runs, then six enables at codes 0 and 31 (211 ns) | 5 | 166 s | 13.6 min |
-| range | direction pilot, then 26 ns at code 0 and 31 ns at code 31 | 5 | 77 s | 6.8 min |
-| quad, planted circuit fault | as quad, at every corner | 5 | 29 s | 4.1 min |
-| core | extracted core with buffers and dividers, 25 ns at code 14 | 3 | 30 s | 1.6 min |
-| core, planted layout fault | layout rebuilt, then as core | 3 | 29 s | 1.5 min |
-| DRC, LVS, extraction and the faults' builds | | | | 0.8 min |
+| search | whole IP with the logic under d_cosim, to done and 30 ns more (about 1.47 us) | 1 | 2829 s | 47.2 min |
+| quad | direction pilot of 1.5 ns, a first trial of 9 ns, then trials to 5.6 ns and the chosen code resumed or run again to 9 ns | 35 | 40 s | 19.9 min |
+| startup | noise runs, then six enables at codes 0 and 31 (211 ns) | 5 | 262 s | 19.9 min |
+| range | direction pilot, then 26 ns at code 0 and 31 ns at code 31 | 5 | 97 s | 8.5 min |
+| quad, planted circuit fault | as quad, at every corner | 5 | 32 s | 5.8 min |
+| core | extracted core with buffers and dividers, 25 ns at code 14 | 3 | 56 s | 2.6 min |
+| core, planted layout fault | layout rebuilt, then as core | 3 | 49 s | 2.2 min |
+| DRC, LVS, extraction and the faults' builds | | | | about 1 min |
 
-The runs add up to 80.7 CPU-minutes, within the 100 that we aimed at and the 150 that the sign-off
-may take. The whole of CI took 38 minutes, with the search as its longest run. The search is over
-the 20 CPU-minutes that we hoped for: it needs about 370,000 time points at the 4 ps step limit
-that the accuracy rule allows, so its step cannot bring it down, and it sets CI's wall time.
+The runs add up to 107 CPU-minutes (the shell's count of user time for the whole of `.ci/run` was
+106.9 minutes), within the 110 that the sign-off took before the core pairs were widened and
+within the 150 that it may take. The whole of CI took 52 minutes, with the search as its longest
+run. The search is over the 20 CPU-minutes that we hoped for: it needs about 370,000 time points
+at the 4 ps step limit that the accuracy rule allows, so its step cannot bring it down, and it
+sets CI's wall time. Its time-out is 100 minutes, more than twice this run.
 
-This machine's speed varies from run to run, and runs side by side slow each other. In the CI run on
-commit 1fe83f3 (which failed its planted circuit fault, see the design notes under Phase pairs lost
-at 180 degrees), with eight runs at once, the same quad deck took 25 to 44 s a mismatch sample
-against 25.3 s for a run alone while designing. The sign-off run on 80850d0, with eight runs at once
-and quad runs of 10 ns, was counted at 110 CPU-minutes. We cut the cost from 147 CPU-minutes in four
-ways: the IP has 167 PSP devices where it had 223 (shared clock bias of the latches, one inverter a
-bank bit), the search reads its count one reference cycle after each window, the quad and range
-benches start near the steady state and measure sooner, and the quad bench compares its codes over
-six periods and runs its later trials only that far. The design notes give the runs behind each
-step.
-
-CI ran once more at the end, on commit 8b31521, whose decks differ from 2719ded only in comments.
-It was green, gave the same figures to the last printed digit, and took 52 minutes and 109.4
-CPU-minutes: the search took 2897 s against 2093 s, mostly as the only run on the machine, and the
-other benches 11% to 57% longer. That is within the 150 CPU-minutes of the sign-off but over the
-100 that we aimed at, so this machine's speed alone moves the total by about a third. The search's
-time-out is now 100 minutes, more than twice its slower run.
+This machine's speed varies from run to run, and runs side by side slow each other. The decks of
+2719ded took 80.7 CPU-minutes in its CI run and 109.4 in a later one on 8b31521, whose decks
+differ only in comments (search 2093 s and 2897 s). After the run on 5412c4f we ran the quad and
+start-up benches at tt on the decks of 787c274 and of 5412c4f side by side, two runs at a time:
+quad took 51.8 s and 49.4 s, start-up 268 s and 268 s. The wider core pairs and the new bank
+therefore cost no more than the old circuits, and the rise from 80.7 CPU-minutes comes from the
+machine. The design notes give the runs behind the earlier cuts in cost.
 
 ## Blocks
 
@@ -171,6 +188,14 @@ Run the tests:
 `make startup`, `make range` and `make core` run one bench at one corner (`CORNER=ss_cold` and so
 on) on the extracted core, and `make check` runs the whole of CI (`.ci/run`), which also runs
 `signoff run` on `signoff/core.toml` (the drawn core) and `signoff/numqlo.toml` (the IP).
+
+Two recorded runs stay outside CI, and the design notes give their results:
+
+- `make startup-seeds` runs the start-up bench at ss_hot (`SEED_CORNER` selects another corner)
+  with the noise seeds 1, 2, 5 and 9, and prints every enable's 90% time and the worst at code 31.
+- `make codestep CORNER=tt` steps the bank from code 16 to 8 and from 31 to 0 in one transient and
+  prints the frequency error after each step against a run held at the new code, through its own
+  configuration `benches/records.toml`.
 
 Tools used: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Yosys, Magic and netgen, Python 3
 with numpy and pytest, the klayout module under `$PYTHON_EXE`, and the IHP SG13G2 PDK under
