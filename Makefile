@@ -3,7 +3,7 @@ CONFIG := signoff/numqlo.toml
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl layout extract layout-image core quad startup range search startup-seeds codestep check test clean
+.PHONY: all rtl layout extract layout-image core quad startup range search startup-seeds codestep crossed mismatch-seeds check test clean
 
 all: rtl
 
@@ -59,6 +59,22 @@ startup-seeds: extract
 
 codestep: extract
 	$(SIGNOFF) sim benches/records.toml codestep --corner $(CORNER) --samples 0 --out $(BUILD)/signoff/codestep.$(CORNER)
+
+# The crossed corners of benches/records.toml, with the range bench alone at tt and both ends of
+# the temperature range.
+CROSSED := ff_hot_low,ss_cold_high,ss_bcs_cold,ff_wcs_cold,ff_wcs_hot
+
+crossed: extract
+	$(SIGNOFF) sim -j 4 benches/records.toml quad startup range --corner $(CROSSED) --samples 0 --out $(BUILD)/signoff/crossed
+	$(SIGNOFF) sim -j 2 benches/records.toml range --corner tt_cold,tt_hot --samples 0 --out $(BUILD)/signoff/crossed_tt
+
+# Other draws of the 30 mismatch samples at tt, which CI takes with seed 1.
+MISMATCH_SEEDS ?= 2 3
+
+mismatch-seeds: extract
+	for seed in $(MISMATCH_SEEDS); do \
+		$(SIGNOFF) sim -j 4 $(CONFIG) quad --corner tt --samples 30 --seed $$seed --out $(BUILD)/signoff/mismatch.$$seed || exit 1; \
+	done
 
 # WHOLE SIGN-OFF AND TESTS
 check:

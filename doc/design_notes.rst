@@ -509,6 +509,44 @@ The other figures at the crossed corners: code 31 at 3.733 GHz (ss, bcs, -40 C, 
 code 0 at 4.213 GHz (ff, wcs, 125 C, against 4.16 GHz), swing at least 460 mV, frequency error
 -0.33% to +0.29%, phase error within 0.018 degree, and 90% amplitude within 10.9 ns.
 
+We ran the crossings again on the 60 um core pairs and the new bank (``make crossed`` on the
+circuits of 5412c4f, extracted core). The corners are now defined in
+``benches/records.toml``, which CI does not run. Every row held:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst over the crossings
+     - Where
+   * - 90% amplitude
+     - 8.0 ns
+     - ff, wcs, 1.32 V, 125 C
+   * - Phase error at the outputs
+     - -0.014 degree
+     - ss, wcs, 1.32 V, -40 C
+   * - Swing
+     - 467 mV
+     - ff, bcs, 1.08 V, 125 C
+   * - Frequency error at the searched code
+     - -0.23%
+     - ff, wcs, 1.32 V, 125 C
+   * - Code 0
+     - 4.212 GHz
+     - ff, wcs, 1.32 V, 125 C
+   * - Code 31
+     - 3.736 GHz
+     - ss, bcs, 1.08 V, -40 C
+   * - Divider ratio
+     - 3.9993 to 4.0001
+     - every crossing
+   * - Peak device voltage
+     - 1.35 V
+     - ss, wcs, 1.32 V, -40 C (quad)
+
+The range bench at tt, -40 and 125 C read code 0 at 4.341 GHz at worst and code 31 at 3.574 GHz
+at worst. Q led I after none of the 30 enables.
+
 The range bench's divider once started only about 12 ns after its offset at ss_hot and code 31,
 for the same reason: its second stage waits at its balance point until the first stage runs. The
 bench then gave the second stage a second offset at 10 ns and measured from 16 ns. Its four

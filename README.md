@@ -84,9 +84,10 @@ The start-up time at ss_hot is 12.6 ns in CI's run (noise seed 1). Over the nois
 the worst enable also took 12.6 ns and the mean was 10.5 ns. That is within the 15 ns that we set
 ourselves and the 20 ns of the specification, but 0.6 ns over the plan's budget of 12 ns. A cleared
 bank bit now settles within 0.006% of its code's frequency by 15 ns after the step (`make codestep`
-at tt and ss_cold on ad9446e). The design notes give both runs. The crossed corners of the design
-notes (Crossed corners) were run on the circuits of 787c274 and have not been run again on the
-present core and bank.
+at tt and ss_cold on ad9446e). The design notes give both runs. Outside CI, the quad, start-up and
+range benches also held every row at the other crossings of process, passives, supply and
+temperature that the specification allows (`make crossed` on the circuits of 5412c4f, design notes,
+Crossed corners).
 
 ## Layout
 
