@@ -944,6 +944,36 @@ mismatch reaches the tank, but no run has separated these causes. Mean plus thre
 outputs against the specification's 6, so we accept the rise for the start-up and settling that
 the two changes give. The buffers still add about 0.11 degree, a fifth of the tanks' sigma.
 
+CI draws its 30 samples with seed 1. ``make mismatch-seeds`` draws them again with seeds 2 and 3
+on the circuits of 5412c4f (extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Outputs, sigma
+     - Outputs, mean less and plus three sigma
+     - Tanks, sigma
+     - Outputs less tanks, sigma
+   * - 1 (CI run of the README)
+     - 0.566 degree
+     - -1.658 and +1.737 degrees
+     - 0.528 degree
+     - 0.112 degree
+   * - 2
+     - 0.496 degree
+     - -1.520 and +1.459 degrees
+     - 0.482 degree
+     - 0.091 degree
+   * - 3
+     - 0.535 degree
+     - -1.630 and +1.580 degrees
+     - 0.509 degree
+     - 0.092 degree
+
+CI's own seed gives the worst of the three, 1.737 degrees against the 6 of the specification.
+Every sample of the three draws picked code 13.
+
 Placement at the window's centre
 --------------------------------
 

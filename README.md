@@ -65,7 +65,9 @@ with no row). Both are the mean of the rising-edge and falling-edge phases.
 | Mismatch at tt, mean less and plus three sigma | -1.658 and +1.737 degrees | -1.503 and +1.664 degrees |
 
 Taken sample by sample, the buffers add 0.112 degree of sigma to the tanks' 0.528. The tanks'
-sigma was 0.388 degree before the core pairs were widened and the bank was rebiased (design
+sigma was 0.388 degree before the core pairs were widened and the bank was rebiased. Two other
+draws of the 30 samples (`make mismatch-seeds`, seeds 2 and 3 on the circuits of 5412c4f) read
+-1.630 to +1.580 degrees at worst at the outputs, so CI's seed gives the worst of the three (design
 notes, Phase error at the LO outputs).
 
 At tt the co-simulated search picked code 13, the code that the quad bench finds nearest 3960 MHz by
@@ -190,13 +192,17 @@ Run the tests:
 on) on the extracted core, and `make check` runs the whole of CI (`.ci/run`), which also runs
 `signoff run` on `signoff/core.toml` (the drawn core) and `signoff/numqlo.toml` (the IP).
 
-Two recorded runs stay outside CI, and the design notes give their results:
+Four recorded runs stay outside CI, and the design notes give their results:
 
 - `make startup-seeds` runs the start-up bench at ss_hot (`SEED_CORNER` selects another corner)
   with the noise seeds 1, 2, 5 and 9, and prints every enable's 90% time and the worst at code 31.
 - `make codestep CORNER=tt` steps the bank from code 16 to 8 and from 31 to 0 in one transient and
   prints the frequency error after each step against a run held at the new code, through its own
   configuration `benches/records.toml`.
+- `make crossed` runs the quad, start-up and range benches at the crossings of process, passives,
+  supply and temperature that the sign-off does not hold, defined in `benches/records.toml`.
+- `make mismatch-seeds` draws the 30 mismatch samples of the quad bench at tt again with seeds 2
+  and 3 (`MISMATCH_SEEDS`), where CI uses seed 1.
 
 Tools used: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Yosys, Magic and netgen, Python 3
 with numpy and pytest, the klayout module under `$PYTHON_EXE`, and the IHP SG13G2 PDK under
