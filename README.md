@@ -107,8 +107,8 @@ the bank cell that it places twice. The cell is 148 um by 249 um (36,864 um2).
   one pair crosses both lines of the other. Short Metal5 tabs cancel the 0.27 fF that each
   coupling device puts from its tank onto its own gate.
 - The tank nodes are 6 um straps on both top metals. Each carries 71.0 to 71.2 fF to vss in the
-  extracted netlist of `make extract`, the p and n nodes of a tank within 0.1 fF and the I and Q
-  nodes within 0.01 fF. A Metal1 plate under each p strap balances the fixed capacitor's bottom
+  extracted netlist of `make extract` (5412c4f), the p and n nodes of a tank within 0.1 fF and the
+  I and Q nodes within 0.01 fF. A Metal1 plate under each p strap balances the fixed capacitor's bottom
   plate.
 - In every bank bit the p and n capacitors, their pull-downs and their bias dividers mirror
   about the switch.
