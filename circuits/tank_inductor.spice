@@ -1,4 +1,5 @@
 .subckt tank_inductor a b
+* Places code 13 at the centre of its search window at tt, extracted core.
 .param lval=0.9872n
 .param qval=10
 .param fq=3.96e9

@@ -125,8 +125,8 @@ sigma 1.6 ns). That is within the 20 ns of the specification, but about one enab
 would pass it. The extraction adds about 110 fF across each tank, which lowers the tank's parallel
 resistance at code 31, and the envelope grew from the thermal level near 0.1 mV with a time
 constant of 1.53 ns (26 ns runs kicked with 0.1 fC after enable, made while designing and not
-kept). At the operating point each 40 um device gave 9.1 mS at 1.14 mA with 0.18 V of gate
-overdrive, so the small-signal loop gain at code 31 was well under the 3 that the plan asked for.
+kept). At the operating point of the same runs, each 40 um device gave 9.1 mS at 1.14 mA with
+0.18 V of gate overdrive, so the small-signal loop gain at code 31 was well under the 3 that the plan asked for.
 
 We widened the core pairs to 60 um (15 fingers of 4 um a device) at the same tail current. In the
 same kicked run the time constant fell to 0.99 ns, and the settled amplitude rose only from 508 to
@@ -719,7 +719,8 @@ capacitance falls as they rise. In the first bank each plate hung on a node of i
 100 ns. They also started below vss. The switch's gate charge pulls them down as it turns off,
 and a plate below vss forward-biases its junctions on the negative peaks of the tank swing, which
 holds it there. After a step from code 31 to 0, the plate of bit 4 still stood at -0.18 V 15 ns
-after the step (tt, extracted core). The count window, which opens one reference cycle after the
+after the step (tt, extracted core, a code-step run with a plate probe made while designing and
+not kept). The count window, which opens one reference cycle after the
 step, then read a drifting frequency.
 
 ``benches/codestep.sp`` measures the effect outside CI (``make codestep CORNER=tt``, through
@@ -742,13 +743,14 @@ the time constant but not to the loss.
 Each plate now has its own divider from the inverted bit to vss (xta, xba and their twins). No
 leg is shared with the other plate or another bit, and both legs sit at vss when the bit is on,
 so no current flows when on and the bits add exactly (the five bits sum to code 31 within
-0.001 fF). Seen from a plate the legs are 6 kohm on bit 4, 10 kohm on bit 3 and 20 kohm on bit 2.
+0.001 fF in an AC run of the bank alone, schematic, made while designing). Seen from a plate the legs are 6 kohm on bit 4, 10 kohm on bit 3 and 20 kohm on bit 2.
 Bits 0 and 1 use the longest legs that fit a row, 35 kohm seen from the plate, which settle
 faster than they need. Bit 4 uses rppd, whose resistance hardly moves with temperature, so the
 time constant holds at ss_cold. Each upper leg is shorter than the lower one by twice the
 on-resistance of the inverter PMOS, which feeds both dividers of its bit. That PMOS is three
 1 um devices on bit 4 (100 uA) and two on bit 3 (60 uA). The off plates sit at 0.486 to 0.506 of
-vdd at tt, ss_cold, ss_hot, ff_hot and ff at -40 C (DC runs of the bank, schematic).
+vdd at tt, ss_cold, ss_hot, ff_hot and ff at -40 C (DC runs of the bank, schematic, made while
+designing and not kept).
 
 The off-state Q of bit 4 falls from 115 to 13.5, but its loss stays well below that of the same
 bit when on (AC runs of the bank alone, schematic, tt, 3.96 GHz, differential, made while
