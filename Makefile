@@ -3,7 +3,7 @@ CONFIG := signoff/numqlo.toml
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl layout extract layout-image core quad startup range search startup-seeds codestep crossed mismatch-seeds check test clean
+.PHONY: all rtl layout extract layout-image core quad startup range search model agreement search-corner startup-seeds codestep crossed mismatch-seeds check test clean
 
 all: rtl
 
@@ -48,6 +48,9 @@ core: extract
 search: rtl extract
 	$(SIGNOFF) sim $(CONFIG) search --corner tt --samples 0
 
+model agreement: extract
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
 # RECORDED RUNS
 # Outside CI, which keeps noise seed 1. The start-up deck runs once a seed, at ss_hot unless
 # SEED_CORNER is given. The code step runs from its own configuration, and each corner has its own
@@ -59,6 +62,10 @@ startup-seeds: extract
 
 codestep: extract
 	$(SIGNOFF) sim benches/records.toml codestep --corner $(CORNER) --samples 0 --out $(BUILD)/signoff/codestep.$(CORNER)
+
+# The co-simulated search at the given CORNER, with the model's reachable codes there.
+search-corner: rtl extract
+	$(SIGNOFF) sim benches/records.toml search_corner --corner $(CORNER) --samples 0 --out $(BUILD)/signoff/search.$(CORNER)
 
 # The crossed corners of benches/records.toml, with the range bench alone at tt and both ends of
 # the temperature range.

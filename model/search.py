@@ -104,11 +104,22 @@ def reachable_codes(frequencies):
     return tuple(sorted(codes))
 
 
-def search_error_pct(frequencies, target_hz=3.96e9):
-    # On equal magnitudes the lower code is reported.
+def worst(errors, codes):
+    """The code of largest error magnitude among codes; on equal magnitudes the lower code."""
+    codes = list(codes)
+    if not codes:
+        raise ValueError("no codes to choose from")
+    return max(codes, key=lambda code: (abs(errors[code]), -code))
+
+
+def worst_code(frequencies, target_hz=3.96e9):
     table = _check_frequencies(frequencies)
     if not (math.isfinite(target_hz) and target_hz > 0):
         raise ValueError(f"target must be positive and finite, not {target_hz!r}")
-    errors = {code: 100.0 * (table[code] - target_hz) / target_hz for code in reachable_codes(table)}
-    worst = max(errors, key=lambda code: (abs(errors[code]), -code))
-    return errors[worst]
+    errors = 100.0 * (table - target_hz) / target_hz
+    return worst(errors, reachable_codes(table))
+
+
+def search_error_pct(frequencies, target_hz=3.96e9):
+    table = _check_frequencies(frequencies)
+    return 100.0 * (table[worst_code(table, target_hz)] - target_hz) / target_hz

@@ -127,3 +127,25 @@ def amplitude(tank, code, reference_code, reference_amplitude):
         return admittance(tank, at_code, 2 * math.pi * frequency(tank, at_code)).real
 
     return reference_amplitude * loss(reference_code) / loss(code)
+
+
+def with_bank_scale(tank, low_code, low_hz, high_code, high_hz):
+    """Fixed capacitance and a scale on the bank that give both measured frequencies."""
+    low_code, high_code = _check_code(low_code), _check_code(high_code)
+    if tank.bank_capacitance[high_code] == tank.bank_capacitance[low_code]:
+        raise ValueError("the two codes must differ in bank capacitance")
+
+    def fitted(scale):
+        scaled = replace(tank, bank_capacitance=scale * tank.bank_capacitance)
+        return with_fixed_capacitance(scaled, low_code, low_hz)
+
+    def error(scale):
+        return frequency(fitted(scale), high_code) - high_hz
+
+    try:
+        bracketed = error(0.5) * error(1.5) <= 0
+    except ValueError:
+        bracketed = False
+    if not bracketed:
+        raise ValueError(f"no bank scale from 0.5 to 1.5 gives {high_hz} Hz at code {high_code}")
+    return fitted(brentq(error, 0.5, 1.5, xtol=1e-12, rtol=1e-14))
