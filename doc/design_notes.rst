@@ -992,3 +992,62 @@ With lval at 0.9872 nH the quad bench at tt reads code 13 at +0.107% and code 14
 (``signoff sim signoff/numqlo.toml quad --corner tt --samples 0`` on ad9446e, extracted core), which
 leaves 0.107% to the lower edge and 0.100% to the upper one. The model must agree with the
 transistors at code 13 well within that, or the search code at tt will depend on the window phase.
+
+Bank capacitance from the AC run
+--------------------------------
+
+The model takes the bank's capacitance at each code from AC runs of the disabled extracted core at
+3.96 GHz. Its first version took the fixed capacitance from one short run of the whole IP at code
+0 and nothing else from the transistors. Against the transistors at tt it read -0.33% at code 13,
+the placed code, and -0.66% at code 31 (the model's block runs and 32 short runs of the whole IP,
+extracted core, run while designing). That is three times the 0.10% that the placement leaves on
+either side, so the model would have named code 12, or a code that depends on the window phase.
+
+The AC run finds the bank about 4% wider than the oscillating tank sees it. Least squares on the
+transistor frequencies at tt gave each bit 95% to 98% of its AC capacitance. The off switches'
+junctions swing with the tank around their bias, and their capacitance is convex in voltage, so an
+off bit holds more capacitance in oscillation than at its operating point and the step from off
+to on shrinks. The model now takes a second short run at code 31 and fits the fixed capacitance
+and one scale on the bank so that both end codes read their transistor frequencies. In CI's run
+on 9e9552d the scale came out at 0.960 at tt, where every code agreed within 0.072% and code 13
+within 0.013% (agreement bench, extracted core).
+
+At ss_cold the scale is 0.955, but the model still bows to -0.33% at code 16 between its exact
+ends (same run). The bits do not add there. Giving each bit its own scale left up to 11 fF (0.3%)
+unexplained at ss_cold, against 2.4 fF at tt, so a scale per bit would not remove the bow. A
+term in the number of off bits times the amplitude took the residual at ss_cold to 2.2 fF, but it
+needed the opposite sign at tt, so we did not adopt it. The short transistor runs are not the
+cause: at ss_cold, codes 8 and 16 read within 0.013% of a 14 ns run from 2 ns. The bow stays well
+inside the 1% of the agreement row, and at ss_cold the model and the transistor frequencies reach
+the same pair of codes (8 and 9).
+
+Searches off typical
+--------------------
+
+CI runs the co-simulated search at tt alone, where the model's code must be the only one that the
+window phases can reach. At ss_cold and ff_hot no code is placed, so the model's reachable set
+holds two codes and the transistor search may pick either. We ran the search once at each
+(``make search-corner CORNER=ss_cold`` and ``CORNER=ff_hot``, extracted core, on the tree that
+became 9e9552d, whose model and search bench differ from that commit only in how errors are
+reported):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model's reachable codes
+     - Code picked by the co-simulated search
+     - Frequency error after the search, transistors
+     - done after en
+   * - ss_cold
+     - 8 and 9
+     - 9
+     - -0.148%
+     - 1.44 us
+   * - ff_hot
+     - 18 and 19
+     - 18
+     - +0.189%
+     - 1.44 us
+
+Both picks lie in the model's set, so neither is a finding. Each run took about 40 CPU-minutes.

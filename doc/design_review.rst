@@ -37,7 +37,8 @@ was fixed in the plan or the design, and no limit was eased.
      - Serious
      - One code is placed 0.05% to 0.15% above 3960 MHz at typical by the inductor value. Ties go
        to the higher-frequency code in the logic and in the model.
-     - ``search`` bench (row search_code, pending with the model), the logic testbench's tie cases.
+     - ``search`` bench, row search_code, with the model's code from the bench's own block runs.
+       The logic testbench's tie cases are not built yet.
    * - 4. The bank range is short at both ends
      - 3.76 GHz times the square root of 0.9 is 3.567 GHz, and the coupled mode runs 0.8% to 1.6%
        above the tank. At ff_hot and code 31 the plan's bank gives 3.77 GHz.
@@ -111,15 +112,18 @@ to 15 from the first landing's waveforms. No limit was eased.
        only model or transistors.
      - Serious
      - The value is defined once, in the inductor model.
-     - Every bench includes the same inductor model. The model fault comes with the model.
+     - Every bench includes the same inductor model, and the model reads it through its own AC
+       run. The model fault (20% more inductance) is caught by row search_error at the slow
+       corners in CI's run on 9e9552d (README).
    * - 11. Window phase decides the code where none is placed
      - Where the nearest codes sit at -0.13% and +0.66%, the counts read 241 or 242 and 239 or 240,
        and 13% of window phases tie to the far code. A placement set on the schematic is moved by
        10 fF of extraction a node.
      - Serious
-     - The inductor is placed again on the extracted core at tt. The model will give the code for
-       each window phase.
-     - ``search`` bench on the extracted core. The model's rows are not built yet.
+     - The inductor is placed again on the extracted core at tt. The model gives the code for
+       each window phase and the set that every phase reaches.
+     - ``search`` bench on the extracted core, row search_code, and row search_error on the
+       model's reachable set, in CI's run on 9e9552d.
    * - 12. The logic bench would read tables that another bench writes
      - A model bench writing tables into ``build/`` for the logic bench makes a race in CI, and the
        model fault's rerun rewrites them.
@@ -203,8 +207,8 @@ The drawn core at 787c274 was read again by a reviewer with no part in it, with 
 decks at other noise seeds, another mismatch seed and ff at -40 C (findings 19 to 22). A second
 reader then went through the specification, the plan, the landed design and the work still to
 come, by reading and hand arithmetic, with one synthesis and static timing run of the landed RTL
-(findings 23 to 27). No limit was eased. Findings that the model, the logic and the flow will
-cover stand here as not built yet.
+(findings 23 to 27). No limit was eased. Findings that the logic and the flow will cover stand
+here as not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -234,7 +238,8 @@ cover stand here as not built yet.
        plate, which settles it in about 3 ns. The off-state Q of bit 4 falls from 115 to 13.5,
        still less loss than the bit takes when on. The worst window read -0.0060%.
      - ``make codestep`` at tt and ss_cold (16 to 8 and 31 to 0, within 0.01% of the held code
-       from 15 ns after the step, design notes). The agreement bench is not built yet.
+       from 15 ns after the step, design notes). The agreement bench runs each code from its
+       own operating point and so does not see the step.
    * - 21. Phase error is measured at the tanks, not where the mixer sees it
      - 30 mismatch samples read at the buffer outputs gave a sigma of 0.71 degree against the
        tanks' 0.39.
@@ -251,7 +256,8 @@ cover stand here as not built yet.
        above it, so the cleared-bit drift or the window phase can tip a trial there.
      - Moderate
      - A co-simulated search at ss_cold and ff_hot, recorded against the model's reachable codes.
-     - Not built yet (comes with the model).
+     - ``make search-corner`` at ss_cold (code 9 of the model's 8 and 9) and ff_hot (code 18 of
+       18 and 19), design notes, Searches off typical.
    * - 23. The divider-clock counter cannot close at the slow library corner
      - At 1.2 GHz, slow library and a 5% derate, the landed counter reads -0.66 ns of slack with
        no wires (three gates between flops where one fits).
@@ -268,7 +274,8 @@ cover stand here as not built yet.
      - Code 13 is placed at the centre of that window at tt on the extracted core (design notes,
        Placement at the window's centre). The search bench fails when the model's code depends on
        the window phase.
-     - The placement run in the design notes. Row search_code is not built yet (model).
+     - The placement run in the design notes, and row search_code in CI's run on 9e9552d. The
+       agreement bench prints the model's error at its searched code (README).
    * - 25. One window phase for the whole search does not describe five windows
      - Windows open 18 reference cycles apart, which is no whole number of divider periods, so
        each window has its own phase and a model holding one phase disagrees with correct RTL
@@ -276,13 +283,15 @@ cover stand here as not built yet.
      - Serious
      - The model's search takes one phase per window and gives the set of codes that every
        combination reaches. The logic testbench checks against that.
-     - Not built yet (model and logic testbench).
+     - Row search_error takes the worst code of the model's reachable set (CI's run on 9e9552d).
+       The logic testbench is not built yet.
    * - 26. The agreement sweep does not fit the budget as planned
      - Stepping 32 codes in one transient needs about 15 ns of settling a code, 12 to 17
        CPU-minutes a corner.
      - Serious
      - Each code gets its own short run from near its steady state, as the quad trials do.
-     - Not built yet (agreement bench), then the README's CPU table.
+     - The agreement bench, one run a code from the operating point, and the README's CPU table
+       from CI's run on 9e9552d.
    * - 27. A short low pulse on en is missed and leaves a wrong code with done high
      - A 10 ns low pulse on ``en`` during the bit-3 trial is not seen by the synchroniser, but the
        tank collapses and restarts, so the search ends 4% to 5% high with ``done`` held.

@@ -6,7 +6,9 @@ Two NMOS cross-coupled LC cores inject into each other through parallel coupling
 tanks lock 90 degrees apart with I leading Q. A 5-bit MIM bank in each tank is set at start-up by
 a binary search in SystemVerilog, which counts the divided VCO against the 66 MHz reference and is
 co-simulated with the analog circuit in ngspice (d_cosim). The quadrature core and both banks are
-drawn in Magic, and every transistor bench simulates the core from its extracted layout.
+drawn in Magic, and every transistor bench simulates the core from its extracted layout. A Python
+model gives the frequency at each code, the search's result over every window phase and a Leeson
+estimate of the phase noise, with its parameters taken from block runs at the same corner.
 
 ```
                  iref (100 uA)                 en (series switches in every tail)
@@ -25,7 +27,7 @@ drawn in Magic, and every transistor bench simulates the core from its extracted
 
 ## Results
 
-The figures below come from the sign-off run of CI on commit 5412c4f (2026-12-21), in a clean
+The figures below come from the sign-off run of CI on commit 9e9552d (2026-12-21), in a clean
 clone with an empty HOME. The corners are the four of the specification, tt (1.2 V, 27 C),
 ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C), and one crossing of
 our own, ss_bcs_hot (slow transistors with low-resistance passives, 1.08 V, 125 C), with 30
@@ -35,11 +37,16 @@ schematic, with estimated wire loads. `signoff/core.toml` signed off as SIGNOFF 
 `signoff/numqlo.toml` as SIGNOFF OPEN: every row that is not built yet stands in
 `signoff/pending`. The sign-off's own table calls the IP's rows met on the schematic, because the
 bias, buffers and divider have no layout. In the column Netlist, extracted core means the IP with
-its core from the extracted layout.
+its core from the extracted layout, and model means the Python model, whose parameters come from
+block runs of that same netlist (Model, below).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist |
 |---|---|---|---|---|---|---|---|
+| Frequency error from 3960 MHz after the search, model | at least -1, at most 1 | -0.3689 | % | ss_cold | -0.3689 | 0.2803 | model |
+| Code picked by the transistor run with the logic, less the model's code | at least 0, at most 0 | 0 | codes | tt | 0 | 0 | extracted core and model |
 | Frequency error from 3960 MHz after the co-simulated search, transistors | at least -1, at most 1 | 0.10912 | % | tt | 0.10912 | 0.10912 | extracted core |
+| Model frequency against transistor frequency, worst of all 32 codes | at least -1, at most 1 | -0.3302 | % | ss_cold | -0.3302 | 0.1351 | model and extracted core |
+| Phase noise at 1 MHz offset, Leeson estimate from .noise (stretch) | at most -105 | -111.82 | dBc/Hz | ss_bcs_hot | -116.02 | -111.82 | model, Leeson estimate |
 | Enables after which Q leads I | at most 0 | 0 | enables | tt | 0 | 0 | extracted core |
 | Enable to 90% of the settled amplitude, worst enable | at most 20 | 12.595 | ns | ss_hot | 5.825 | 12.595 | extracted core |
 | Quadrature phase error at the searched code, I leading Q by 90 degrees | at least -3, at most 3 | -0.014681 | deg | ss_cold | -0.014681 | -0.0036 | extracted core |
@@ -78,8 +85,9 @@ gives code 13 (design notes, Placement at the window's centre). The quad bench p
 ff_hot in the quad bench. At ff, 1.32 V and -40 C, a crossing outside CI (`signoff sim
 signoff/numqlo.toml quad --corner ff_hot --at temp=-40` on 5412c4f, and the same for range), it was
 1.34 V in the quad bench and 1.28 V in the range bench. Power is 19.5 to 32.2 mW over the corners.
-The rows of the Python model (search error, agreement, phase noise), the logic testbench, the reset
-test and the OpenROAD flow are not built yet.
+The logic testbench, the reset test, the OpenROAD flow and the datasheet are not built yet, so the
+six rows of the logic and the flow, the planted logic fault and the datasheet stand in
+`signoff/pending`.
 
 The start-up time at ss_hot is 12.6 ns in CI's run (noise seed 1). Over the noise seeds 1, 2, 5 and
 9 (`make startup-seeds` on ad9446e, whose circuits are those of 5412c4f, twelve enables at code 31)
@@ -90,6 +98,69 @@ at tt and ss_cold on ad9446e). The design notes give both runs. Outside CI, the 
 range benches also held every row at the other crossings of process, passives, supply and
 temperature that the specification allows (`make crossed` on the circuits of 5412c4f, design notes,
 Crossed corners).
+
+## Model
+
+`model/` holds the model and `benches/blocks/` the decks of its block runs. The model bench, the
+agreement bench and the search bench each make these runs themselves at their corner, through
+signoff's header and netlist, so no bench reads another's results. Every run uses the extracted
+core and the trapezoidal integration with a 4 ps step limit of the transistor benches.
+
+| Parameter | Block run |
+|---|---|
+| Series L and R of a tank inductor | AC run of `tank_inductor` at 3.96 GHz |
+| Capacitance and loss on one tank node at each code | AC runs of the disabled core and its bias at 3.96 GHz, less the inductors |
+| Coupling to core tail current ratio m | operating points of two enabled cores, one with its coupling tails off |
+| Coupling lag, fixed capacitance and bank scale | runs of the whole IP at codes 0 and 31, each frequency the mean of four periods from 2 ns |
+| Noise current at the I tank | `.noise` of the enabled IP at the searched code, referred to a test current across the tank |
+
+The tank half is the inductor in parallel with the capacitance and loss of the code. It runs off
+resonance until its admittance has the phase psi of the coupling current, with
+tan psi = m cos phi / (1 + m sin phi), and phi the coupling gates' RC lag, taken from the code 0
+run and scaled with frequency. For these tanks (loaded Q of 7 to 9) that is the resonance times
+(1 + tan psi / 2Q) to within about 1% of the offset. The AC runs see the bank about 4% wider than
+the oscillating tank does, so the two end-code runs set both the fixed capacitance and one scale on
+the bank (design notes, Bank capacitance from the AC run).
+
+The search applies the logic's integer rule to the counts that the model's frequencies give: 16
+cycles of 66 MHz, the bit kept above a count of 240, then the nearer of the two bracketing codes
+from counts already taken, with a tie to the higher-frequency code. Windows open 18 reference
+cycles apart, so each has its own phase and reads one of two counts. The model walks both counts
+of every window and reports the set of codes that some combination of phases reaches, and
+`model.search_error_pct` is the error of its worst code. The error before the search is that of
+code 16, where the search starts. The phase noise is Leeson's estimate at 1 MHz with no flicker
+corner. Its noise factor is the `.noise` current over the thermal noise of the tank's loss, and its
+signal power comes from the code 0 amplitude scaled by the tank's parallel resistance, which reads
+6% below the transistor amplitude at code 13 and tt.
+
+Figures of the same CI run on 9e9552d (model, with the transistor frequencies of the agreement
+bench on the extracted core). The bank scale is worked from the block runs' logs of that run.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | ss_bcs_hot |
+|---|---|---|---|---|---|
+| Fixed capacitance a tank node | 1369.8 fF | 1445.7 fF | 1451.1 fF | 1293.6 fF | 1288.3 fF |
+| Bank scale against its AC capacitance | 0.960 | 0.955 | 0.993 | 0.990 | 0.987 |
+| Coupling ratio m | 0.430 | 0.420 | 0.433 | 0.437 | 0.433 |
+| Coupling delay (lag at code 0) | 72.0 ps (63.0 deg) | 80.3 ps (64.9 deg) | 81.5 ps (65.2 deg) | 65.7 ps (61.6 deg) | 66.4 ps (61.9 deg) |
+| Error before the search (code 16) | -1.93% | -5.14% | -5.61% | +1.42% | +1.70% |
+| Codes that the model's search reaches | 13 | 8, 9 | 8 | 18, 19 | 19 |
+| Error after the search, worst reachable code | +0.120% | -0.369% | -0.067% | +0.280% | +0.047% |
+| Codes that the transistor frequencies reach by the same rule | 13 | 8, 9 | 8 | 18, 19 | 18, 19 |
+| Model against transistors, worst code | -0.072% (24) | -0.330% (16) | -0.203% (16) | +0.097% (12) | +0.135% (8) |
+| Model against transistors, at the model's searched codes | +0.013% | -0.224% | -0.122% | +0.083% | +0.067% |
+| Noise factor | 6.73 | 6.37 | 5.85 | 6.86 | 6.15 |
+| Phase noise at 1 MHz, Leeson estimate | -114.5 dBc/Hz | -116.0 dBc/Hz | -112.6 dBc/Hz | -112.4 dBc/Hz | -111.8 dBc/Hz |
+
+Codes 0 and 31 agree by construction, because the model is fitted to them, so the other 30 codes
+decide the agreement row. At tt the model is within 0.013% at code 13, against the 0.10% that the
+placement leaves on either side, and the co-simulated search picked the model's code. We aimed for
+0.15% at the searched code at every corner and miss it at ss_cold (-0.224%), where the model bows
+between its two fitted ends. At ss_bcs_hot the model gives code 19 alone, while one combination of window
+phases would take the transistor frequencies to code 18. Code 19 sits at -0.021% there and the
+model reads it 0.067% higher, just above 3960 MHz. No row compares codes at that corner. Outside CI, the co-simulated search picked code
+9 at ss_cold and code 18 at ff_hot, both within the model's set (design notes, Searches off
+typical). The planted model fault, 20% more tank inductance, moved the model's search error to
+-2.63% at ss_cold and -2.82% at ss_hot, so row search_error caught it.
 
 ## Layout
 
@@ -124,35 +195,41 @@ outside the row at all three corners, so it was caught.
 
 ## Run time
 
-Elapsed time of each run in the same sign-off (commit 5412c4f), one ngspice thread a run on an
+Elapsed time of each run in the same sign-off (commit 9e9552d), one ngspice thread a run on an
 Intel Xeon at 2.00 GHz with 8 cores. `.ci/run` lets signoff start at most four runs at once, so a
-run's elapsed time is close to its CPU time.
+run's elapsed time is close to its CPU time. The model, agreement and search benches each include
+the model's block runs, about 25 s a corner.
 
 | Bench | What it runs | Runs | Time at tt | All runs |
 |---|---|---|---|---|
-| search | whole IP with the logic under d_cosim, to done and 30 ns more (about 1.47 us) | 1 | 2829 s | 47.2 min |
-| quad | direction pilot of 1.5 ns, a first trial of 9 ns, then trials to 5.6 ns and the chosen code resumed or run again to 9 ns | 35 | 40 s | 19.9 min |
-| startup | noise runs, then six enables at codes 0 and 31 (211 ns) | 5 | 262 s | 19.9 min |
-| range | direction pilot, then 26 ns at code 0 and 31 ns at code 31 | 5 | 97 s | 8.5 min |
-| quad, planted circuit fault | as quad, at every corner | 5 | 32 s | 5.8 min |
-| core | extracted core with buffers and dividers, 25 ns at code 14 | 3 | 56 s | 2.6 min |
-| core, planted layout fault | layout rebuilt, then as core | 3 | 49 s | 2.2 min |
-| DRC, LVS, extraction and the faults' builds | | | | about 1 min |
+| search | model's block runs, then the whole IP with the logic under d_cosim, to done and 30 ns more (about 1.47 us) | 1 | 2181 s | 36.4 min |
+| quad | direction pilot of 1.5 ns, a first trial of 9 ns, then trials to 5.6 ns and the chosen code resumed or run again to 9 ns | 35 | 28 s | 17.6 min |
+| agreement | model's block runs, then the whole IP at codes 1 to 30, one run a code of about 3.3 ns | 5 | 194 s | 14.9 min |
+| startup | noise runs, then six enables at codes 0 and 31 (211 ns) | 5 | 136 s | 11.9 min |
+| range | direction pilot, then 26 ns at code 0 and 31 ns at code 31 | 5 | 98 s | 7.7 min |
+| quad, planted circuit fault | as quad, at every corner | 5 | 29 s | 4.5 min |
+| core | extracted core with buffers and dividers, 25 ns at code 14 | 3 | 45 s | 2.3 min |
+| model | 32 AC runs, two operating points, the whole IP at codes 0 and 31, one `.noise` run | 5 | 26 s | 2.0 min |
+| model, planted inductance fault | as model, at every corner | 5 | 25 s | 2.0 min |
+| core, planted layout fault | layout rebuilt, then as core | 3 | 36 s | 1.8 min |
+| DRC, LVS, extraction and the faults' builds | | | | about 1.5 min |
 
-The runs add up to 107 CPU-minutes (the shell's count of user time for the whole of `.ci/run` was
-106.9 minutes), within the 110 that the sign-off took before the core pairs were widened and
-within the 150 that it may take. The whole of CI took 52 minutes, with the search as its longest
-run. The search is over the 20 CPU-minutes that we hoped for: it needs about 370,000 time points
-at the 4 ps step limit that the accuracy rule allows, so its step cannot bring it down, and it
-sets CI's wall time. Its time-out is 100 minutes, more than twice this run.
+The runs add up to 102.5 CPU-minutes (the shell's count of user time for the whole of `.ci/run`),
+and the whole of CI took 42 minutes, with the search as its longest run. This machine ran faster
+than in the sign-off of 5412c4f: the benches that both runs share took 83.7 CPU-minutes here
+against 107.1 there, 1.28 times less. At that slower speed the whole sign-off would take about 131
+CPU-minutes, which leaves about 19 of the 150 for the OpenROAD flow and the logic testbench. Every
+bench's time-out is more than twice its run at the slower speed (search 100 minutes, agreement 12,
+model 4).
 
-This machine's speed varies from run to run, and runs side by side slow each other. The decks of
-2719ded took 80.7 CPU-minutes in its CI run and 109.4 in a later one on 8b31521, whose decks
-differ only in comments (search 2093 s and 2897 s). After the run on 5412c4f we ran the quad and
-start-up benches at tt on the decks of 787c274 and of 5412c4f side by side, two runs at a time:
-quad took 51.8 s and 49.4 s, start-up 268 s and 268 s. The wider core pairs and the new bank
-therefore cost no more than the old circuits, and the rise from 80.7 CPU-minutes comes from the
-machine. The design notes give the runs behind the earlier cuts in cost.
+The search needs about 370,000 time points at the 4 ps step limit that the accuracy rule allows,
+so its step cannot bring it down. The agreement bench pays for 30 runs of the whole IP a corner.
+Stepping the codes in one transient would cost about 15 ns of settling a code (design notes,
+Cleared bits settle slowly), so each code runs alone from its operating point and is read over
+four periods from 2 ns, which at tt and ss_cold is within 0.04% of a long run. The decks of
+2719ded took 80.7 CPU-minutes in one CI run and 109.4 in another on 8b31521, whose decks differ
+only in comments, so this machine's speed varies from run to run by as much as the new benches
+cost. The design notes give the runs behind the earlier cuts in cost.
 
 ## Blocks
 
@@ -188,11 +265,11 @@ Run the tests:
     python3 -m pytest -q tests
 
 `make layout` and `make extract` build the core's GDS and its extracted netlist. `make quad`,
-`make startup`, `make range` and `make core` run one bench at one corner (`CORNER=ss_cold` and so
-on) on the extracted core, and `make check` runs the whole of CI (`.ci/run`), which also runs
+`make startup`, `make range`, `make model`, `make agreement` and `make core` run one bench at one
+corner (`CORNER=ss_cold` and so on) on the extracted core, and `make check` runs the whole of CI (`.ci/run`), which also runs
 `signoff run` on `signoff/core.toml` (the drawn core) and `signoff/numqlo.toml` (the IP).
 
-Four recorded runs stay outside CI, and the design notes give their results:
+Five recorded runs stay outside CI, and the design notes give their results:
 
 - `make startup-seeds` runs the start-up bench at ss_hot (`SEED_CORNER` selects another corner)
   with the noise seeds 1, 2, 5 and 9, and prints every enable's 90% time and the worst at code 31.
@@ -203,8 +280,9 @@ Four recorded runs stay outside CI, and the design notes give their results:
   supply and temperature that the sign-off does not hold, defined in `benches/records.toml`.
 - `make mismatch-seeds` draws the 30 mismatch samples of the quad bench at tt again with seeds 2
   and 3 (`MISMATCH_SEEDS`), where CI uses seed 1.
+- `make search-corner CORNER=ss_cold` runs the co-simulated search at another corner and prints
+  the code that it picked beside the model's reachable codes there.
 
 Tools used: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Yosys, Magic and netgen, Python 3
-with numpy and pytest, the klayout module under `$PYTHON_EXE`, and the IHP SG13G2 PDK under
-`$PDK_ROOT`. The Python model with scipy is not built yet. The design notes and the
-design review are in `doc/`.
+with numpy, scipy and pytest, the klayout module under `$PYTHON_EXE`, and the IHP SG13G2 PDK under
+`$PDK_ROOT`. The design notes and the design review are in `doc/`.
