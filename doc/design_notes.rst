@@ -1017,7 +1017,9 @@ ends (same run). The bits do not add there. Giving each bit its own scale left u
 unexplained at ss_cold, against 2.4 fF at tt, so a scale per bit would not remove the bow. A
 term in the number of off bits times the amplitude took the residual at ss_cold to 2.2 fF, but it
 needed the opposite sign at tt, so we did not adopt it. The short transistor runs are not the
-cause: at ss_cold, codes 8 and 16 read within 0.013% of a 14 ns run from 2 ns. The bow stays well
+cause: at ss_cold, codes 8 and 16 read within 0.013% of a 14 ns run from 2 ns. Read the same way
+(four periods from 2 ns), code 13 at tt was within 0.0005% of a 9 ns run, and at ss_cold code 0
+was within 0.013% and code 31 within 0.039% (whole IP, extracted core, runs while designing). The bow stays well
 inside the 1% of the agreement row, and at ss_cold the model and the transistor frequencies reach
 the same pair of codes (8 and 9).
 

@@ -226,7 +226,8 @@ The search needs about 370,000 time points at the 4 ps step limit that the accur
 so its step cannot bring it down. The agreement bench pays for 30 runs of the whole IP a corner.
 Stepping the codes in one transient would cost about 15 ns of settling a code (design notes,
 Cleared bits settle slowly), so each code runs alone from its operating point and is read over
-four periods from 2 ns, which at tt and ss_cold is within 0.04% of a long run. The decks of
+four periods from 2 ns, which at the codes checked at tt and ss_cold is within 0.04% of a long
+run (design notes, Bank capacitance from the AC run). The decks of
 2719ded took 80.7 CPU-minutes in one CI run and 109.4 in another on 8b31521, whose decks differ
 only in comments, so this machine's speed varies from run to run by as much as the new benches
 cost. The design notes give the runs behind the earlier cuts in cost.
