@@ -1053,3 +1053,25 @@ reported):
      - 1.44 us
 
 Both picks lie in the model's set, so neither is a finding. Each run took about 40 CPU-minutes.
+
+Divider counter too slow for the slow library
+---------------------------------------------
+
+The first counter took its window from the reference domain through a synchroniser, started with
+a synchronous clear and counted under an enable. At 1.2 GHz (0.833 ns) with the slow library and a
+5% derate, clock to Q and setup leave about 0.2 ns, room for one gate, and the prescaler's next
+state took three. A Yosys synthesis to the slow library timed by OpenSTA with no wires read
+-0.66 ns of worst slack at 1.2 GHz and -0.49 ns at 1.0 GHz, which the trial codes reach at ss_hot.
+
+A second cut kept a free-running counter and took snapshots of it at the synchronised window edges
+through hold muxes. The same synthesis read -0.09 ns, because the mux's select input is slow with
+six snapshot bits on it.
+
+The counter now runs free in the divider domain with no window input at all. A 4-bit Johnson
+prescaler steps a 6-bit high count through registered toggles, so every path has one inverter, AND
+or XOR gate. A copy of the high count four edges later lets the reference domain sample the
+counter at each reference edge and always take high bits that are at least two divider edges
+from their own change, while at most one prescaler bit changes at an edge. The window count is the
+difference of the samples at the window's two reference edges, with the resolution of one
+divider edge as before. The same synthesis reads +0.14 ns. Every landed Icarus case passes on the
+new counter, including the exact counts of the tie and threshold cases and the 160 MHz divider.

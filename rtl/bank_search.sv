@@ -27,11 +27,16 @@ module bank_search (
   } state_t;
 
   state_t      state;
-  logic        en_meta, en_sync;
+  logic        en_clear_n;
+  logic        en_caught, en_meta, en_sync;
   logic [4:0]  step_cycle;
   logic [2:0]  trial_bit;
   logic        final_count;    // extra count of code 0
-  logic        window;
+  logic [3:0]  phase, phase_sample;
+  logic [5:0]  high, high_sample;
+  logic [5:0]  high_late, high_late_sample;
+  logic [8:0]  edge_count;     // divider edges at the latest reference edge
+  logic [8:0]  open_value;     // divider edges where the window opened
   logic [8:0]  div_count;
   logic [8:0]  count_kept;     // count of the latest kept trial
   logic [8:0]  count_cleared;  // count of the latest cleared trial
@@ -39,15 +44,59 @@ module bank_search (
   logic [4:0]  decided_code;
 
   // EN SYNCHRONISER
+  // A low en clears the first flop at once, which holds the low level until the
+  // next reference edge, so a pulse shorter than a cycle still restarts the search.
+  assign en_clear_n = rst_n & en;
+
+  always_ff @(posedge ref_clk or negedge en_clear_n) begin
+    if (!en_clear_n) en_caught <= 1'b0;
+    else en_caught <= 1'b1;
+  end
+
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       en_meta <= 1'b0;
       en_sync <= 1'b0;
     end else begin
-      en_meta <= en;
+      en_meta <= en_caught;
       en_sync <= en_meta;
     end
   end
+
+  // COUNTER SAMPLES
+  // The counter is sampled at every reference edge and read one cycle later,
+  // which leaves a metastable bit over 10 ns to settle, so one stage is enough
+  // and the window stays 16 cycles inside an 18-cycle step. A sample is coherent
+  // because at most one prescaler bit changes at an edge and the high bits are
+  // taken from the copy that is furthest from its own change.
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase_sample     <= '0;
+      high_sample      <= '0;
+      high_late_sample <= '0;
+    end else begin
+      phase_sample     <= phase;
+      high_sample      <= high;
+      high_late_sample <= high_late;
+    end
+  end
+
+  // Prescaler states in the order they follow the high count's step
+  always_comb begin
+    case (phase_sample)
+      4'b1000: edge_count = {high_late_sample + 6'd1, 3'd0};
+      4'b0000: edge_count = {high_late_sample + 6'd1, 3'd1};
+      4'b0001: edge_count = {high_sample, 3'd2};
+      4'b0011: edge_count = {high_sample, 3'd3};
+      4'b0111: edge_count = {high_sample, 3'd4};
+      4'b1111: edge_count = {high_sample, 3'd5};
+      4'b1110: edge_count = {high_late_sample, 3'd6};
+      4'b1100: edge_count = {high_late_sample, 3'd7};
+      default: edge_count = '0;
+    endcase
+  end
+
+  assign div_count = edge_count - open_value;
 
   // TRIAL DECISION
   always_comb begin
@@ -58,7 +107,7 @@ module bank_search (
 
   // SEARCH SEQUENCER
   // Reset release needs no synchroniser here. While rst_n is low and just after,
-  // every flop but en_meta has its reset value at its input, so a release close
+  // every flop but en_caught has its reset value at its input, so a release close
   // to a clock edge cannot upset it.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -69,15 +118,14 @@ module bank_search (
       step_cycle    <= '0;
       trial_bit     <= '0;
       final_count   <= 1'b0;
-      window        <= 1'b0;
       count_kept    <= '0;
       count_cleared <= '0;
+      open_value    <= '0;
     end else if (!done) begin
       if (!en_sync) begin
         state      <= IDLE;
         code       <= '0;
         step_cycle <= '0;
-        window     <= 1'b0;
       end else begin
         case (state)
           IDLE: begin
@@ -98,11 +146,8 @@ module bank_search (
 
           MEASURE: begin
             step_cycle <= step_cycle + 1'b1;
-            if (step_cycle == WINDOW_OPEN)  window <= 1'b1;
-            if (step_cycle == WINDOW_CLOSE) window <= 1'b0;
+            if (step_cycle == WINDOW_OPEN + 5'd1) open_value <= edge_count;
 
-            // The counter stops two div_clk edges after the window closes, so one
-            // idle cycle leaves its bus static for any div_clk above 150 MHz
             if (step_cycle == COUNT_READ) begin
               step_cycle <= '0;
               count      <= div_count;
@@ -140,72 +185,62 @@ module bank_search (
 
   // COUNTER
   bank_search_counter counter (
-      .div_clk(div_clk),
-      .rst_n  (rst_n),
-      .window (window),
-      .value  (div_count)
+      .div_clk  (div_clk),
+      .rst_n    (rst_n),
+      .phase    (phase),
+      .high     (high),
+      .high_late(high_late)
   );
 
 endmodule
 
 
-// Prescaled edge counter in the div_clk domain.
+// Free-running divider edge counter for sampling from another clock domain.
 
 module bank_search_counter (
     input  logic       div_clk,
     input  logic       rst_n,
-    input  logic       window,  // from the ref_clk domain
-    output logic [8:0] value
+    output logic [3:0] phase,      // Johnson prescaler
+    output logic [5:0] high,       // steps as phase enters 1000
+    output logic [5:0] high_late   // high four edges later
 );
 
-  logic       window_meta, window_sync, window_last;
-  logic       start;
-  logic [2:0] low;
-  logic [5:0] high;
-  logic [5:0] high_next;
-  logic       carry;
-
-  // WINDOW SYNCHRONISER
-  // The window must be seen low here between two steps, so div_clk must be
-  // running within the wake cycles after en rises.
-  always_ff @(posedge div_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      window_meta <= 1'b0;
-      window_sync <= 1'b0;
-      window_last <= 1'b0;
-    end else begin
-      window_meta <= window;
-      window_sync <= window_meta;
-      window_last <= window_sync;
-    end
-  end
-
-  assign start = window_sync && !window_last;
+  // Every path here has at most one gate, with no enable or clear, so the
+  // counter closes at 1.2 GHz with the slow library.
+  logic       wrap_next;
+  logic [5:0] toggle;
+  logic [5:2] ones;          // ones[i] is every high bit below i set
+  logic [2:0][5:0] high_delay;
 
   // PRESCALER AND HIGH COUNT
-  // The carry is registered one edge before the prescaler wraps, and high+1 is
-  // registered ahead, so the high bits see only a mux on the fast path.
+  // The high bits toggle together one edge after their toggles are registered,
+  // and the ones chain settles within four of the eight edges between steps.
+  // Reset release needs no synchroniser, because the prescaler's only non-zero
+  // next state after reset is another legal state.
   always_ff @(posedge div_clk or negedge rst_n) begin
     if (!rst_n) begin
-      low       <= '0;
-      high      <= '0;
-      high_next <= 6'd1;
-      carry     <= 1'b0;
-    end else if (start) begin
-      low       <= 3'd1;
-      high      <= '0;
-      high_next <= 6'd1;
-      carry     <= 1'b0;
+      phase      <= '0;
+      wrap_next  <= 1'b0;
+      toggle     <= '0;
+      ones       <= '0;
+      high       <= '0;
+      high_delay <= '0;
+      high_late  <= '0;
     end else begin
-      high_next <= high + 1'b1;
-      if (window_sync) begin
-        low   <= low + 1'b1;
-        carry <= low == 3'd6;
-        if (carry) high <= high_next;
-      end
+      phase     <= {phase[2:0], ~phase[3]};
+      wrap_next <= phase[0] & phase[3];
+      toggle[0] <= wrap_next;
+      toggle[1] <= wrap_next & high[0];
+      for (int i = 2; i < 6; i++) toggle[i] <= wrap_next & ones[i];
+      ones[2] <= high[0] & high[1];
+      for (int i = 3; i < 6; i++) ones[i] <= ones[i - 1] & high[i - 1];
+      high <= high ^ toggle;
+
+      high_delay[0] <= high;
+      high_delay[1] <= high_delay[0];
+      high_delay[2] <= high_delay[1];
+      high_late     <= high_delay[2];
     end
   end
-
-  assign value = {high, low};
 
 endmodule

@@ -248,8 +248,22 @@ cost. The design notes give the runs behind the earlier cuts in cost.
 | Top level | `circuits/numqlo.spice` | vdd vss iref en b0 b1 b2 b3 b4 out_ip out_in out_qp out_qn div_out |
 | Bank search | `rtl/bank_search.sv` | ref_clk div_clk rst_n en, code[4:0] done count[8:0] |
 
-Code 0 is the highest frequency and b4 is the MSB. `en` is a CMOS input, active high. The search
-starts two reference cycles after `en` is high and asserts `done` about 1.45 us after `en`.
+Code 0 is the highest frequency and b4 is the MSB. `en` is a CMOS input, active high.
+
+The bank search has these pins:
+
+| Pin | Direction | Clock | Function |
+|---|---|---|---|
+| `ref_clk` | in | | 66 MHz reference |
+| `div_clk` | in | | VCO divided by 4, up to 1.2 GHz |
+| `rst_n` | in | asynchronous | Reset, active low. Clears the code, `done` and `count` |
+| `en` | in | asynchronous | VCO enable. A search starts three reference cycles after `en` rises. Any low level or pulse on `en` before `done` clears its synchroniser at once and restarts the search from code 0 |
+| `code[4:0]` | out | `ref_clk` | Trial code during the search, then the result |
+| `done` | out | `ref_clk` | Asserted about 1.46 us after `en` and held, with the code, until reset |
+| `count[8:0]` | out | `ref_clk` | Divider edges in the last window |
+
+The divider clock must run within the two wake cycles after the search starts. A divider clock
+that stops reads no edges, so every later trial is cleared.
 
 ## Sign-off and tests
 
