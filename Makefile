@@ -3,7 +3,7 @@ CONFIG := signoff/numqlo.toml
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl layout extract layout-image core quad startup range search model agreement search-corner startup-seeds codestep crossed mismatch-seeds check test clean
+.PHONY: all rtl layout extract layout-image core quad startup range search model agreement search-corner startup-seeds codestep crossed mismatch-seeds flow check test clean
 
 all: rtl
 
@@ -50,6 +50,11 @@ search: rtl extract
 
 model agreement: extract
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# DIGITAL FLOW
+# The stock OpenROAD flow on bank_search, from synthesis to the final reports.
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --corner tt
 
 # RECORDED RUNS
 # Outside CI, which keeps noise seed 1. The start-up deck runs once a seed, at ss_hot unless
