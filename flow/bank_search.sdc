@@ -1,9 +1,10 @@
+# Port budgets count from the registers' mean clock arrival, which sdc.tcl measures once the tree
+# is built.
 source /opt/signoff/sdc.tcl
 
 # CLOCKS
-# ref_clk and div_clk are asynchronous. No clock group is declared, because the counter samples,
-# en and rst_n are the only crossings and each is bounded below. Any other path between the
-# domains is then timed as synchronous and shows as a failure.
+# The two clocks are asynchronous, and the counter samples below are the only path between them.
+# No clock group is declared, so any other crossing is timed as synchronous and shows as a failure.
 set ref_period 15.15
 set div_period 0.833
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
@@ -38,7 +39,8 @@ set_false_path -hold -from $async_inputs
 # COUNTER SAMPLES, DIV_CLK TO REF_CLK
 # The reference domain samples the running counter at every edge. A sample is coherent only while
 # its bits arrive within one divider edge of each other, so each path from the counter is held to
-# one div_clk period, with the clock latency left out on both sides.
+# one div_clk period, with the clock latency left out on both sides. Hold is not checked, because a
+# sample is read one reference cycle later, after any metastable bit has settled.
 set samples [get_pins {phase_sample[*/D high_sample[*/D high_late_sample[*/D}]
 set_max_delay -ignore_clock_latency $div_period -from [get_clocks div_clk] -to $samples
 set_false_path -hold -from [get_clocks div_clk] -to $samples

@@ -1,11 +1,11 @@
 export DESIGN_NAME = bank_search
 export PLATFORM = ihp-sg13g2
 
-FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+FLOW_DIR := $(realpath $(dir $(lastword $(MAKEFILE_LIST))))
 LIB_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
 # SOURCES
-export VERILOG_FILES = $(abspath $(FLOW_DIR)/../rtl/bank_search.sv)
+export VERILOG_FILES = $(realpath $(FLOW_DIR)/../rtl/bank_search.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/bank_search.sdc
 export BANK_SEARCH_SDC = $(SDC_FILE)
@@ -23,6 +23,10 @@ export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 
+# Pins stay off the left and right edges. There the ring has a via stack at every row, and a pin
+# beside one left a spacing violation that took the router minutes to clear.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
+
 # CLOCK TREE
 # Liberty allows a fanout of 8, and the clock nets are held to it too.
 export CTS_CLUSTER_SIZE = 8
@@ -37,6 +41,7 @@ export HOLD_SLACK_MARGIN = 0.05
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # FINISHING
-# Decap cells are left out of the fill, since they broke the routed layout here.
+# The fill is placed after detailed routing, where decap cells are not clean, so it takes
+# filler cells only.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_corners.tcl
