@@ -3,7 +3,7 @@ CONFIG := signoff/numqlo.toml
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl layout extract layout-image core quad startup range search model agreement search-corner startup-seeds codestep crossed mismatch-seeds check test clean
+.PHONY: all rtl layout extract layout-image core quad startup range search model agreement search-corner startup-seeds codestep crossed mismatch-seeds plots check test clean
 
 all: rtl
 
@@ -82,6 +82,14 @@ mismatch-seeds: extract
 	for seed in $(MISMATCH_SEEDS); do \
 		$(SIGNOFF) sim -j 4 $(CONFIG) quad --corner tt --samples 30 --seed $$seed --out $(BUILD)/signoff/mismatch.$$seed || exit 1; \
 	done
+
+# DATASHEET PLOTS
+# Drawn from one sign-off run folder, outside CI. The script needs matplotlib (pip install
+# matplotlib), which CI does not install.
+RUN ?= $(BUILD)/signoff/numqlo
+
+plots:
+	python3 doc/plots.py $(RUN) --out doc
 
 # WHOLE SIGN-OFF AND TESTS
 check:
