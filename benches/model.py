@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import csv
-import math
 import sys
 from pathlib import Path
 
@@ -8,33 +7,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import blocks, leeson, search, spice, tank as tanks  # noqa: E402
+from model import blocks, search, spice  # noqa: E402
 
 TARGET_HZ = 3.96e9
-OFFSETS_HZ = np.logspace(4, 8, 41)
+OFFSETS_HZ = [1e6, *np.logspace(4, 8, 41)]  # the figure first
 
 
 def error_pct(frequency):
     return 100 * (frequency / TARGET_HZ - 1)
-
-
-def leeson_curve(corner, model, code, noise_factor, at_1mhz):
-    frequency = model.frequencies[code]
-    omega = 2 * math.pi * frequency
-    conductance = tanks.admittance(model.tank, code, omega).real / 2
-    amplitude = tanks.amplitude(model.tank, code, 0, model.references[0].amplitude)
-    power = leeson.signal_power(amplitude, conductance)
-    loaded_q = tanks.loaded_q(model.tank, code, omega)
-    temperature = corner.temperature + 273.15
-
-    def level(offset):
-        return leeson.phase_noise_dbc(offset, frequency, loaded_q, noise_factor, power, temperature)
-
-    # blocks.phase_noise runs .noise on every call, so the curve is worked from its parts here
-    # and must meet the printed 1 MHz figure before it is written.
-    if abs(level(1e6) - at_1mhz) > 1e-9:
-        raise ValueError(f"Leeson curve reads {level(1e6):.4f} dBc/Hz at 1 MHz, the figure {at_1mhz:.4f}")
-    return [level(offset) for offset in OFFSETS_HZ]
 
 
 def main():
@@ -44,7 +24,8 @@ def main():
 
     codes = search.reachable_codes(table)
     worst = search.worst_code(table, TARGET_HZ)
-    phase_noise, noise_factor = blocks.phase_noise(corner, model, worst)
+    levels, noise_factor = blocks.phase_noise(corner, model, worst, OFFSETS_HZ)
+    phase_noise = levels[0]
 
     # TABLE FOR THE DATASHEET
     with open(corner.folder / "model_frequencies.csv", "w", newline="") as handle:
@@ -57,7 +38,7 @@ def main():
     with open(corner.folder / "model_phase_noise.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["offset_hz", "phase_noise_dbc_hz"])
-        for offset, level in zip(OFFSETS_HZ, leeson_curve(corner, model, worst, noise_factor, phase_noise)):
+        for offset, level in zip(OFFSETS_HZ[1:], levels[1:]):
             writer.writerow([f"{offset:.6g}", f"{level:.4f}"])
 
     # FIGURES

@@ -123,8 +123,8 @@ def build(corner):
     return Model(tank, {0: reference, top: bottom}, tanks.frequencies(tank), capacitance)
 
 
-def phase_noise(corner, model, code, offset_hz=1e6):
-    """Leeson's estimate at one code, with the noise factor of the running IP."""
+def phase_noise(corner, model, code, offsets_hz=(1e6,)):
+    """Leeson's estimate at one code and each offset, with the noise factor of the running IP."""
     frequency = model.frequencies[code]
     omega = 2 * math.pi * frequency
     tank_half = tanks.admittance(model.tank, code, omega)
@@ -133,5 +133,7 @@ def phase_noise(corner, model, code, offset_hz=1e6):
     temperature = corner.temperature + 273.15
     factor = leeson.noise_factor(noise_current(corner, code, frequency), conductance, temperature)
     power = leeson.signal_power(amplitude, conductance)
-    return leeson.phase_noise_dbc(offset_hz, frequency, tanks.loaded_q(model.tank, code, omega), factor,
-                                  power, temperature), factor
+    loaded_q = tanks.loaded_q(model.tank, code, omega)
+    levels = [leeson.phase_noise_dbc(offset, frequency, loaded_q, factor, power, temperature)
+              for offset in offsets_hz]
+    return levels, factor
