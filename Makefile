@@ -3,7 +3,7 @@ CONFIG := signoff/numqlo.toml
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl layout extract layout-image core quad startup range search model agreement search-corner startup-seeds codestep crossed mismatch-seeds check test clean
+.PHONY: all rtl layout extract layout-image core quad startup range search model agreement logic logic-cases search-corner startup-seeds codestep crossed mismatch-seeds check test clean
 
 all: rtl
 
@@ -50,6 +50,21 @@ search: rtl extract
 
 model agreement: extract
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# The logic bench is an RTL simulation and runs without the extracted core.
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt
+
+# LOGIC BENCH CASES
+# The model's frequency tables at every corner are copied into the case file, so that the logic
+# bench never reads another bench's output. Two corners run at a time.
+LOGIC_CORNERS := tt,ss_cold,ss_hot,ff_hot,ss_bcs_hot
+LOGIC_MODEL_RUN := $(SIGNOFF) sim -j 2 $(CONFIG) model --corner $(LOGIC_CORNERS) --samples 0 --out $(BUILD)/signoff/logic_model
+
+logic-cases: extract
+	rm -rf $(BUILD)/signoff/logic_model
+	$(LOGIC_MODEL_RUN)
+	python3 benches/logic_cases.py --runs $(BUILD)/signoff/logic_model --corners $(LOGIC_CORNERS) --command "$(LOGIC_MODEL_RUN)"
 
 # RECORDED RUNS
 # Outside CI, which keeps noise seed 1. The start-up deck runs once a seed, at ss_hot unless

@@ -91,6 +91,21 @@ def search(frequencies, phases):
     return _run(count_window)
 
 
+def search_counts(counts):
+    """The code picked from the counts of the windows in order, one count a window."""
+    counts = list(counts)
+    for count in counts:
+        if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 0:
+            raise ValueError(f"a window count must be a whole number of edges, not {count!r}")
+
+    def count_window(window, code):
+        if window >= len(counts):
+            raise ValueError(f"the search needs a count for window {window}, got {len(counts)}")
+        return int(counts[window])
+
+    return _run(count_window)
+
+
 def reachable_codes(frequencies):
     # Each window reads floor(x) or floor(x) + 1, so walking both reads of all six
     # windows covers every phase.

@@ -221,6 +221,41 @@ def test_counter_wraps_at_9_bits():
     assert search.search([HZ_PER_COUNT * 520] * 32, [0.5] * 6) == 0
 
 
+def test_search_counts_follows_the_rule():
+    # Code 16 cleared, 8 kept, 12 kept, 14 cleared, 13 kept, then 13 and 14 are picked between
+    assert search.search_counts([230, 270, 250, 239, 242]) == 14
+    assert search.search_counts([230, 270, 250, 239, 242, 999]) == 14
+    assert search.search_counts([230, 270, 250, 239, 241]) == 13   # tie
+    assert search.search_counts([230, 270, 250, 238, 241]) == 13
+    assert search.search_counts([241] * 5) == 31
+
+
+def test_search_counts_of_a_stopped_divider():
+    # No edges at all clears every trial, and the extra count of code 0 reads 0 too
+    assert search.search_counts([0] * 6) == 0
+    # Stopped in the third window, so only 8 stays kept
+    assert search.search_counts([230, 270, 120, 0, 0]) == 8
+
+
+def test_search_counts_agrees_with_phases():
+    frequencies = table(13, 242.5, 237.5)
+    for phases in ([1.0] * 5, [1e-9] * 5):
+        counts = []
+        code = search.START_CODE
+        for window, bit in enumerate(range(4, -1, -1)):
+            code |= 1 << bit
+            counts.append(search.window_count(frequencies[code], phases[window]))
+            if counts[-1] <= search.TARGET_COUNT:
+                code &= ~(1 << bit)
+        assert search.search_counts(counts) == search.search(frequencies, phases)
+
+
+@pytest.mark.parametrize("counts", [[240] * 4, [0] * 5, [240] * 4 + [-1], [240] * 4 + [240.5], [True] * 5])
+def test_search_counts_garbled_raises(counts):
+    with pytest.raises(ValueError):
+        search.search_counts(counts)
+
+
 def test_search_error_picks_worst_reachable_code():
     above_worse = table(13, 242.6, 237.6)
     below_worse = table(13, 242.4, 237.4)
