@@ -284,6 +284,16 @@ Run the tests:
 corner (`CORNER=ss_cold` and so on) on the extracted core, and `make check` runs the whole of CI (`.ci/run`), which also runs
 `signoff run` on `signoff/core.toml` (the drawn core) and `signoff/numqlo.toml` (the IP).
 
+`make logic` runs the logic bench through `signoff`. It simulates `bank_search` in Icarus with a
+66 MHz reference and a behavioural divider that follows the code, over 32 divider start phases
+for each case of `tests/cases/logic_cases.txt`, and judges every result against the search model
+at the window phases that the testbench read back and against the model's reachable codes. It
+also runs a reset and two `en` restarts in the middle of a search, a divider that never starts
+and one that stops, and a reset test that counts unknown output bits from power-up
+(`benches/logic_reset_tb.sv`). The case file holds
+synthetic tables and the model's table at each corner. `make logic-cases` writes it again after
+running the model bench at those corners, which takes about 3 CPU-minutes.
+
 Five recorded runs stay outside CI, and the design notes give their results:
 
 - `make startup-seeds` runs the start-up bench at ss_hot (`SEED_CORNER` selects another corner)
