@@ -464,6 +464,8 @@ def tally(runs, results):
         if problems:
             failures += 1
             entry["failed"] += 1
+            if expected is None:
+                expected = f"one of {list(search.reachable_codes(run.table))}"
             lines.append(f"miss {label(run)}: code {result.code}, expected {expected}, {'; '.join(problems)}")
 
     for name, entry in summary.items():
