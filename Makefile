@@ -3,7 +3,7 @@ CONFIG := signoff/numqlo.toml
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl layout extract layout-image core quad startup range search model agreement search-corner startup-seeds codestep crossed mismatch-seeds flow check test clean
+.PHONY: all rtl layout extract layout-image core quad startup range search model agreement logic logic-cases search-corner startup-seeds codestep crossed mismatch-seeds plots flow check test clean
 
 all: rtl
 
@@ -51,6 +51,21 @@ search: rtl extract
 model agreement: extract
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
+# The logic bench is an RTL simulation and runs without the extracted core.
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt
+
+# LOGIC BENCH CASES
+# The model's frequency tables at every corner are copied into the case file, so that the logic
+# bench never reads another bench's output. Two corners run at a time.
+LOGIC_CORNERS := tt,ss_cold,ss_hot,ff_hot,ss_bcs_hot
+LOGIC_MODEL_RUN := $(SIGNOFF) sim -j 2 $(CONFIG) model --corner $(LOGIC_CORNERS) --samples 0 --out $(BUILD)/signoff/logic_model
+
+logic-cases: extract
+	rm -rf $(BUILD)/signoff/logic_model
+	$(LOGIC_MODEL_RUN)
+	python3 benches/logic_cases.py --runs $(BUILD)/signoff/logic_model --corners $(LOGIC_CORNERS) --command "$(LOGIC_MODEL_RUN)"
+
 # DIGITAL FLOW
 # The stock OpenROAD flow on bank_search, from synthesis to the final reports.
 flow:
@@ -87,6 +102,14 @@ mismatch-seeds: extract
 	for seed in $(MISMATCH_SEEDS); do \
 		$(SIGNOFF) sim -j 4 $(CONFIG) quad --corner tt --samples 30 --seed $$seed --out $(BUILD)/signoff/mismatch.$$seed || exit 1; \
 	done
+
+# DATASHEET PLOTS
+# Drawn from one sign-off run folder, outside CI. The script needs matplotlib (pip install
+# matplotlib), which CI does not install.
+RUN ?= $(BUILD)/signoff/numqlo
+
+plots:
+	python3 doc/plots.py $(RUN) --out doc
 
 # WHOLE SIGN-OFF AND TESTS
 check:

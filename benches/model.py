@@ -3,11 +3,14 @@ import csv
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import blocks, search, spice  # noqa: E402
 
 TARGET_HZ = 3.96e9
+OFFSETS_HZ = [1e6, *np.logspace(4, 8, 41)]  # the figure first
 
 
 def error_pct(frequency):
@@ -21,7 +24,8 @@ def main():
 
     codes = search.reachable_codes(table)
     worst = search.worst_code(table, TARGET_HZ)
-    phase_noise, noise_factor = blocks.phase_noise(corner, model, worst)
+    levels, noise_factor = blocks.phase_noise(corner, model, worst, OFFSETS_HZ)
+    phase_noise = levels[0]
 
     # TABLE FOR THE DATASHEET
     with open(corner.folder / "model_frequencies.csv", "w", newline="") as handle:
@@ -30,6 +34,12 @@ def main():
         for code in range(search.CODES):
             writer.writerow([code, f"{table[code]:.6f}", f"{model.tank.bank_capacitance[code]:.6e}",
                              f"{model.tank.conductance[code]:.6e}"])
+
+    with open(corner.folder / "model_phase_noise.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["offset_hz", "phase_noise_dbc_hz"])
+        for offset, level in zip(OFFSETS_HZ[1:], levels[1:]):
+            writer.writerow([f"{offset:.6g}", f"{level:.4f}"])
 
     # FIGURES
     tank = model.tank
