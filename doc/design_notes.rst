@@ -1075,3 +1075,15 @@ from their own change, while at most one prescaler bit changes at an edge. The w
 difference of the samples at the window's two reference edges, with the resolution of one
 divider edge as before. The same synthesis reads +0.14 ns. Every landed Icarus case passes on the
 new counter, including the exact counts of the tie and threshold cases and the 160 MHz divider.
+
+Logic bench missed an exact count
+---------------------------------
+
+The first logic bench allowed either count only when a divider edge fell within its slack of a
+window's closing. In the threshold case every code reads an exact whole count, and at one start
+phase (0.125 of a period) an edge fell within 0.5 fs of both the opening and the closing of a
+window. The logic read 251 edges where the model's rule gives 250, which was the testbench's own
+rounding and not the logic. The bench now allows either count at both window edges, within 2 fs
+(about 2e-6 of a divider period). Its start phases later moved to the middles of 32 equal steps.
+With the earlier steps, which include 0.125, the present bench also reads no failure (a run of
+`benches/logic.py` outside signoff).

@@ -38,7 +38,7 @@ was fixed in the plan or the design, and no limit was eased.
      - One code is placed 0.05% to 0.15% above 3960 MHz at typical by the inductor value. Ties go
        to the higher-frequency code in the logic and in the model.
      - ``search`` bench, row search_code, with the model's code from the bench's own block runs.
-       The logic testbench's tie cases are not built yet.
+       The logic bench's exact tie and near ties in both orders, and its planted tie fault.
    * - 4. The bank range is short at both ends
      - 3.76 GHz times the square root of 0.9 is 3.567 GHz, and the coupled mode runs 0.8% to 1.6%
        above the tank. At ff_hot and code 31 the plan's bank gives 3.77 GHz.
@@ -128,8 +128,10 @@ to 15 from the first landing's waveforms. No limit was eased.
      - A model bench writing tables into ``build/`` for the logic bench makes a race in CI, and the
        model fault's rerun rewrites them.
      - Serious
-     - The logic bench will build its own cases in ``tests/cases/``.
-     - Not built yet: the logic bench is on the pending list.
+     - The logic bench builds its own cases in ``tests/cases/``, with the model's table at
+       every corner copied in by ``make logic-cases``.
+     - The logic bench reads only its committed case file and runs alone in a fresh clone (CI's
+       run on CICOMMIT).
    * - 13. The tails overshoot after enable
      - At tt the tank amplitude is 1.096 V 5 to 10 ns after enable and 0.934 V at 55 to 60 ns, and
        the frequency moves 0.24% over that time. The tail lines jump 45 mV at enable and recover
@@ -207,8 +209,7 @@ The drawn core at 787c274 was read again by a reviewer with no part in it, with 
 decks at other noise seeds, another mismatch seed and ff at -40 C (findings 19 to 22). A second
 reader then went through the specification, the plan, the landed design and the work still to
 come, by reading and hand arithmetic, with one synthesis and static timing run of the landed RTL
-(findings 23 to 27). No limit was eased. Findings that the logic and the flow will cover stand
-here as not built yet.
+(findings 23 to 27). No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -262,10 +263,12 @@ here as not built yet.
      - At 1.2 GHz, slow library and a 5% derate, the landed counter reads -0.66 ns of slack with
        no wires (three gates between flops where one fits).
      - Serious
-     - A front end with at most one gate between div_clk flops and no enable or synchronous
-       clear, the count taken as the difference of snapshots. The count bus gets a stated
-       constraint with its reason.
-     - Not built yet (the flow's slack rows and the logic testbench).
+     - A free-running counter with at most one gate between div_clk flops and no enable or
+       clear, sampled by the reference domain at each window edge, the count taken as the
+       difference of the two samples (design notes, Divider counter too slow for the slow
+       library). The sample paths get a stated max-delay with its reason in the SDC.
+     - Rows flow_slack_slow and flow_slack_fast of the stock OpenROAD flow, the logic bench and
+       the co-simulated search on the new counter (CI's run on CICOMMIT).
    * - 24. The model's allowance is wider than the placement's margin
      - The logic picks code 13 at every window phase only while code 13 sits at or above
        3960 MHz and code 14 at or below -0.417%. A model 0.14% low, within its allowance, names
@@ -284,7 +287,9 @@ here as not built yet.
      - The model's search takes one phase per window and gives the set of codes that every
        combination reaches. The logic testbench checks against that.
      - Row search_error takes the worst code of the model's reachable set (CI's run on 9e9552d).
-       The logic testbench is not built yet.
+       The logic bench checks every result against the model's code at the phases that its own
+       divider clock had in each window and against the reachable set, over 32 start phases a
+       case (CI's run on CICOMMIT).
    * - 26. The agreement sweep does not fit the budget as planned
      - Stepping 32 codes in one transient needs about 15 ns of settling a code, 12 to 17
        CPU-minutes a corner.
@@ -296,5 +301,7 @@ here as not built yet.
      - A 10 ns low pulse on ``en`` during the bit-3 trial is not seen by the synchroniser, but the
        tank collapses and restarts, so the search ends 4% to 5% high with ``done`` held.
      - Moderate
-     - The ``en`` synchroniser is cleared asynchronously while ``en`` is low.
-     - Not built yet (logic testbench case).
+     - The ``en`` synchroniser is cleared asynchronously while ``en`` is low, and the README's pin
+       table says so.
+     - The logic bench's 10 ns ``en`` pulse 2 ns after a reference edge in the bit-3 trial, which
+       must restart the search and end on the model's code (CI's run on CICOMMIT).
