@@ -38,7 +38,8 @@ was fixed in the plan or the design, and no limit was eased.
      - One code is placed 0.05% to 0.15% above 3960 MHz at typical by the inductor value. Ties go
        to the higher-frequency code in the logic and in the model.
      - ``search`` bench, row search_code, with the model's code from the bench's own block runs.
-       The logic bench's exact tie and near ties in both orders, and its planted tie fault.
+       The logic bench's exact tie and near ties in both orders, and its planted tie fault
+       (CI's run on 3280ac0).
    * - 4. The bank range is short at both ends
      - 3.76 GHz times the square root of 0.9 is 3.567 GHz, and the coupled mode runs 0.8% to 1.6%
        above the tank. At ff_hot and code 31 the plan's bank gives 3.77 GHz.
@@ -130,7 +131,8 @@ to 15 from the first landing's waveforms. No limit was eased.
      - Serious
      - The logic bench builds its own cases in ``tests/cases/``, with the model's table at
        every corner copied in by ``make logic-cases``.
-     - The logic bench reads only its committed case file and runs alone in a fresh clone.
+     - The logic bench reads only its committed case file and ran alone in a fresh clone in CI's
+       run on 3280ac0.
    * - 13. The tails overshoot after enable
      - At tt the tank amplitude is 1.096 V 5 to 10 ns after enable and 0.934 V at 55 to 60 ns, and
        the frequency moves 0.24% over that time. The tail lines jump 45 mV at enable and recover
@@ -267,7 +269,8 @@ come, by reading and hand arithmetic, with one synthesis and static timing run o
        difference of the two samples (design notes, Divider counter too slow for the slow
        library). The sample paths get a stated max-delay with its reason in the SDC.
      - Rows flow_slack_slow and flow_slack_fast of the stock OpenROAD flow, the logic bench and
-       the co-simulated search on the new counter.
+       the co-simulated search on the new counter (CI's run on 3280ac0, +0.083 ns at the slow
+       library and +0.113 ns at the fast one).
    * - 24. The model's allowance is wider than the placement's margin
      - The logic picks code 13 at every window phase only while code 13 sits at or above
        3960 MHz and code 14 at or below -0.417%. A model 0.14% low, within its allowance, names
@@ -288,7 +291,7 @@ come, by reading and hand arithmetic, with one synthesis and static timing run o
      - Row search_error takes the worst code of the model's reachable set (CI's run on 9e9552d).
        The logic bench checks every result against the model's code at the phases that its own
        divider clock had in each window and against the reachable set, over 32 start phases a
-       case.
+       case (CI's run on 3280ac0).
    * - 26. The agreement sweep does not fit the budget as planned
      - Stepping 32 codes in one transient needs about 15 ns of settling a code, 12 to 17
        CPU-minutes a corner.
@@ -303,4 +306,4 @@ come, by reading and hand arithmetic, with one synthesis and static timing run o
      - The ``en`` synchroniser is cleared asynchronously while ``en`` is low, and the README's pin
        table says so.
      - The logic bench's 10 ns ``en`` pulse 2 ns after a reference edge in the bit-3 trial, which
-       must restart the search and end on the model's code.
+       must restart the search and end on the model's code (CI's run on 3280ac0).

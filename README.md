@@ -8,7 +8,8 @@ a binary search in SystemVerilog, which counts the divided VCO against the 66 MH
 co-simulated with the analog circuit in ngspice (d_cosim). The quadrature core and both banks are
 drawn in Magic, and every transistor bench simulates the core from its extracted layout. A Python
 model gives the frequency at each code, the search's result over every window phase and a Leeson
-estimate of the phase noise, with its parameters taken from block runs at the same corner.
+estimate of the phase noise, with its parameters taken from block runs at the same corner. The
+[datasheet](doc/datasheet.rst) gives the IP's pins, operating conditions and figures.
 
 ```
                  iref (100 uA)                 en (series switches in every tail)
@@ -27,15 +28,14 @@ estimate of the phase noise, with its parameters taken from block runs at the sa
 
 ## Results
 
-The figures below come from the sign-off run of CI on commit 9e9552d (2026-12-21), in a clean
+The figures below come from the sign-off run of CI on commit 3280ac0 (2026-12-21), in a clean
 clone with an empty HOME. The corners are the four of the specification, tt (1.2 V, 27 C),
 ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C), and one crossing of
 our own, ss_bcs_hot (slow transistors with low-resistance passives, 1.08 V, 125 C), with 30
 mismatch samples at tt. The quadrature core and both banks are simulated from their extracted
 layout (capacitance only, fingers merged); the bias, buffers, divider and inductors are
-schematic, with estimated wire loads. `signoff/core.toml` signed off as SIGNOFF PASS and
-`signoff/numqlo.toml` as SIGNOFF OPEN: every row that is not built yet stands in
-`signoff/pending`. The sign-off's own table calls the IP's rows met on the schematic, because the
+schematic, with estimated wire loads. `signoff/core.toml` and `signoff/numqlo.toml` both signed off as
+SIGNOFF PASS. The sign-off's own table calls the IP's rows met on the schematic, because the
 bias, buffers and divider have no layout. In the column Netlist, extracted core means the IP with
 its core from the extracted layout, and model means the Python model, whose parameters come from
 block runs of that same netlist (Model, below).
@@ -47,6 +47,12 @@ block runs of that same netlist (Model, below).
 | Frequency error from 3960 MHz after the co-simulated search, transistors | at least -1, at most 1 | 0.10912 | % | tt | 0.10912 | 0.10912 | extracted core |
 | Model frequency against transistor frequency, worst of all 32 codes | at least -1, at most 1 | -0.3302 | % | ss_cold | -0.3302 | 0.1351 | model and extracted core |
 | Phase noise at 1 MHz offset, Leeson estimate from .noise (stretch) | at most -105 | -111.82 | dBc/Hz | ss_bcs_hot | -116.02 | -111.82 | model, Leeson estimate |
+| Self-checking bench of the search logic around the model | at most 0 | 0 | failures | tt | 0 | 0 | RTL, Icarus |
+| Outputs unknown after reset, Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | RTL, Icarus |
+| Routing violations after the stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | routed logic |
+| Worst setup or hold slack at the slow library corner | at least 0 | 0.0833 | ns | tt | 0.0833 | 0.0833 | routed logic |
+| Worst setup or hold slack at the fast library corner | at least 0 | 0.113 | ns | tt | 0.113 | 0.113 | routed logic |
+| On-chip variation derate applied in both slack figures | at least 5 | 5 | % | tt | 5 | 5 | routed logic |
 | Enables after which Q leads I | at most 0 | 0 | enables | tt | 0 | 0 | extracted core |
 | Enable to 90% of the settled amplitude, worst enable | at most 20 | 12.595 | ns | ss_hot | 5.825 | 12.595 | extracted core |
 | Quadrature phase error at the searched code, I leading Q by 90 degrees | at least -3, at most 3 | -0.014681 | deg | ss_cold | -0.014681 | -0.0036 | extracted core |
@@ -78,16 +84,17 @@ draws of the 30 samples (`make mismatch-seeds`, seeds 2 and 3 on the circuits of
 notes, Phase error at the LO outputs).
 
 At tt the co-simulated search picked code 13, the code that the quad bench finds nearest 3960 MHz by
-transistor frequency, and asserted done 1.44 us after en. The inductor places code 13 0.107% above
+transistor frequency, and asserted done 1.46 us after en. The inductor places code 13 0.107% above
 3960 MHz there and code 14 0.517% below, at the centre of the window in which every window phase
 gives code 13 (design notes, Placement at the window's centre). The quad bench picked code 13 in all
 30 mismatch samples. The peak voltage across any device (own check, budget 1.5 V) was 1.33 V, at
 ff_hot in the quad bench. At ff, 1.32 V and -40 C, a crossing outside CI (`signoff sim
 signoff/numqlo.toml quad --corner ff_hot --at temp=-40` on 5412c4f, and the same for range), it was
 1.34 V in the quad bench and 1.28 V in the range bench. Power is 19.5 to 32.2 mW over the corners.
-The logic testbench, the reset test, the OpenROAD flow and the datasheet are not built yet, so the
-six rows of the logic and the flow, the planted logic fault and the datasheet stand in
-`signoff/pending`.
+The logic rows are met in Icarus and the flow's rows on the routed block (Search logic, below), and
+the rows at tt of the logic and the flow are those of benches that no analog corner bears on. The
+planted logic fault, a tie sent to the lower-frequency code, read 114 failed results of 564, so row
+logic_bench caught it.
 
 The start-up time at ss_hot is 12.6 ns in CI's run (noise seed 1). Over the noise seeds 1, 2, 5 and
 9 (`make startup-seeds` on ad9446e, whose circuits are those of 5412c4f, twelve enables at code 31)
@@ -133,7 +140,7 @@ corner. Its noise factor is the `.noise` current over the thermal noise of the t
 signal power comes from the code 0 amplitude scaled by the tank's parallel resistance, which reads
 6% below the transistor amplitude at code 13 and tt.
 
-Figures of the same CI run on 9e9552d (model, with the transistor frequencies of the agreement
+Figures of the same CI run on 3280ac0 (model, with the transistor frequencies of the agreement
 bench on the extracted core). The bank scale is worked from the block runs' logs of that run.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ss_bcs_hot |
@@ -159,8 +166,45 @@ between its two fitted ends. At ss_bcs_hot the model gives code 19 alone, while 
 phases would take the transistor frequencies to code 18. Code 19 sits at -0.021% there and the
 model reads it 0.067% higher, just above 3960 MHz. No row compares codes at that corner. Outside CI, the co-simulated search picked code
 9 at ss_cold and code 18 at ff_hot, both within the model's set (design notes, Searches off
-typical). The planted model fault, 20% more tank inductance, moved the model's search error to
+typical), with the counter before the present one. The planted model fault, 20% more tank inductance, moved the model's search error to
 -2.63% at ss_cold and -2.82% at ss_hot, so row search_error caught it.
+
+## Search logic
+
+`rtl/bank_search.sv` runs the search in the reference domain. It applies each trial code, lets the
+VCO settle for one reference cycle, and counts divider edges over the next 16 cycles. The divider
+domain holds only a free-running counter, a 4-bit Johnson prescaler that steps a 6-bit high count
+through registered toggles, so every div_clk path has at most one gate and none has an enable or
+a clear. The reference domain samples the counter at every edge, and a window's count is the
+difference of the samples at its two edges. A sample is read one cycle after it is taken, which
+leaves a metastable bit over 10 ns to settle, and it is coherent because at most one prescaler bit
+changes at an edge and the high bits come from whichever of two copies, four edges apart, is
+further from its own change. The count keeps the resolution of one divider edge (design notes,
+Divider counter too slow for the slow library).
+
+The logic bench (`benches/logic.py`) runs `bank_search` in Icarus with a 66 MHz reference and a
+behavioural divider that follows the applied code. Each case of `tests/cases/logic_cases.txt` runs
+from 32 divider start phases, and every result must equal the search model's code at the window
+phases that the testbench read back and lie in the model's reachable set. The cases are placed,
+unplaced and tied tables, both ends of the bank, and the model's table at each corner, with a reset,
+an `en` restart and a 10 ns `en` pulse in the middle of a search, and a divider that never starts
+or stops. Its reset test counts unknown output bits from power-up with the clocks running and
+stopped.
+
+The flow bench (`benches/flow.py`) takes `bank_search` through the stock OpenROAD flow for
+ihp-sg13g2 with `flow/config.mk` and `flow/bank_search.sdc`: ref_clk at 66 MHz, div_clk at
+1.2 GHz, the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and a 5% derate. The counter's
+sample paths are held to one div_clk period with the clock latency left out, which keeps each
+sample within one divider edge, and `en` and `rst_n` to one reference period. The flow's `make lvs`
+fails as installed, so the bench stops after the final report and the logic's layout has no LVS
+here.
+
+In CI's run on 3280ac0 the logic bench read no failure in 564 searches over 22 cases, and no
+unknown output bit after reset. The flow placed 582 cells of synthesis (11,543 um2 of standard
+cells with its buffers) on a 49,872 um2 die at 33% utilisation and routed them with no violation.
+The worst slack was +0.083 ns at the slow library, a high count bit's toggle back to itself, and
++0.113 ns at the fast library, a hold check in the delayed copy of the high count. The counter's
+sample paths ended 0.25 ns inside their bound.
 
 ## Layout
 
@@ -195,32 +239,35 @@ outside the row at all three corners, so it was caught.
 
 ## Run time
 
-Elapsed time of each run in the same sign-off (commit 9e9552d), one ngspice thread a run on an
+Elapsed time of each run in the same sign-off (commit 3280ac0), one ngspice thread a run on an
 Intel Xeon at 2.00 GHz with 8 cores. `.ci/run` lets signoff start at most four runs at once, so a
 run's elapsed time is close to its CPU time. The model, agreement and search benches each include
-the model's block runs, about 25 s a corner.
+the model's block runs, about 25 s a corner. The flow runs OpenROAD on two threads, so its CPU
+time is its own count.
 
 | Bench | What it runs | Runs | Time at tt | All runs |
 |---|---|---|---|---|
-| search | model's block runs, then the whole IP with the logic under d_cosim, to done and 30 ns more (about 1.47 us) | 1 | 2181 s | 36.4 min |
-| quad | direction pilot of 1.5 ns, a first trial of 9 ns, then trials to 5.6 ns and the chosen code resumed or run again to 9 ns | 35 | 28 s | 17.6 min |
-| agreement | model's block runs, then the whole IP at codes 1 to 30, one run a code of about 3.3 ns | 5 | 194 s | 14.9 min |
-| startup | noise runs, then six enables at codes 0 and 31 (211 ns) | 5 | 136 s | 11.9 min |
-| range | direction pilot, then 26 ns at code 0 and 31 ns at code 31 | 5 | 98 s | 7.7 min |
-| quad, planted circuit fault | as quad, at every corner | 5 | 29 s | 4.5 min |
-| core | extracted core with buffers and dividers, 25 ns at code 14 | 3 | 45 s | 2.3 min |
-| model | 32 AC runs, two operating points, the whole IP at codes 0 and 31, one `.noise` run | 5 | 26 s | 2.0 min |
-| model, planted inductance fault | as model, at every corner | 5 | 25 s | 2.0 min |
-| core, planted layout fault | layout rebuilt, then as core | 3 | 36 s | 1.8 min |
+| search | model's block runs, then the whole IP with the logic under d_cosim, to done and 30 ns more (about 1.49 us) | 1 | 2936 s | 48.9 min |
+| agreement | model's block runs, then the whole IP at codes 1 to 30, one run a code of about 3.3 ns | 5 | 249 s | 21.9 min |
+| quad | direction pilot of 1.5 ns, a first trial of 9 ns, then trials to 5.6 ns and the chosen code resumed or run again to 9 ns | 35 | 28 s | 20.9 min |
+| startup | noise runs, then six enables at codes 0 and 31 (211 ns) | 5 | 216 s | 16.6 min |
+| range | direction pilot, then 26 ns at code 0 and 31 ns at code 31 | 5 | 127 s | 10.5 min |
+| quad, planted circuit fault | as quad, at every corner | 5 | 34 s | 7.4 min |
+| flow | stock OpenROAD flow of `bank_search` from synthesis to the final report | 1 | 275 s | 6.2 CPU-min |
+| model, planted inductance fault | as model, at every corner | 5 | 29 s | 4.2 min |
+| core | extracted core with buffers and dividers, 25 ns at code 14 | 3 | 50 s | 2.6 min |
+| model | 32 AC runs, two operating points, the whole IP at codes 0 and 31, one `.noise` run | 5 | 26 s | 2.2 min |
+| core, planted layout fault | layout rebuilt, then as core | 3 | 43 s | 2.2 min |
+| logic | 564 searches and the reset test in Icarus | 1 | 43 s | 0.7 min |
+| logic, planted tie fault | as logic | 1 | 42 s | 0.7 min |
 | DRC, LVS, extraction and the faults' builds | | | | about 1.5 min |
 
-The runs add up to 102.5 CPU-minutes (the shell's count of user time for the whole of `.ci/run`),
-and the whole of CI took 42 minutes, with the search as its longest run. This machine ran faster
-than in the sign-off of 5412c4f: the benches that both runs share took 83.7 CPU-minutes here
-against 107.1 there, 1.28 times less. At that slower speed the whole sign-off would take about 131
-CPU-minutes, which leaves about 19 of the 150 for the OpenROAD flow and the logic testbench. Every
-bench's time-out is more than twice its run at the slower speed (search 100 minutes, agreement 12,
-model 4).
+The runs add up to 141.2 CPU-minutes of user time and 1.9 of system time (the shell's count for
+the whole of `.ci/run`), and the whole of CI took 58 minutes, with the search as its longest run.
+This machine ran slower than in the sign-off of 9e9552d: the benches that both runs share took
+137.4 minutes here against 101.1 there, 1.36 times more, and a co-simulated search of ours ran
+beside CI for its first 10 minutes. Every bench's time-out is more than twice its run here (search
+120 minutes, agreement 12, flow 15, model 4, logic 3).
 
 The search needs about 370,000 time points at the 4 ps step limit that the accuracy rule allows,
 so its step cannot bring it down. The agreement bench pays for 30 runs of the whole IP a corner.
@@ -229,8 +276,8 @@ Cleared bits settle slowly), so each code runs alone from its operating point an
 four periods from 2 ns, which at the codes checked at tt and ss_cold is within 0.04% of a long
 run (design notes, Bank capacitance from the AC run). The decks of
 2719ded took 80.7 CPU-minutes in one CI run and 109.4 in another on 8b31521, whose decks differ
-only in comments, so this machine's speed varies from run to run by as much as the new benches
-cost. The design notes give the runs behind the earlier cuts in cost.
+only in comments, so this machine's speed varies from run to run by about a third. The design notes
+give the runs behind the earlier cuts in cost.
 
 ## Blocks
 
@@ -284,15 +331,10 @@ Run the tests:
 corner (`CORNER=ss_cold` and so on) on the extracted core, and `make check` runs the whole of CI (`.ci/run`), which also runs
 `signoff run` on `signoff/core.toml` (the drawn core) and `signoff/numqlo.toml` (the IP).
 
-`make logic` runs the logic bench through `signoff`. It simulates `bank_search` in Icarus with a
-66 MHz reference and a behavioural divider that follows the code, over 32 divider start phases
-for each case of `tests/cases/logic_cases.txt`, and judges every result against the search model
-at the window phases that the testbench read back and against the model's reachable codes. It
-also runs a reset and two `en` restarts in the middle of a search, a divider that never starts
-and one that stops, and a reset test that counts unknown output bits from power-up
-(`benches/logic_reset_tb.sv`). The case file holds
-synthetic tables and the model's table at each corner. `make logic-cases` writes it again after
-running the model bench at those corners, which takes about 3 CPU-minutes.
+`make logic` and `make flow` run the logic bench and the flow (Search logic, above). `make
+logic-cases` writes the logic bench's case file again from the model bench at every corner, which
+takes about 3 CPU-minutes. `make plots RUN=build/signoff/numqlo` draws the datasheet's plots from a
+sign-off run folder, and needs matplotlib, which CI does not install.
 
 Five recorded runs stay outside CI, and the design notes give their results:
 
@@ -308,6 +350,7 @@ Five recorded runs stay outside CI, and the design notes give their results:
 - `make search-corner CORNER=ss_cold` runs the co-simulated search at another corner and prints
   the code that it picked beside the model's reachable codes there.
 
-Tools used: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Yosys, Magic and netgen, Python 3
-with numpy, scipy and pytest, the klayout module under `$PYTHON_EXE`, and the IHP SG13G2 PDK under
+Tools used: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Yosys, OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME`, Magic and netgen, Python 3 with numpy, scipy and pytest
+(matplotlib for the plots), the klayout module under `$PYTHON_EXE`, and the IHP SG13G2 PDK under
 `$PDK_ROOT`. The design notes and the design review are in `doc/`.
