@@ -1052,7 +1052,9 @@ reported):
      - +0.189%
      - 1.44 us
 
-Both picks lie in the model's set, so neither is a finding. Each run took about 40 CPU-minutes.
+Both picks lie in the model's set, so neither is a finding. Each run took about 40 CPU-minutes. Both
+runs used the counter before the present one (Divider counter too slow for the slow library),
+and neither was run again on the present counter.
 
 Divider counter too slow for the slow library
 ---------------------------------------------
@@ -1087,3 +1089,12 @@ rounding and not the logic. The bench now allows either count at both window edg
 (about 2e-6 of a divider period). Its start phases later moved to the middles of 32 equal steps.
 With the earlier steps, which include 0.125, the present bench also reads no failure (a run of
 `benches/logic.py` outside signoff).
+
+Flow routing slowed by pins beside the ring
+-------------------------------------------
+
+With the flow's default pin placement, pins on the left and right edges sat beside the power
+ring's via stacks, which stand at every row. The detailed router left a spacing violation there
+and took several minutes to clear it, and the whole flow took 426 to 619 CPU-seconds. Pins are now
+kept off those two edges (`PLACE_PINS_ARGS` in `flow/config.mk`), and the flow took 372
+CPU-seconds in CI's run on 3280ac0 with no routing violation.
