@@ -291,9 +291,9 @@ of twelve enables took 12.6 ns, the same as CI's seed. Two other mismatch draws 
 (``make mismatch-seeds``, seeds 2 and 3, on the circuits of 5412c4f) read -1.630 to +1.580 degrees
 at worst at the buffer outputs, inside CI's seed 1.
 
-The co-simulated search runs at tt in CI. Outside CI it picked code 9 at ss_cold (-0.148%) and
-code 18 at ff_hot (+0.189%), each in the model's reachable set there (``make search-corner``, on
-the tree that became 9e9552d, with the counter before the present one).
+The co-simulated search runs at tt in CI. Outside CI it picked code 9 at ss_cold (-0.138%) and
+code 18 at ff_hot (+0.198%), each in the model's reachable set there (``make search-corner`` at
+dcec312, whose RTL and circuits are those of 3280ac0, extracted core and logic).
 
 Plots
 -----

@@ -1052,9 +1052,33 @@ reported):
      - +0.189%
      - 1.44 us
 
-Both picks lie in the model's set, so neither is a finding. Each run took about 40 CPU-minutes. Both
-runs used the counter before the present one (Divider counter too slow for the slow library),
-and neither was run again on the present counter.
+Both picks lie in the model's set, so neither is a finding. Each run took about 40 CPU-minutes.
+Both runs used the counter before the present one (Divider counter too slow for the slow library).
+We ran both again on the present counter (``make search-corner`` at dcec312, whose RTL and
+circuits are those of 3280ac0), about 55 minutes each with the two side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model's reachable codes
+     - Code picked by the co-simulated search
+     - Frequency error after the search, transistors
+     - done after en
+   * - ss_cold
+     - 8 and 9
+     - 9
+     - -0.138%
+     - 1.46 us
+   * - ff_hot
+     - 18 and 19
+     - 18
+     - +0.198%
+     - 1.46 us
+
+The codes are those of the earlier counter. The errors read about 0.010% higher than before at
+both corners, for the same codes, while tt read the same +0.109% in CI. We did not trace that
+difference.
 
 Divider counter too slow for the slow library
 ---------------------------------------------

@@ -164,9 +164,9 @@ placement leaves on either side, and the co-simulated search picked the model's 
 0.15% at the searched code at every corner and miss it at ss_cold (-0.224%), where the model bows
 between its two fitted ends. At ss_bcs_hot the model gives code 19 alone, while one combination of window
 phases would take the transistor frequencies to code 18. Code 19 sits at -0.021% there and the
-model reads it 0.067% higher, just above 3960 MHz. No row compares codes at that corner. Outside CI, the co-simulated search picked code
-9 at ss_cold and code 18 at ff_hot, both within the model's set (design notes, Searches off
-typical), with the counter before the present one. The planted model fault, 20% more tank inductance, moved the model's search error to
+model reads it 0.067% higher, just above 3960 MHz. No row compares codes at that corner. Outside CI, the co-simulated search on the present counter
+picked code 9 at ss_cold (-0.138%) and code 18 at ff_hot (+0.198%), both within the model's set
+(`make search-corner` at dcec312, design notes, Searches off typical). The planted model fault, 20% more tank inductance, moved the model's search error to
 -2.63% at ss_cold and -2.82% at ss_hot, so row search_error caught it.
 
 ## Search logic
