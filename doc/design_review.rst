@@ -259,7 +259,8 @@ come, by reading and hand arithmetic, with one synthesis and static timing run o
      - Moderate
      - A co-simulated search at ss_cold and ff_hot, recorded against the model's reachable codes.
      - ``make search-corner`` at ss_cold (code 9 of the model's 8 and 9) and ff_hot (code 18 of
-       18 and 19), design notes, Searches off typical.
+       18 and 19), on the earlier counter and again on the present one at dcec312, design notes,
+       Searches off typical.
    * - 23. The divider-clock counter cannot close at the slow library corner
      - At 1.2 GHz, slow library and a 5% derate, the landed counter reads -0.66 ns of slack with
        no wires (three gates between flops where one fits).
