@@ -1099,7 +1099,8 @@ or XOR gate. A copy of the high count four edges later lets the reference domain
 counter at each reference edge and always take high bits that are at least two divider edges
 from their own change, while at most one prescaler bit changes at an edge. The window count is the
 difference of the samples at the window's two reference edges, with the resolution of one
-divider edge as before. The same synthesis reads +0.14 ns. Every landed Icarus case passes on the
+divider edge as before. The same synthesis of the RTL of 95ea2bf reads +0.14 ns, and the stock
+flow's figures are in the README (Search logic). Every landed Icarus case passes on the
 new counter, including the exact counts of the tie and threshold cases and the 160 MHz divider.
 
 Logic bench missed an exact count

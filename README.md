@@ -306,7 +306,7 @@ The bank search has these pins:
 | `rst_n` | in | asynchronous | Reset, active low. Clears the code, `done` and `count` |
 | `en` | in | asynchronous | VCO enable. A search starts three reference cycles after `en` rises. Any low level or pulse on `en` before `done` clears its synchroniser at once and restarts the search from code 0 |
 | `code[4:0]` | out | `ref_clk` | Trial code during the search, then the result |
-| `done` | out | `ref_clk` | Asserted about 1.46 us after `en` and held, with the code, until reset |
+| `done` | out | `ref_clk` | Asserted 1.46 us after `en` at tt (CI's run on 3280ac0) and held, with the code, until reset |
 | `count[8:0]` | out | `ref_clk` | Divider edges in the last window |
 
 The divider clock must run within the two wake cycles after the search starts. A divider clock
