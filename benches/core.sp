@@ -29,8 +29,13 @@ xcbuf nb_buf 0 cap_cmim w=57.7u l=57.7u ; 5p, as the bias block's buffer line
 xrdiv iref nb_div 0 rppd w=0.5u l=5u b=0 ; 2.6k, as the bias block's divider line
 xcdiv nb_div 0 cap_cmim w=22.4u l=22.4u ; 750f, as the bias block's divider line
 
+* TUNING INPUT
+* Held at vdd/2 through 10k, as a PLL precharges its loop filter before the search.
+vtunesrc tunesrc 0 {vdd/2}
+rtunesrc tunesrc vtune 10k
+
 * CORE, TANKS AND BUFFERS WITH THEIR LOADS
-xdut ip in qp qn b0 b1 b2 b3 b4 nb_core nb_cpl en vdd 0 qvco_core
+xdut ip in qp qn b0 b1 b2 b3 b4 nb_core nb_cpl en vtune vdd 0 qvco_core
 xlip vdd ip tank_inductor
 xlin vdd in tank_inductor
 xlqp vdd qp tank_inductor

@@ -10,7 +10,13 @@ crefpad irefsrc 0 200f
 rreflead irefsrc iref 50
 
 * DEVICE UNDER TEST
-xdut vdd 0 iref en b0 b1 b2 b3 b4 out_ip out_in out_qp out_qn div_out numqlo
+xdut vdd 0 iref en vtune b0 b1 b2 b3 b4 out_ip out_in out_qp out_qn div_out numqlo
+
+* TUNING INPUT
+* Held at vdd/2 through 10k, as a PLL precharges its loop filter before the search.
+.param vtune_dc={vdd/2}
+vtunesrc tunesrc 0 {vtune_dc}
+rtunesrc tunesrc vtune 10k
 
 * MIXER LOAD, 100 fF A SIDE
 xcl1 out_ip 0 cap_cmim w=8.16u l=8.16u ; 100 fF, the mixer input of the specification

@@ -1,9 +1,9 @@
-.subckt numqlo vdd vss iref en b0 b1 b2 b3 b4 out_ip out_in out_qp out_qn div_out
+.subckt numqlo vdd vss iref en vtune b0 b1 b2 b3 b4 out_ip out_in out_qp out_qn div_out
 * BIAS
 xbias iref nb_core nb_cpl nb_buf nb_div vdd vss bias
 
 * QUADRATURE CORE AND TANKS
-xcore ip in qp qn b0 b1 b2 b3 b4 nb_core nb_cpl en vdd vss qvco_core
+xcore ip in qp qn b0 b1 b2 b3 b4 nb_core nb_cpl en vtune vdd vss qvco_core
 xlip vdd ip tank_inductor
 xlin vdd in tank_inductor
 xlqp vdd qp tank_inductor

@@ -9,11 +9,16 @@ vdd vdd 0 {vdd}
 vsupref supref 0 {vdd}
 iref supref iref dc 100u
 xbias iref nb_core nb_cpl nb_buf nb_div vdd 0 bias
-xcore ip in qp qn b0 b1 b2 b3 b4 nb_core nb_cpl 0 vdd 0 qvco_core
+xcore ip in qp qn b0 b1 b2 b3 b4 nb_core nb_cpl 0 vtune vdd 0 qvco_core
 xlip vdd ip tank_inductor
 xlin vdd in tank_inductor
 xlqp vdd qp tank_inductor
 xlqn vdd qn tank_inductor
+
+* TUNING INPUT
+* Held at vdd/2 through 10k, as a PLL precharges its loop filter before the search.
+vtunesrc tunesrc 0 {vdd/2}
+rtunesrc tunesrc vtune 10k
 
 * BANK CODE
 vb0 b0src 0 0

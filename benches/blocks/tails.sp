@@ -4,11 +4,16 @@ vsupref supref 0 {vdd}
 iref supref iref dc 100u
 xbias iref nb_core nb_cpl nb_buf nb_div vdd 0 bias
 
+* TUNING INPUT, BOTH CORES
+* Held at vdd/2 through 10k, as a PLL precharges its loop filter before the search.
+vtunesrc tunesrc 0 {vdd/2}
+rtunesrc tunesrc vtune 10k
+
 * TWO ENABLED CORES AT CODE 0
 * Both tanks of each core sit at vdd through a meter. The second core has its coupling tails
 * off, so the difference of the two meters is the coupling current.
-xwith ipw inw qpw qnw 0 0 0 0 0 nb_core nb_cpl vdd vdd 0 qvco_core
-xwithout ipo ino qpo qno 0 0 0 0 0 nb_core 0 vdd vdd 0 qvco_core
+xwith ipw inw qpw qnw 0 0 0 0 0 nb_core nb_cpl vdd vtune vdd 0 qvco_core
+xwithout ipo ino qpo qno 0 0 0 0 0 nb_core 0 vdd vtune vdd 0 qvco_core
 vwip vdd ipw 0
 vwin vdd inw 0
 vwqp vdd qpw 0
