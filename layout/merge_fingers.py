@@ -3,7 +3,8 @@
 Magic extracts every gate stripe as its own transistor, so a drawn core holds three times the
 devices of its schematic and simulates four times slower. Fingers that share drain, gate, source,
 bulk, model, width and length become one device with m set to their count and the mean junction
-areas and perimeters of its fingers, so the sums are kept. The kit scales mismatch by m times the
+areas and perimeters of its fingers, so the sums are kept. A varactor's fingers, with drain and
+source on one net, share that net's junctions equally between the two. The kit scales mismatch by m times the
 area, so such a device draws its mismatch as one device of the whole area. ng is not used, because
 the device models take given junction areas as they are and would read them per finger. Devices
 with all four terminals on one net are dummies and are dropped. Every capacitor and resistor is
@@ -74,10 +75,12 @@ def merge(lines):
         values = OrderedDict(group["values"])
         drain, _, source, _ = group["nodes"]
         count = group["count"]
+        # A varactor has drain and source on one net, whose junctions are then split between them
+        shares = 2 if drain == source else 1
         for drain_field, source_field in JUNCTIONS:
             both = {net: group["junction"][drain_field][net] + group["junction"][source_field][net] for net in (drain, source)}
-            values[drain_field] = f"{both[drain] / count:.6g}"
-            values[source_field] = f"{both[source] / count:.6g}"
+            values[drain_field] = f"{both[drain] / count / shares:.6g}"
+            values[source_field] = f"{both[source] / count / shares:.6g}"
         values["m"] = str(count)
         fields = " ".join(f"{name}={value}" for name, value in values.items())
         text.append(f"{group['name']} {' '.join(group['nodes'])} {group['model']} {fields}\n")

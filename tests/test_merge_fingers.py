@@ -54,6 +54,26 @@ def test_other_gate_stays_apart_and_dummy_is_dropped():
     assert len(merged) == 2
 
 
+# Varactor fingers with drain and source on vtune, as Magic gives them: one finger holds the rest
+VARACTOR = """* varactor
+.subckt cell vtune vg vss
+X0 vtune vg vtune vss sg13_lv_nmos ad=0.38p pd=2.38u as=0 ps=0 w=2u l=0.5u pre_layout=0
+X1 vtune vg vtune vss sg13_lv_nmos ad=0.38p pd=2.38u as=0 ps=0 w=2u l=0.5u pre_layout=0
+X2 vtune vg vtune vss sg13_lv_nmos ad=0.68p pd=4.68u as=1.2p ps=8u w=2u l=0.5u pre_layout=0
+.ends cell
+"""
+
+
+def test_varactor_keeps_its_junction_sums():
+    merged = devices(merge_fingers.merge(VARACTOR.splitlines(keepends=True)))
+    varactor = merged[("vtune", "vg", "vtune", "vss")]
+    count = int(varactor["m"])
+    assert count == 3
+    assert count * (float(varactor["ad"]) + float(varactor["as"])) == pytest.approx(2.64e-12, rel=1e-5)
+    assert count * (float(varactor["pd"]) + float(varactor["ps"])) == pytest.approx(17.44e-6, rel=1e-5)
+    assert varactor["ad"] == varactor["as"]
+
+
 def test_capacitors_kept():
     lines = merge_fingers.merge(NETLIST.splitlines(keepends=True))
     assert "Cw0 ip vss 1e-15\n" in lines
