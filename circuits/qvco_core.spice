@@ -40,15 +40,16 @@ xcfq qp qn cap_cmim w=13u l=13u    ; twin of xcfi
 * Inversion-mode NMOS with drain and source on vtune. The gates hang off the tank through MIM
 * capacitors and sit on vbv, so the oxide never takes the tank's DC level on top of its swing.
 * A vtune step reaches the gates at once through the channel, less about a fifth that the gate
-* bias takes back through xrv* with a time constant of about 45 ns.
-xcvip ip vgip cap_cmim w=30u l=30u          ; about 4 times the varactor's inverted capacitance
-xcvin in vgin cap_cmim w=30u l=30u    ; twin of xcvip
+* bias takes back through xrv* with a time constant of about 45 ns. The top plate of xcv* is
+* the gate side, so the bottom plate's substrate capacitance lands on the tank.
+xcvip vgip ip cap_cmim w=30u l=30u          ; about 4 times the varactor's inverted capacitance
+xcvin vgin in cap_cmim w=30u l=30u    ; twin of xcvip
 xvip vtune vgip vtune vss sg13_lv_nmos w=100u l=0.5u ng=50    ; +-2% about mid-range with the C-V shift of every corner
 xvin vtune vgin vtune vss sg13_lv_nmos w=100u l=0.5u ng=50    ; twin of xvip
 xrvip vgip vbv vss rhigh w=0.5u l=6.7u b=0    ; 20k, about 30k of loss seen from the tank
 xrvin vgin vbv vss rhigh w=0.5u l=6.7u b=0    ; twin of xrvip
-xcvqp qp vgqp cap_cmim w=30u l=30u    ; twin of xcvip
-xcvqn qn vgqn cap_cmim w=30u l=30u    ; twin of xcvip
+xcvqp vgqp qp cap_cmim w=30u l=30u    ; twin of xcvip
+xcvqn vgqn qn cap_cmim w=30u l=30u    ; twin of xcvip
 xvqp vtune vgqp vtune vss sg13_lv_nmos w=100u l=0.5u ng=50    ; twin of xvip
 xvqn vtune vgqn vtune vss sg13_lv_nmos w=100u l=0.5u ng=50    ; twin of xvip
 xrvqp vgqp vbv vss rhigh w=0.5u l=6.7u b=0    ; twin of xrvip
