@@ -16,10 +16,19 @@ set bank_y 12.0
 set bank_half 27.0
 set bank_pins {b0 -1.0 b1 -0.5 b2 0.0 b3 0.5 b4 1.0 vdd 1.65 vss -1.65}   ;# Metal4 trunks
 set landing 5.0                 ;# coupling gate lines land this far from the pair axis
-set cap_side 15.8               ;# fixed tank capacitor xcfi and xcfq, um a side
+set cap_side 13.0               ;# fixed tank capacitor xcfi and xcfq, um a side
 set trim 7.2                    ;# height of the balance plate under each p strap
 set tab_gate 5.7                ;# neutralising tab lengths past the strap edge
 set tab_resistor 0.6
+set coupling_side 30.0          ;# varactor coupling capacitors xcv*, um a side
+set coupling_u 17.5             ;# their centres from the half axis
+set varactor_w 2.0              ;# varactor fingers, each varactor drawn as two devices
+set varactor_l 0.5
+set varactor_fingers 25
+set gate_bias_u 4.0             ;# gate resistors xrv*, rhigh 0.5 um wide
+set gate_bias_length 6.7
+set divider_lengths {29.6 52.2 52.2}   ;# xrvt, xrvb1 and xrvb2
+set decouple_side 40.0          ;# xcvb
 
 # PRIMITIVES
 proc num {value} { return [format %.3f $value] }
@@ -202,15 +211,15 @@ proc pair {prefix y n drain_jog gate_jog drain_ends gate_ends} {
 # HALF
 proc half {which} {
     global side axis strap_u top base trim cap_side bank_y bank_half cap_y tail_y enable_y pair_y cpl_tail_y cpl_enable_y \
-        cpl_pair_y res_y landing bank_pins
+        cpl_pair_y res_y landing bank_pins strap_low
     set side [expr {$which eq "i" ? -1 : 1}]
     set s $strap_u
 
     # tank straps
     foreach u [list -$s $s] {
-        lrect metal6 [expr {$u - 3}] $bank_y [expr {$u + 3}] $top
-        lrect metal7 [expr {$u - 3}] $bank_y [expr {$u + 3}] $top
-        lrect via6 [expr {$u - 2.5}] [expr {$bank_y + 0.5}] [expr {$u + 2.5}] [expr {$top - 0.5}]
+        lrect metal6 [expr {$u - 3}] $strap_low [expr {$u + 3}] $top
+        lrect metal7 [expr {$u - 3}] $strap_low [expr {$u + 3}] $top
+        lrect via6 [expr {$u - 2.5}] [expr {$strap_low + 0.5}] [expr {$u + 2.5}] [expr {$top - 0.5}]
     }
 
     # bank
@@ -276,6 +285,85 @@ proc half {which} {
     }
 }
 
+# TUNING
+# Below the rails, each tank node has its coupling capacitor, two varactor devices under it and a
+# gate resistor beside them, all mirrored about the half axis. The bottom plate is on the tank,
+# so its substrate capacitance loads the tank and not the varactor gate.
+proc tuning {which} {
+    global side strap_u strap_low coupling_side coupling_u coupling_y varactor_w varactor_l varactor_fingers \
+        varactor_rows gate_y gate_bias_u gate_bias_length tune_y bias_y rails supply_low
+    set side [expr {$which eq "i" ? -1 : 1}]
+    set plate [expr {$coupling_side / 2.0 + 0.6}]
+    set pitch [expr {$varactor_l + 0.38}]
+    set nf $varactor_fingers
+    set row_half [expr {$nf * $pitch / 2.0 + 0.2}]
+    set gate_offset [expr {$varactor_w / 2.0 + 0.22}]
+    set gate_line [expr {$gate_offset + 0.12}]
+
+    foreach sign {-1 1} end {p n} {
+        set u [expr {$sign * $coupling_u}]
+        set flip [expr {$sign > 0}]
+
+        # coupling capacitor, bottom plate up to the strap, top plate down to the gates
+        ldevice cv_$which$end $u $coupling_y $flip sg13g2::cap_cmim cv_$which$end w $coupling_side l $coupling_side
+        set s [expr {$sign * $strap_u}]
+        lrect metal5 [expr {$s - 2.5}] [expr {$coupling_y + $plate - 0.5}] [expr {$s + 2.5}] 1.2
+        lrect via5 [expr {$s - 2.0}] [expr {$strap_low + 0.5}] [expr {$s + 2.0}] 0.7
+        lrect metal6 [expr {$u - 1.5}] [expr {$coupling_y - $plate + 1.0}] [expr {$u + 1.5}] [expr {$gate_y - 0.8}]
+        stack [gx $u] $gate_y 3 6
+
+        # varactor devices, sources and drains on a vtune strap across the axis
+        foreach y $varactor_rows row {0 1} {
+            set name v_$which${end}$row
+            ldevice $name $u $y $flip sg13g2::sg13_lv_nmos $name w $varactor_w l $varactor_l nf $nf m 1 guard 1
+            for {set k 0} {$k <= $nf} {incr k} {
+                via 2 [gx [expr {$u + ($k - $nf / 2.0) * $pitch}]] $y 0.1 0.4 0
+            }
+            # The generator's gate pads are under the Metal2 minimum area, so each grows outwards.
+            for {set k 0} {$k < $nf} {incr k} {
+                set gate_u [expr {$u + ($k + 0.5 - $nf / 2.0) * $pitch}]
+                foreach outward {1 -1} {
+                    set pad [expr {$y + $outward * $gate_offset}]
+                    lrect metal2 [expr {$gate_u - 0.14}] [expr {$pad - $outward * 0.145}] [expr {$gate_u + 0.14}] \
+                        [expr {$pad + $outward * 0.38}]
+                }
+                via 2 [gx $gate_u] [expr {$y + $gate_line}] 0.1 0.1 0
+            }
+            set inner [expr {$row == 0 ? $gate_bias_u - 0.2 : $coupling_u - $row_half}]
+            lrect metal3 [expr {$sign * $inner}] [expr {$y + $gate_line - 0.21}] [expr {$sign * ($coupling_u + $row_half)}] \
+                [expr {$y + $gate_line + 0.21}]
+        }
+        set link_y [expr {[lindex $varactor_rows 1] + $gate_line}]
+        via 3 [gx $u] $link_y
+        lrect metal4 [expr {$u - 0.25}] $link_y [expr {$u + 0.25}] $gate_y
+
+        # gate resistor from the upper gate line down to the vbv branch
+        set r [expr {$sign * $gate_bias_u}]
+        set reach [expr {$gate_bias_length / 2.0 + 0.28}]
+        ldevice rv_$which$end $r [expr {$gate_y - $reach}] $flip sg13g2::rhigh rv_$which$end w 0.5 l $gate_bias_length bar 0 guard 0
+        via 2 [gx $r] $gate_y 0.25 0.1
+        set bottom [expr {$gate_y - 2 * $reach}]
+        lrect metal2 [expr {$r - 0.15}] $bias_y [expr {$r + 0.15}] $bottom
+        via 2 [gx $r] $bias_y 0.15 0.15
+    }
+
+    # one vtune strap a row, and the link from the branch at the axis
+    set reach [expr {$coupling_u + $row_half}]
+    foreach y $varactor_rows {
+        lrect metal3 -$reach [expr {$y - 0.5}] $reach [expr {$y + 0.5}]
+    }
+    foreach y [concat $tune_y $varactor_rows] { via 3 [gx 0] $y }
+    lrect metal4 -0.25 $tune_y 0.25 [lindex $varactor_rows 0]
+
+    # The supplies pass between the two capacitors: vdd on the axis, and vss on both sides of
+    # it, so p and n see the same lines.
+    set vdd_y [dict get $rails vdd]
+    lrect metal2 -0.25 $supply_low 0.25 [expr {$vdd_y + 0.2}]
+    via 2 [gx 0] $vdd_y 0.2 0.15
+    lrect metal4 -1.85 $supply_low -1.45 [expr {[dict get $rails vss] - 0.2}]
+    lrect metal4 1.45 $supply_low 1.85 [expr {$vdd_y - 1.0}]
+}
+
 # TOP CELL
 load qvco_core -force
 box 0 0 0 0
@@ -296,10 +384,75 @@ foreach {name offset} {cap_y 13 tail_y 30 enable_y 39 pair_y 52 cpl_tail_y 62 cp
         cpl_pair_y 81 res_y 101 top 108} {
     set $name [expr {$base + $offset}]
 }
+# rows below the rails
+set coupling_y [expr {-2.0 - $coupling_side / 2.0 - 0.6}]
+set strap_low -1.0
+set gate_y [expr {$coupling_y - $coupling_side / 2.0 - 2.5}]
+set varactor_rows [list [expr {$gate_y - $varactor_w / 2.0 - 0.34}] [expr {$gate_y - $varactor_w / 2.0 - 4.84}]]
+set tune_y [expr {[lindex $varactor_rows 1] - 3.0}]
+set bias_y [expr {$tune_y - 1.5}]
+set decouple_y [expr {$bias_y - 2.1 - $decouple_side / 2.0 - 0.6}]
+set divider_y [expr {$decouple_y - $decouple_side / 2.0 - 2.1}]
+set supply_low [expr {$divider_y - 0.6}]   ;# supply lines under the tuning rows
+set bottom [expr {$divider_y - 4.0}]
+
 set channel {vss 96.0 gqp 94.6 gqn 93.2 vss 91.8 gin 90.4 gip 89.0 vss 87.6}   ;# Metal4 tracks above the base
 
 half i
 half q
+tuning i
+tuning q
+
+# VTUNE AND VBV
+# Both arrive on the centre line and branch to the two half axes, so every varactor and every
+# gate resistor sees the same path. The divider and xcvb sit under the branches.
+rect metal4 -0.5 $bottom 0.5 $tune_y
+via 3 0 $tune_y 0.45 0.25
+rect metal3 [expr {-$axis - 0.4}] [expr {$tune_y - 0.3}] [expr {$axis + 0.4}] [expr {$tune_y + 0.3}]
+set reach [expr {$axis + $gate_bias_u + 0.3}]
+rect metal3 -$reach [expr {$bias_y - 0.3}] $reach [expr {$bias_y + 0.3}]
+
+# decoupling capacitor: top plate up to the vbv branch, bottom plate out to both vss drops
+# The generator stops cap_cmim at 30 um a side, which the kit's rules do not, so its limit is raised.
+device cvb 0 $decouple_y 0 sg13g2::cap_cmim cvb w $decouple_side l $decouple_side \
+    wmax $decouple_side lmax $decouple_side
+set plate [expr {$decouple_side / 2.0 + 0.6}]
+foreach sign {-1 1} {
+    set x [expr {$sign * 5.0}]
+    rect metal6 [expr {$x - 1.5}] [expr {$decouple_y + $plate - 1.6}] [expr {$x + 1.5}] [expr {$bias_y + 0.8}]
+    stack $x $bias_y 3 6
+    rect metal5 [expr {$sign * ($plate - 0.6)}] [expr {$decouple_y - 1.5}] [expr {$sign * ($axis + 2.15)}] [expr {$decouple_y + 1.5}]
+    foreach u {-1.65 1.65} { via 4 [expr {$sign * ($axis + $u)}] $decouple_y }
+}
+
+# divider: xrvt and xrvb1 in one row, their vbv ends facing at the centre, xrvb2 under xrvb1
+proc bar {name x y length} {
+    box 0 0 0 0
+    magic::gencell sg13g2::rhigh $name w 0.5 l $length bar 0 guard 0
+    select cell $name
+    rotate 90
+    lassign [box values] x1 y1 x2 y2
+    move to [num [expr {$x - ($x2 - $x1) / 2.0}]] [num [expr {$y - ($y2 - $y1) / 2.0}]]
+    select clear
+    return [expr {$length / 2.0 + 0.28}]
+}
+lassign $divider_lengths top_length upper_length lower_length
+set lower_y [expr {$divider_y - 2.5}]
+set reach [bar rvt [expr {2.0 + $top_length / 2.0 + 0.28}] $divider_y $top_length]
+set vdd_end [expr {2.0 + 2 * $reach}]
+set reach [bar rvb1 [expr {-2.0 - $upper_length / 2.0 - 0.28}] $divider_y $upper_length]
+set middle [expr {-2.0 - 2 * $reach}]
+bar rvb2 [expr {$middle + $lower_length / 2.0 + 0.28}] $lower_y $lower_length
+set vss_end [expr {$middle + $lower_length + 0.56}]
+
+foreach x {-2.0 2.0} {
+    rect metal2 [expr {$x - 0.15}] $divider_y [expr {$x + 0.15}] $bias_y
+    via 2 $x $bias_y 0.15 0.15
+}
+rect metal2 [expr {$middle - 0.15}] $lower_y [expr {$middle + 0.15}] $divider_y
+rect metal2 $vdd_end [expr {$divider_y - 0.15}] $axis [expr {$divider_y + 0.15}]
+stack $vss_end $lower_y 2 5
+rect metal5 [expr {$vss_end - 0.5}] $lower_y [expr {$vss_end + 0.5}] [expr {$decouple_y - $plate + 0.3}]
 
 # bias and enable lines across both halves, with the two enable lines joined at the centre
 set lines [list nb_core [expr {$tail_y + 3.22}] en [expr {$enable_y + 3.22}] \
@@ -390,6 +543,7 @@ foreach {name y} $rails {
 foreach {name y} [lrange $lines 0 5] {
     tag $name metal3 -$edge [expr {$y - 0.25}] [expr {-$edge + 1}] [expr {$y + 0.25}]
 }
+tag vtune metal4 -0.5 $bottom 0.5 [expr {$bottom + 1}]
 
 select top cell
 puts "qvco_core bounding box: [box values]"
