@@ -211,7 +211,7 @@ sample paths ended 0.25 ns inside their bound.
 ![quadrature core layout](doc/qvco_core_layout.png)
 
 `layout/qvco_core.tcl` draws the core from the kit's Magic generators, and `layout/cap_bank.tcl`
-the bank cell that it places twice. The cell is 148 um by 249 um (36,864 um2).
+the bank cell that it places twice. The cell is 148 um by 344.3 um (50,956 um2).
 
 - The Q half is the mirror image of the I half, and the p and n sides of each tank mirror about
   the half's own axis.
@@ -221,21 +221,34 @@ the bank cell that it places twice. The cell is 148 um by 249 um (36,864 um2).
   their own tracks with vss shields between them. Every line spans the channel, so each drop of
   one pair crosses both lines of the other. Short Metal5 tabs cancel the 0.27 fF that each
   coupling device puts from its tank onto its own gate.
-- The tank nodes are 6 um straps on both top metals. Each carries 71.0 to 71.2 fF to vss in the
-  extracted netlist of `make extract` (5412c4f), the p and n nodes of a tank within 0.1 fF and the
-  I and Q nodes within 0.01 fF. A Metal1 plate under each p strap balances the fixed capacitor's bottom
-  plate.
+- The tank nodes are 6 um straps on both top metals, from the varactor coupling capacitors below
+  the rails up to the ports. Each carries 82.93 to 82.96 fF to vss in the extracted netlist of
+  `make extract` (95563d8), the p and n nodes of a tank within 0.03 fF and the I and Q nodes within
+  0.012 fF. A Metal1 plate under each p strap balances the fixed capacitor's bottom plate.
 - In every bank bit the p and n capacitors, their pull-downs and their bias dividers mirror
   about the switch.
+- Below the rails, each tank node has its coupling capacitor (bottom plate on the tank, top plate
+  on the varactor gate), a varactor drawn as two generated devices of 25 fingers under it, and its
+  gate resistor beside them. vtune and vbv come up the centre line and branch to the two half
+  axes, so every varactor and gate resistor sees the same path. vdd passes between the two
+  capacitors of a half on its axis, with vss on both sides of it.
+- The vbv divider and xcvb sit at the bottom of the cell. The generator stops cap_cmim at 30 um
+  a side, which the kit's rules do not, so xcvb is generated with that limit raised to 40 um.
+- The n nodes of the two tanks face each other across the centre line, where the p nodes have no
+  neighbour. In the same extraction vgin and vgqn share 0.62 fF, and in and qn 0.28 fF.
 
 `make layout` writes `build/layout/qvco_core.gds` and adds the resistor markers that Magic leaves
 out. `make extract` runs the LVS match and merges Magic's per-finger devices into one device each
 (`layout/merge_fingers.py`), which simulates four times faster with the same result.
 `signoff/core.toml` holds the drawn core to zero DRC errors, an LVS match and its own row: the
 extracted core with the lumped inductors, a bench mirror, the buffers, their mixer loads and both
-dividers must keep the phase error at code 14 within 1 degree. It read -0.013 degree at worst over
-tt, ss_cold and ff_hot. Its planted layout fault (Q straps 8 um wide) read 1.0285 to 1.0845 degrees,
-outside the row at all three corners, so it was caught.
+dividers must keep the phase error at code 14 within 1 degree. Before the varactors were drawn it
+read -0.013 degree at worst over tt, ss_cold and ff_hot, and the planted layout fault (Q straps
+8 um wide) read 1.0285 to 1.0845 degrees, so the fault was caught at all three corners.
+
+With the varactors (95563d8) the row read -0.103 degree at tt (`signoff sim`, extracted core). The
+same fault, planted in a copy, read 0.878 degree at tt, inside the row, so it is no longer caught
+there. ss_cold, ff_hot and the whole sign-off have not been run on this layout.
 
 ## Run time
 
@@ -283,7 +296,7 @@ give the runs behind the earlier cuts in cost.
 
 | Block | File | Ports |
 |---|---|---|
-| Quadrature core with both banks | `circuits/qvco_core.spice`, `circuits/cap_bank.spice`, drawn by `layout/qvco_core.tcl` and `layout/cap_bank.tcl` | ip in qp qn b0 b1 b2 b3 b4 nb_core nb_cpl en vdd vss |
+| Quadrature core with both banks | `circuits/qvco_core.spice`, `circuits/cap_bank.spice`, drawn by `layout/qvco_core.tcl` and `layout/cap_bank.tcl` | ip in qp qn b0 b1 b2 b3 b4 nb_core nb_cpl en vtune vdd vss |
 | Bias mirror | `circuits/bias.spice` | iref nb_core nb_cpl nb_buf nb_div vdd vss |
 | Tank inductor (lumped, Q = 10) | `circuits/tank_inductor.spice` | a b |
 | CML buffer | `circuits/cml_buffer.spice` | inp inn outp outn nb en vdd vss |
@@ -292,7 +305,7 @@ give the runs behind the earlier cuts in cost.
 | CML to CMOS | `circuits/cml2cmos.spice` | inp inn out nb en vdd vss |
 | Divide-by-4 | `circuits/div4.spice` | cp cn div_out nb en vdd vss |
 | Q-side divider twin | `circuits/div2_dummy.spice` | cp cn nb en vdd vss |
-| Top level | `circuits/numqlo.spice` | vdd vss iref en b0 b1 b2 b3 b4 out_ip out_in out_qp out_qn div_out |
+| Top level | `circuits/numqlo.spice` | vdd vss iref en vtune b0 b1 b2 b3 b4 out_ip out_in out_qp out_qn div_out |
 | Bank search | `rtl/bank_search.sv` | ref_clk div_clk rst_n en, code[4:0] done count[8:0] |
 
 Code 0 is the highest frequency and b4 is the MSB. `en` is a CMOS input, active high.
