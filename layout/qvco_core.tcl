@@ -17,7 +17,7 @@ set bank_half 27.0
 set bank_pins {b0 -1.0 b1 -0.5 b2 0.0 b3 0.5 b4 1.0 vdd 1.65 vss -1.65}   ;# Metal4 trunks
 set landing 5.0                 ;# coupling gate lines land this far from the pair axis
 set cap_side 13.0               ;# fixed tank capacitor xcfi and xcfq, um a side
-set trim 2.75                   ;# height of the balance plate under each p strap
+set trim 5.5                    ;# height of the balance plate under each p strap
 set tab_gate 5.7                ;# neutralising tab lengths past the strap edge
 set tab_resistor 0.6
 set coupling_side 30.0          ;# varactor coupling capacitors xcv*, um a side
@@ -402,6 +402,26 @@ half i
 half q
 tuning i
 tuning q
+
+# SHIELDS BESIDE THE COUPLING CAPACITORS
+# The n capacitors of I and Q face each other across the centre line, so a vss shield on
+# Metal5 and TopMetal1 runs between them. Its twins run outside the p capacitors, so that p and n
+# see the same neighbour. Each shield drops to the vss rail.
+set shield_half 0.82
+set shield_gap 2.08
+set shield_low [expr {$coupling_y - $coupling_side / 2.0 - 1.4}]
+set shield_high [expr {$coupling_y + $coupling_side / 2.0 + 0.6}]
+set shield_x [expr {$axis + $coupling_u + $coupling_side / 2.0 + 0.6 + $shield_gap + $shield_half}]
+set vss_y [dict get $rails vss]
+foreach x [list -$shield_x 0 $shield_x] {
+    rect metal5 [expr {$x - $shield_half}] $shield_low [expr {$x + $shield_half}] $vss_y
+    rect metal6 [expr {$x - $shield_half}] $shield_low [expr {$x + $shield_half}] $shield_high
+    for {set y [expr {$shield_low + 1.5}]} {$y < $shield_high - 1.0} {set y [expr {$y + 5.0}]} {
+        via 5 $x $y
+    }
+    via 4 $x $vss_y
+    via 3 $x $vss_y
+}
 
 # VTUNE AND VBV
 # Both arrive on the centre line and branch to the two half axes, so every varactor and every
