@@ -10,6 +10,7 @@ TARGET_GHZ = 3.96
 MIN_CYCLES = 20  # quad and range, per edge direction
 MIN_DIVIDER_PERIODS = 30
 MIN_DIRECTION_CYCLES = 3  # startup, settled part only
+MIN_SHORT_CYCLES = 6  # tune, the records that stop at 5.6 ns
 HYSTERESIS = 0.1  # of the peak amplitude
 SETTLED_FRACTION = 0.2
 T90_FRACTION = 0.9
@@ -335,6 +336,106 @@ def measure_stress(record, options):
     return [("peak_device_v", worst)]
 
 
+def whole_period_mean(time, values, start, stop):
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    samples = np.interp(grid, time, values)
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)) / (stop - start))
+
+
+class TuneRecord:
+    def __init__(self, record, options):
+        self.record = record
+        self.inside = record.window(options.t0, None)
+        self.time = record.time[self.inside]
+        self.tank = record.differential(options.ip, options.inn)[self.inside]
+        self.options = options
+
+    def column(self, name):
+        return self.record.column(name)[self.inside]
+
+    def frequency(self, min_cycles):
+        rising, falling = edges(self.time, self.tank, self.options.min_amp, "tank I")
+        return 1.0 / mean_period(rising, falling, min_cycles, "tank I")
+
+    def periodic_mean(self, name):
+        # Over whole periods of the tank, so that the ripple at 2f from the varactors cancels
+        rising, _ = edges(self.time, self.tank, self.options.min_amp, "tank I")
+        if rising.size < 2:
+            raise MeasureError("no whole period of tank I in the window")
+        return whole_period_mean(self.time, self.column(name), rising[0], rising[-1])
+
+    def phase_error(self):
+        options = self.options
+        i_signal = self.column(options.oip) - self.column(options.oin)
+        q_signal = self.column(options.oqp) - self.column(options.oqn)
+        return rounded_error(self.time, i_signal, q_signal, options.min_amp)
+
+    def oxide_peaks(self):
+        vtune = self.column(self.options.vtune)
+        gates = [self.column(name) for name in self.options.gates]
+        oxide = max(np.abs(gate - vtune).max() for gate in gates)
+        substrate = max(np.abs(gate).max() for gate in gates)
+        return float(oxide), float(substrate)
+
+
+TUNE_POINTS = ("mid", "low", "high", "minus", "plus", "zero", "full")
+
+
+def measure_tune(record, options):
+    paths = {point: options.file if point == "mid" else getattr(options, point) for point in TUNE_POINTS}
+
+    def named(point, step, *arguments):
+        try:
+            return step(*arguments)
+        except MeasureError as problem:
+            raise MeasureError(f"{point} record {paths[point]}: {problem}") from None
+
+    records = {"mid": named("mid", TuneRecord, record, options)}
+    for point in TUNE_POINTS[1:]:
+        records[point] = named(point, TuneRecord, read_wrdata(paths[point]), options)
+
+    def measured(point, step, *arguments):
+        return named(point, step, records[point], *arguments)
+
+    frequency = {point: measured(point, TuneRecord.frequency, MIN_CYCLES) for point in ("mid", "low", "high")}
+    for point in ("minus", "plus", "zero", "full"):
+        frequency[point] = measured(point, TuneRecord.frequency, MIN_SHORT_CYCLES)
+
+    # Kvco
+    vtune_minus = measured("minus", TuneRecord.periodic_mean, options.vtune)
+    vtune_plus = measured("plus", TuneRecord.periodic_mean, options.vtune)
+    if vtune_plus - vtune_minus < 1e-3:
+        raise MeasureError(f"vtune of the plus record ({vtune_plus:.6g} V) is not above the minus record's ({vtune_minus:.6g} V)")
+    kvco = (frequency["plus"] - frequency["minus"]) / (vtune_plus - vtune_minus)
+
+    currents = [measured(point, TuneRecord.periodic_mean, options.current) for point in ("low", "high")]
+    peaks = [measured(point, TuneRecord.oxide_peaks) for point in ("low", "high", "zero", "full")]
+
+    relative = lambda point: 100.0 * (frequency[point] / frequency["mid"] - 1.0)
+    return [
+        ("tune_up_pct", relative("high")),
+        ("tune_down_pct", relative("low")),
+        ("kvco_mhz_per_v", 1e-6 * kvco),
+        ("phase_error_low_deg", measured("low", TuneRecord.phase_error)),
+        ("phase_error_high_deg", measured("high", TuneRecord.phase_error)),
+        ("vtune_current_na", 1e9 * max(abs(current) for current in currents)),
+        ("oxide_peak_v", max(oxide for oxide, _ in peaks)),
+        ("gate_substrate_peak_v", max(substrate for _, substrate in peaks)),
+        ("f_mid_ghz", 1e-9 * frequency["mid"]),
+        ("f_low_ghz", 1e-9 * frequency["low"]),
+        ("f_high_ghz", 1e-9 * frequency["high"]),
+        ("f_zero_ghz", 1e-9 * frequency["zero"]),
+        ("f_full_ghz", 1e-9 * frequency["full"]),
+    ]
+
+
+def column_list(text):
+    names = [name.strip() for name in text.split(",")]
+    if not all(names):
+        raise argparse.ArgumentTypeError(f"not a list of columns: {text!r}")
+    return names
+
+
 def column_pairs(text):
     pairs = []
     for field in text.split(","):
@@ -449,13 +550,38 @@ def build_parser():
     stress.add_argument("--pairs", type=column_pairs, required=True, metavar="A:B,C:D",
                         help="column pairs, each the two terminals of one device")
     window(stress)
+
+    tune = bench("tune",
+                 "Tuning range, Kvco, phase error, vtune current and varactor oxide voltage at one bank "
+                 "code, from seven records of the same code, FILE being the one at vdd/2. Every record "
+                 "is read from --t0 to its end. tune_up_pct and tune_down_pct are the frequencies of "
+                 "the high and low records against FILE's, in percent. kvco_mhz_per_v is the "
+                 "frequency difference of the plus and minus records over the difference of their "
+                 "mean vtune. phase_error_low_deg and phase_error_high_deg are the quad bench's phase "
+                 "error at the buffer outputs of the low and high records. vtune_current_na is the "
+                 "larger magnitude of the current column's mean over whole tank periods in the low and "
+                 "high records. oxide_peak_v is the largest |gate - vtune| and gate_substrate_peak_v "
+                 "the largest |gate| over every gate column of the low, high, zero and full records. "
+                 "f_*_ghz are the frequencies of the records. FILE, low and high need 20 cycles of "
+                 "each edge, the others 6.")
+    tank(tune, None)
+    for name, text in (("oip", "buffer I plus"), ("oin", "buffer I minus"), ("oqp", "buffer Q plus"), ("oqn", "buffer Q minus")):
+        tune.add_argument(f"--{name}", required=True, metavar="COL", help=f"{text} column")
+    for name, text in (("low", "near the bottom of vtune"), ("high", "near the top of vtune"),
+                       ("minus", "a small step below FILE's vtune"), ("plus", "a small step above FILE's vtune"),
+                       ("zero", "at vtune = 0"), ("full", "at vtune = vdd")):
+        tune.add_argument(f"--{name}", required=True, metavar="FILE", help=f"wrdata file {text}")
+    tune.add_argument("--vtune", required=True, metavar="COL", help="vtune column")
+    tune.add_argument("--current", required=True, metavar="COL", help="column of the current into vtune, A")
+    tune.add_argument("--gates", type=column_list, required=True, metavar="A,B,...", help="varactor gate columns")
+    tune.add_argument("--t0", type=spice_number, metavar="S", help="window start in s (default: first sample)")
     return parser
 
 
 def main(argv=None):
     options = build_parser().parse_args(argv)
     measures = {"quad": measure_quad, "startup": measure_startup, "range": measure_range,
-                "stress": measure_stress}
+                "stress": measure_stress, "tune": measure_tune}
     try:
         record = read_wrdata(options.file)
         figures = measures[options.bench](record, options)

@@ -365,3 +365,119 @@ def test_stress_bad_pairs(tmp_path):
     path = stress_file(tmp_path / "stress.txt", 0.3, 0.4)
     fails(["stress", path, "--pairs", "v(d1)"], "column pairs")
     fails(["stress", path, "--pairs", "v(d1):v(nowhere)"], "not found")
+
+
+# TUNING
+
+GATES = ["v(xdut.xcore.vgip)", "v(xdut.xcore.vgin)", "v(xdut.xcore.vgqp)", "v(xdut.xcore.vgqn)"]
+GATE_BIAS = 0.94
+TUNE = ["--ip", "v(xdut.ip)", "--in", "v(xdut.in)", "--oip", "v(out_ip)", "--oin", "v(out_in)",
+        "--oqp", "v(out_qp)", "--oqn", "v(out_qn)", "--vtune", "v(vtune)", "--current", "i(vtunesrc)",
+        "--gates", ",".join(GATES), "--t0", "3.5n"]
+
+
+def tune_record(path, frequency, vtune=0.6, lead_deg=90.0, current=0.0, gate_amps=(0.3, 0.3, 0.3, 0.3), stop=9e-9):
+    time = time_grid(stop, frequency=frequency)
+    angle = 2 * math.pi * frequency * time
+    ripple = np.sin(2 * angle + 0.7)
+    columns = pair("i", 0.6 * np.sin(angle))
+    columns |= {"v(out_ip)": VCM + 0.25 * np.sin(angle - 0.5), "v(out_in)": VCM - 0.25 * np.sin(angle - 0.5)}
+    q_angle = angle - 0.5 - math.radians(lead_deg)
+    columns |= {"v(out_qp)": VCM + 0.25 * np.sin(q_angle), "v(out_qn)": VCM - 0.25 * np.sin(q_angle)}
+    columns |= {"v(vtune)": vtune + 2e-3 * ripple, "i(vtunesrc)": current + 1e-6 * ripple}
+    for name, amp, shift in zip(GATES, gate_amps, (0.0, math.pi, -0.5 * math.pi, 0.5 * math.pi)):
+        columns[name] = GATE_BIAS + amp * np.sin(angle + shift)
+    return write_wrdata(path, time, columns)
+
+
+def tune_files(folder, **changes):
+    points = {
+        "mid": dict(frequency=F0),
+        "low": dict(frequency=0.975 * F0, vtune=0.15, lead_deg=91.5),
+        "high": dict(frequency=1.031 * F0, vtune=1.05, lead_deg=88.0),
+        "minus": dict(frequency=F0 - 12e6, vtune=0.55, stop=5.6e-9),
+        "plus": dict(frequency=F0 + 8e6, vtune=0.65, stop=5.6e-9),
+        "zero": dict(frequency=0.96 * F0, vtune=0.0, stop=5.6e-9),
+        "full": dict(frequency=1.04 * F0, vtune=1.2, stop=5.6e-9),
+    }
+    for point, change in changes.items():
+        points[point] |= change
+    paths = {point: tune_record(folder / f"tune_{point}.txt", **arguments) for point, arguments in points.items()}
+    argv = ["tune", paths.pop("mid")]
+    for point, path in paths.items():
+        argv += [f"--{point}", path]
+    return argv + TUNE
+
+
+def test_tuning_range_and_kvco(tmp_path, capsys):
+    result = figures(tune_files(tmp_path), capsys)
+    assert result["tune_up_pct"] == pytest.approx(3.1, abs=0.01)
+    assert result["tune_down_pct"] == pytest.approx(-2.5, abs=0.01)
+    assert result["kvco_mhz_per_v"] == pytest.approx(200.0, abs=1.0)
+    assert result["f_mid_ghz"] == pytest.approx(3.96, rel=1e-5)
+    assert result["f_zero_ghz"] == pytest.approx(0.96 * 3.96, rel=1e-4)
+    assert result["f_full_ghz"] == pytest.approx(1.04 * 3.96, rel=1e-4)
+
+
+def test_kvco_sign_follows_frequency(tmp_path, capsys):
+    argv = tune_files(tmp_path, minus=dict(frequency=F0 + 9e6), plus=dict(frequency=F0 - 6e6))
+    assert figures(argv, capsys)["kvco_mhz_per_v"] == pytest.approx(-150.0, abs=1.0)
+
+
+def test_phase_error_at_each_end(tmp_path, capsys):
+    result = figures(tune_files(tmp_path), capsys)
+    assert result["phase_error_low_deg"] == pytest.approx(1.5, abs=0.01)
+    assert result["phase_error_high_deg"] == pytest.approx(-2.0, abs=0.01)
+
+
+@pytest.mark.parametrize("low, high, expected", [(4e-9, -1.5e-9, 4.0), (1.5e-9, -6e-9, 6.0)])
+def test_vtune_current_worst_end(tmp_path, capsys, low, high, expected):
+    argv = tune_files(tmp_path, low=dict(current=low), high=dict(current=high))
+    assert figures(argv, capsys)["vtune_current_na"] == pytest.approx(expected, abs=0.05)
+
+
+def test_vtune_current_over_whole_periods(tmp_path):
+    # The 1 uA ripple at 2f leaves nA in a plain mean over a window that is no whole number of periods.
+    path = tune_record(tmp_path / "tune_low.txt", 0.975 * F0, current=2e-9)
+    record = measure.read_wrdata(path)
+    options = measure.build_parser().parse_args(tune_files(tmp_path))
+    tuned = measure.TuneRecord(record, options)
+    assert 1e9 * tuned.periodic_mean("i(vtunesrc)") == pytest.approx(2.0, abs=0.05)
+    assert abs(1e9 * tuned.column("i(vtunesrc)").mean() - 2.0) > 0.2
+
+
+@pytest.mark.parametrize("changes, oxide, substrate", [
+    (dict(zero=dict(gate_amps=(0.3, 0.3, 0.3, 0.5))), GATE_BIAS + 0.5, GATE_BIAS + 0.5),
+    (dict(full=dict(gate_amps=(0.3, 1.2, 0.3, 0.3))), 1.2 + 1.2 - GATE_BIAS, GATE_BIAS + 1.2),
+])
+def test_oxide_takes_worst_gate_and_record(tmp_path, capsys, changes, oxide, substrate):
+    result = figures(tune_files(tmp_path, **changes), capsys)
+    assert result["oxide_peak_v"] == pytest.approx(oxide, abs=3e-3)
+    assert result["gate_substrate_peak_v"] == pytest.approx(substrate, abs=3e-3)
+
+
+def test_tune_missing_record(tmp_path):
+    argv = tune_files(tmp_path)
+    argv[argv.index("--plus") + 1] = str(tmp_path / "absent.txt")
+    fails(argv, "cannot read")
+
+
+def test_tune_missing_column(tmp_path):
+    argv = tune_files(tmp_path)
+    argv[argv.index("--vtune") + 1] = "v(vtunex)"
+    fails(argv, "minus record")
+
+
+def test_tune_steps_reversed(tmp_path):
+    fails(tune_files(tmp_path, minus=dict(vtune=0.65), plus=dict(vtune=0.55)), "is not above")
+
+
+def test_tune_garbled_record(tmp_path):
+    argv = tune_files(tmp_path)
+    path = Path(argv[argv.index("--high") + 1])
+    lines = path.read_text().splitlines()
+    fields = lines[200].split()
+    fields[3] = "1.2.3"
+    lines[200] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    fails(argv, ":201: bad number '1.2.3'")
