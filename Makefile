@@ -3,7 +3,7 @@ CONFIG := signoff/numqlo.toml
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl layout extract layout-image core quad startup range search model agreement logic logic-cases search-corner startup-seeds codestep crossed mismatch-seeds plots flow check test clean
+.PHONY: all rtl layout extract layout-image core quad startup range tune search model agreement logic logic-cases search-corner startup-seeds codestep crossed mismatch-seeds plots flow check test clean
 
 all: rtl
 
@@ -39,7 +39,7 @@ layout-image: $(BUILD)/layout/qvco_core.gds
 	$(PYTHON_EXE) layout/render.py $< doc/qvco_core_layout.png
 
 # BENCHES AT ONE CORNER
-quad startup range: extract
+quad startup range tune: extract
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 core: extract

@@ -1,0 +1,63 @@
+* numqlo tuning bench
+.include $ROOT/circuits/tank_inductor.spice
+.include $ROOT/circuits/div4.spice
+.include $ROOT/circuits/div2_dummy.spice
+.include $ROOT/circuits/numqlo.spice
+.include $ROOT/benches/harness.spice
+.include $ROOT/benches/drive.spice
+.param code=13
+
+* ENABLE
+ven ensrc 0 {vdd}
+renlead ensrc en 100
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* SEARCH AND WHOLE RUN OF THE CODE NEAREST 3960 MHZ
+set bench = tune
+.include $ROOT/benches/code_search.spice
+wrdata tune_mid.dat v(xdut.ip) v(xdut.in)
+destroy all
+setplot const
+
+* TUNING POINTS
+* The search may have left another trial's code in place, so the chosen code is set again. Each
+* point runs alone from its own operating point, because a vtune step within one run takes about
+* 150 ns to settle through the varactor gate bias.
+alterparam code = $&chosen
+let vsupply = @vdd[dc]
+let vlow = 0.15
+let vhigh = vsupply - 0.15
+let vminus = vsupply/2 - 0.05
+let vplus = vsupply/2 + 0.05
+let vzero = 0
+let vfull = vsupply
+
+* RUN LENGTHS
+* The ends run to 10 ns, so that the phase error holds 20 periods of each edge from 3.5 ns down
+* to 3.4 GHz. The Kvco steps stop at 5.6 ns like the search's trials, and the bad inputs at 6 ns,
+* which holds six periods from 3.5 ns down to 3.2 GHz.
+let tlow = 10n
+let thigh = 10n
+let tminus = 5.6n
+let tplus = 5.6n
+let tzero = 6n
+let tfull = 6n
+
+set tunesaves = ( v(xdut.ip) v(xdut.in) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vtune) i(vtunesrc) v(xdut.xcore.vgip) v(xdut.xcore.vgin) v(xdut.xcore.vgqp) v(xdut.xcore.vgqn) )
+foreach point low high minus plus zero full
+  let level = v{$point}
+  let runstop = t{$point}
+  alterparam vtune_dc = $&level
+  reset
+  delete all
+  save $tunesaves
+  tran 1p $&runstop 0 4p
+  wrdata tune_{$point}.dat $tunesaves
+  destroy all
+  setplot const
+end
+.endc
+.end
