@@ -24,8 +24,10 @@ setplot const
 
 * TUNING POINTS
 * The search may have left another trial's code in place, so the chosen code is set again. Each
-* point runs alone from its own operating point, because a vtune step within one run takes about
-* 150 ns to settle through the varactor gate bias.
+* point runs alone from its own operating point, because a vtune step within one run was still
+* 0.12% off that point's frequency 250 ns after the step at tt. Note that near mid-range the
+* oscillation pumps vtune up by about 80 mV as it starts, and that this relaxes through the 10k
+* over tens of ns, so the mid-range readings and the vtune current are taken before it settles.
 alterparam code = $&chosen
 let vsupply = @vdd[dc]
 let vlow = 0.15

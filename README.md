@@ -326,7 +326,7 @@ Run the tests:
 
     python3 -m pytest -q tests
 
-`make layout` and `make extract` build the core's GDS and its extracted netlist. `make quad`,
+`make layout` and `make extract` build the core's GDS and its extracted netlist. `make quad`, `make tune`,
 `make startup`, `make range`, `make model`, `make agreement` and `make core` run one bench at one
 corner (`CORNER=ss_cold` and so on) on the extracted core, and `make check` runs the whole of CI (`.ci/run`), which also runs
 `signoff run` on `signoff/core.toml` (the drawn core) and `signoff/numqlo.toml` (the IP).
