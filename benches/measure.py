@@ -408,7 +408,6 @@ def measure_tune(record, options):
         raise MeasureError(f"vtune of the plus record ({vtune_plus:.6g} V) is not above the minus record's ({vtune_minus:.6g} V)")
     kvco = (frequency["plus"] - frequency["minus"]) / (vtune_plus - vtune_minus)
 
-    currents = [measured(point, TuneRecord.periodic_mean, options.current) for point in ("low", "high")]
     peaks = [measured(point, TuneRecord.oxide_peaks) for point in ("low", "high", "zero", "full")]
 
     relative = lambda point: 100.0 * (frequency[point] / frequency["mid"] - 1.0)
@@ -418,7 +417,6 @@ def measure_tune(record, options):
         ("kvco_mhz_per_v", 1e-6 * kvco),
         ("phase_error_low_deg", measured("low", TuneRecord.phase_error)),
         ("phase_error_high_deg", measured("high", TuneRecord.phase_error)),
-        ("vtune_current_na", 1e9 * max(abs(current) for current in currents)),
         ("oxide_peak_v", max(oxide for oxide, _ in peaks)),
         ("gate_substrate_peak_v", max(substrate for _, substrate in peaks)),
         ("f_mid_ghz", 1e-9 * frequency["mid"]),
@@ -552,15 +550,13 @@ def build_parser():
     window(stress)
 
     tune = bench("tune",
-                 "Tuning range, Kvco, phase error, vtune current and varactor oxide voltage at one bank "
+                 "Tuning range, Kvco, phase error and varactor oxide voltage at one bank "
                  "code, from seven records of the same code, FILE being the one at vdd/2. Every record "
                  "is read from --t0 to its end. tune_up_pct and tune_down_pct are the frequencies of "
                  "the high and low records against FILE's, in percent. kvco_mhz_per_v is the "
                  "frequency difference of the plus and minus records over the difference of their "
                  "mean vtune. phase_error_low_deg and phase_error_high_deg are the quad bench's phase "
-                 "error at the buffer outputs of the low and high records. vtune_current_na is the "
-                 "larger magnitude of the current column's mean over whole tank periods in the low and "
-                 "high records. oxide_peak_v is the largest |gate - vtune| and gate_substrate_peak_v "
+                 "error at the buffer outputs of the low and high records. oxide_peak_v is the largest |gate - vtune| and gate_substrate_peak_v "
                  "the largest |gate| over every gate column of the low, high, zero and full records. "
                  "f_*_ghz are the frequencies of the records. FILE, low and high need 20 cycles of "
                  "each edge, the others 6.")
@@ -572,7 +568,6 @@ def build_parser():
                        ("zero", "at vtune = 0"), ("full", "at vtune = vdd")):
         tune.add_argument(f"--{name}", required=True, metavar="FILE", help=f"wrdata file {text}")
     tune.add_argument("--vtune", required=True, metavar="COL", help="vtune column")
-    tune.add_argument("--current", required=True, metavar="COL", help="column of the current into vtune, A")
     tune.add_argument("--gates", type=column_list, required=True, metavar="A,B,...", help="varactor gate columns")
     tune.add_argument("--t0", type=spice_number, metavar="S", help="window start in s (default: first sample)")
     return parser

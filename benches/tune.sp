@@ -25,9 +25,7 @@ setplot const
 * TUNING POINTS
 * The search may have left another trial's code in place, so the chosen code is set again. Each
 * point runs alone from its own operating point, because a vtune step within one run was still
-* 0.12% off that point's frequency 250 ns after the step at tt. Note that near mid-range the
-* oscillation pumps vtune up by about 80 mV as it starts, and that this relaxes through the 10k
-* over tens of ns, so the mid-range readings and the vtune current are taken before it settles.
+* 0.12% off that point's frequency 250 ns after the step at tt.
 alterparam code = $&chosen
 let vsupply = @vdd[dc]
 let vlow = 0.15
@@ -48,7 +46,28 @@ let tplus = 5.6n
 let tzero = 6n
 let tfull = 6n
 
-set tunesaves = ( v(xdut.ip) v(xdut.in) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vtune) i(vtunesrc) v(xdut.xcore.vgip) v(xdut.xcore.vgin) v(xdut.xcore.vgqp) v(xdut.xcore.vgqn) )
+* VTUNE CURRENT
+* The DC draw of vtune is the varactors' gate tunnelling, taken at the operating point of each
+* tuning end. A transient window holds the relaxation of the charge that the starting oscillation
+* pumps into vtune, which lasts well over 100 ns.
+let currents = vector(2)
+let k = 0
+foreach point low high
+  let level = v{$point}
+  alterparam vtune_dc = $&level
+  reset
+  op
+  let drawn = abs(i(vtunesrc))
+  set drawn = "$&drawn"
+  destroy all
+  setplot const
+  let currents[k] = $drawn
+  let k = k + 1
+end
+let vtune_current_na = 1e9*vecmax(currents)
+print vtune_current_na
+
+set tunesaves = ( v(xdut.ip) v(xdut.in) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vtune) v(xdut.xcore.vgip) v(xdut.xcore.vgin) v(xdut.xcore.vgqp) v(xdut.xcore.vgqn) )
 foreach point low high minus plus zero full
   let level = v{$point}
   let runstop = t{$point}

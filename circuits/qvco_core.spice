@@ -39,30 +39,33 @@ xcfq qp qn cap_cmim w=13u l=13u    ; twin of xcfi
 * TUNING VARACTORS
 * Inversion-mode NMOS with drain and source on vtune. The gates hang off the tank through MIM
 * capacitors and sit on vbv, so the oxide never takes the tank's DC level on top of its swing.
-* A vtune step reaches the gates at once through the channel, less about a fifth that the gate
-* bias takes back through xrv* with a time constant of about 45 ns. The top plate of xcv* is
-* the gate side, so the bottom plate's substrate capacitance lands on the tank.
+* The top plate of xcv* is on the gate, which puts the bottom plate's own capacitance on the tank.
 xcvip vgip ip cap_cmim w=30u l=30u          ; about 4 times the varactor's inverted capacitance
 xcvin vgin in cap_cmim w=30u l=30u    ; twin of xcvip
 xvip vtune vgip vtune vss sg13_lv_nmos w=100u l=0.5u ng=50    ; +-2% about mid-range with the C-V shift of every corner
 xvin vtune vgin vtune vss sg13_lv_nmos w=100u l=0.5u ng=50    ; twin of xvip
-xrvip vgip vbv vss rhigh w=0.5u l=6.7u b=0    ; 20k, about 30k of loss seen from the tank
-xrvin vgin vbv vss rhigh w=0.5u l=6.7u b=0    ; twin of xrvip
+xrvip vgip vbv vss rppd w=0.5u l=7.6u b=0    ; 4k, gates settle in about 6 ns, 4% more tank loss
+xrvin vgin vbv vss rppd w=0.5u l=7.6u b=0    ; twin of xrvip
 xcvqp vgqp qp cap_cmim w=30u l=30u    ; twin of xcvip
 xcvqn vgqn qn cap_cmim w=30u l=30u    ; twin of xcvip
 xvqp vtune vgqp vtune vss sg13_lv_nmos w=100u l=0.5u ng=50    ; twin of xvip
 xvqn vtune vgqn vtune vss sg13_lv_nmos w=100u l=0.5u ng=50    ; twin of xvip
-xrvqp vgqp vbv vss rhigh w=0.5u l=6.7u b=0    ; twin of xrvip
-xrvqn vgqn vbv vss rhigh w=0.5u l=6.7u b=0    ; twin of xrvip
+xrvqp vgqp vbv vss rppd w=0.5u l=7.6u b=0    ; twin of xrvip
+xrvqn vgqn vbv vss rppd w=0.5u l=7.6u b=0    ; twin of xrvip
+
+* The starting oscillation rectifies charge out of the varactor channels into vtune and into the
+* gates from vbv, about 0.1 pC each. xcvt holds the jump of vtune to about 6 mV, where 10k alone
+* would let it reach 60 mV and move the frequency by 0.7% for tens of ns.
+xcvt vtune vss cap_cmim w=116u l=116u    ; 20p, also the loop filter's last pole with 10k outside
 
 * VARACTOR GATE BIAS
 * 0.78 of vdd centres the C-V curve near vdd/2 of vtune in oscillation, and keeps gate to
-* vtune within 1.5 V at ff, 1.32 V and -40 C. The line is quiet because its noise reaches the
-* frequency through the whole Kvco.
-xrvt vdd vbv vss rhigh w=0.5u l=29.6u b=0    ; 88k
-xrvb1 vbv vbm vss rhigh w=0.5u l=52.2u b=0    ; 156k
-xrvb2 vbm vss vss rhigh w=0.5u l=52.2u b=0    ; 156k, the lower leg in two for the layout
-xcvb vbv vss cap_cmim w=40u l=40u    ; 2.4p, 66k and 2.4p roll the line's noise off from 1 MHz
+* vtune within 1.5 V at ff, 1.32 V and -40 C. The line is stiff and quiet, because its noise and
+* every sag reach the frequency through the whole Kvco.
+xrvt vdd vbv vss rppd w=2u l=9.9u b=0    ; 1.3k
+xrvb1 vbv vbm vss rppd w=2u l=17.5u b=0    ; 2.3k
+xrvb2 vbm vss vss rppd w=2u l=17.5u b=0    ; 2.3k, 1k seen from the line, 0.2 mA
+xcvb vss vbv vss vss sg13_lv_nmos w=100u l=30u ng=10    ; 40p in inversion, the gates' charge sags it by about 3 mV
 
 * BANKS
 xbanki ip in b0 b1 b2 b3 b4 vdd vss cap_bank    ; 5-bit bank, 25 fF LSB a side

@@ -372,7 +372,7 @@ def test_stress_bad_pairs(tmp_path):
 GATES = ["v(xdut.xcore.vgip)", "v(xdut.xcore.vgin)", "v(xdut.xcore.vgqp)", "v(xdut.xcore.vgqn)"]
 GATE_BIAS = 0.94
 TUNE = ["--ip", "v(xdut.ip)", "--in", "v(xdut.in)", "--oip", "v(out_ip)", "--oin", "v(out_in)",
-        "--oqp", "v(out_qp)", "--oqn", "v(out_qn)", "--vtune", "v(vtune)", "--current", "i(vtunesrc)",
+        "--oqp", "v(out_qp)", "--oqn", "v(out_qn)", "--vtune", "v(vtune)",
         "--gates", ",".join(GATES), "--t0", "3.5n"]
 
 
@@ -430,13 +430,7 @@ def test_phase_error_at_each_end(tmp_path, capsys):
     assert result["phase_error_high_deg"] == pytest.approx(-2.0, abs=0.01)
 
 
-@pytest.mark.parametrize("low, high, expected", [(4e-9, -1.5e-9, 4.0), (1.5e-9, -6e-9, 6.0)])
-def test_vtune_current_worst_end(tmp_path, capsys, low, high, expected):
-    argv = tune_files(tmp_path, low=dict(current=low), high=dict(current=high))
-    assert figures(argv, capsys)["vtune_current_na"] == pytest.approx(expected, abs=0.05)
-
-
-def test_vtune_current_over_whole_periods(tmp_path):
+def test_periodic_mean_over_whole_periods(tmp_path):
     # The 1 uA ripple at 2f leaves nA in a plain mean over a window that is no whole number of periods.
     path = tune_record(tmp_path / "tune_low.txt", 0.975 * F0, current=2e-9)
     record = measure.read_wrdata(path)
