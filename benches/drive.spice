@@ -50,6 +50,8 @@ ikickdivline 0 xdut.nb_div pulse(0 105u 1.2n 20p 20p 80p 1)
 * takes out most of the frequency shift. A bench that runs far from mid-range sets the charges
 * (tunekick, gatekick) to zero, since the rectified charge falls off there.
 .param tunekick=1.16m gatekick=0.46m
+.csparam tunekick_mid={tunekick}
+.csparam gatekick_mid={gatekick}
 ikicktune vtune 0 pulse(0 {tunekick} 0.25n 20p 20p 80p 1)
 ikickgip 0 xdut.xcore.vgip pulse(0 {gatekick} 0.25n 20p 20p 80p 1)
 ikickgin 0 xdut.xcore.vgin pulse(0 {gatekick} 0.25n 20p 20p 80p 1)

@@ -50,6 +50,8 @@ let tfull = 6n
 * The DC draw of vtune is the varactors' gate tunnelling, taken at the operating point of each
 * tuning end. A transient window holds the relaxation of the charge that the starting oscillation
 * pumps into vtune, which lasts well over 100 ns.
+let tunekick_full = tunekick_mid
+let gatekick_full = gatekick_mid
 let currents = vector(2)
 let k = 0
 foreach point low high
@@ -68,10 +70,25 @@ let vtune_current_na = 1e9*vecmax(currents)
 print vtune_current_na
 
 set tunesaves = ( v(xdut.ip) v(xdut.in) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vtune) v(xdut.xcore.vgip) v(xdut.xcore.vgin) v(xdut.xcore.vgqp) v(xdut.xcore.vgqn) )
+
+* The varactor charge kicks of drive.spice are sized at mid-range, where the rectified charge
+* peaks. The ends start from operating points that a 120 ns run at 0.15 V held within 0.003% at tt,
+* so they run without kicks.
+let klow = 0
+let khigh = 0
+let kminus = 1
+let kplus = 1
+let kzero = 0
+let kfull = 0
+
 foreach point low high minus plus zero full
   let level = v{$point}
   let runstop = t{$point}
+  let tunekickset = tunekick_full*k{$point}
+  let gatekickset = gatekick_full*k{$point}
   alterparam vtune_dc = $&level
+  alterparam tunekick = $&tunekickset
+  alterparam gatekick = $&gatekickset
   reset
   delete all
   save $tunesaves
