@@ -107,8 +107,11 @@ def test_cosim_bit_order(tmp_path):
 
 # SYNTHESIS
 def test_synthesis_has_no_latch(tmp_path):
+    # read_slang keeps quotes as part of the name, so a path with a space is
+    # read through a copy in the scratch folder
+    shutil.copy(RTL, tmp_path / RTL.name)
     result = run(
-        [tool("yosys"), "-p", f"read_slang {RTL}; synth -top bank_search; stat"],
+        [tool("yosys"), "-p", f"read_slang {RTL.name}; synth -top bank_search; stat"],
         cwd=tmp_path,
         timeout=300,
     )
