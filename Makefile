@@ -105,11 +105,14 @@ mismatch-seeds: extract
 
 # DATASHEET PLOTS
 # Drawn from one sign-off run folder, outside CI. The script needs matplotlib (pip install
-# matplotlib), which CI does not install.
+# matplotlib), which CI does not install. signoff does not record the commit of a run, so COMMIT
+# must be given, and each plot is labelled with RUN_CONFIG and COMMIT.
 RUN ?= $(BUILD)/signoff/numqlo
+RUN_CONFIG ?= $(CONFIG)
 
 plots:
-	python3 doc/plots.py $(RUN) --out doc
+	$(if $(COMMIT),,$(error give the commit of the run, e.g. make plots RUN=$(RUN) COMMIT=3280ac0))
+	python3 doc/plots.py "$(RUN)" --config "$(RUN_CONFIG)" --commit "$(COMMIT)" --out doc
 
 # WHOLE SIGN-OFF AND TESTS
 check:

@@ -28,6 +28,7 @@ STARTUP_COLUMNS = ("v(xdut.ip)", "v(xdut.in)", "v(xdut.qp)", "v(xdut.qn)")
 FIGURE_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*")
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 SAMPLE_FOLDER = re.compile(r"tt_sample_\d+")
+COMMIT = re.compile(r"[0-9a-f]{7,40}")
 
 # Wrdata reader of the benches
 measure_spec = importlib.util.spec_from_file_location("measure", ROOT / "benches" / "measure.py")
@@ -98,6 +99,19 @@ def code_table(path, columns):
     if not np.array_equal(data[:, 0], np.arange(CODES)):
         raise RunError(f"{path}: codes are not 0 to {CODES - 1} in order")
     return data
+
+
+# RUN LABEL
+# A plot names its run by configuration and commit. signoff records neither in the run folder, so
+# both are given on the command line, and a path of the drawing machine is refused.
+
+def run_label(config, commit):
+    if not COMMIT.fullmatch(commit):
+        raise RunError(f"--commit {commit!r}: not a commit hash (7 to 40 hex digits)")
+    path = Path(config)
+    if path.is_absolute() or ".." in path.parts or path.suffix != ".toml":
+        raise RunError(f"--config {config!r}: not a configuration relative to the project, e.g. signoff/numqlo.toml")
+    return f"{path.as_posix()} on {commit}"
 
 
 # RUN FOLDER
@@ -176,13 +190,13 @@ def new_figure(rows=1):
     return figure, axes[:, 0]
 
 
-def save(figure, run, path):
+def save(figure, label, path):
     import io
 
     import matplotlib.pyplot as pyplot
     from PIL import Image
 
-    figure.text(0.995, 0.005, f"run {run}", ha="right", va="bottom", fontsize=6, color="0.5")
+    figure.text(0.995, 0.005, label, ha="right", va="bottom", fontsize=6, color="0.5")
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     image = io.BytesIO()
     figure.savefig(image, format="png")
@@ -200,7 +214,7 @@ def corner_colours():
     return dict(zip(CORNERS, cycle))
 
 
-def draw_frequencies(run, path, model, transistors, ends):
+def draw_frequencies(label, path, model, transistors, ends):
     figure, (axes,) = new_figure()
     colours = corner_colours()
     codes = np.arange(CODES)
@@ -225,10 +239,10 @@ def draw_frequencies(run, path, model, transistors, ends):
     axes.set_title("Frequency at each code, model and extracted core", fontsize=11)
     axes.grid(linewidth=0.3)
     axes.legend(fontsize=7, ncol=2, loc="lower left")
-    save(figure, run, path)
+    save(figure, label, path)
 
 
-def draw_mismatch(run, path, nominal, samples):
+def draw_mismatch(label, path, nominal, samples):
     figure, (axes,) = new_figure()
     mean, sigma = samples.mean(), samples.std(ddof=1)
     numbers = np.arange(1, samples.size + 1)
@@ -251,10 +265,10 @@ def draw_mismatch(run, path, nominal, samples):
                    "extracted core", fontsize=10)
     axes.grid(linewidth=0.3)
     axes.legend(fontsize=7, loc="lower right", ncol=2)
-    save(figure, run, path)
+    save(figure, label, path)
 
 
-def draw_startup(run, path, time, i_signal, q_signal):
+def draw_startup(label, path, time, i_signal, q_signal):
     figure, (whole, zoom) = new_figure(2)
     nanoseconds = 1e9 * time
     zoomed = time >= STARTUP_WINDOW_S - STARTUP_ZOOM_S
@@ -271,10 +285,10 @@ def draw_startup(run, path, time, i_signal, q_signal):
     zoom.set_xlim(1e9 * (STARTUP_WINDOW_S - STARTUP_ZOOM_S), 1e9 * STARTUP_WINDOW_S)
     zoom.set_xlabel("time from enable (ns)")
     zoom.set_title("Last nanosecond of the window", fontsize=9)
-    save(figure, run, path)
+    save(figure, label, path)
 
 
-def draw_phase_noise(run, path, curves):
+def draw_phase_noise(label, path, curves):
     figure, (axes,) = new_figure()
     colours = corner_colours()
 
@@ -291,7 +305,7 @@ def draw_phase_noise(run, path, curves):
     axes.set_title("Phase noise at the searched code, Leeson estimate from .noise, model", fontsize=11)
     axes.grid(which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="upper right")
-    save(figure, run, path)
+    save(figure, label, path)
 
 
 # COMMAND LINE
@@ -299,11 +313,14 @@ def draw_phase_noise(run, path, curves):
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet plots from one sign-off run folder.")
     parser.add_argument("run", type=Path, help="run folder, e.g. build/signoff/numqlo")
+    parser.add_argument("--config", required=True, help="configuration of the run, e.g. signoff/numqlo.toml")
+    parser.add_argument("--commit", required=True, help="commit that the run was made on, e.g. 3280ac0")
     parser.add_argument("--out", type=Path, default=Path("doc"), help="folder for the PNGs (default doc)")
     options = parser.parse_args()
 
     # Everything is read before anything is drawn, so a bad run draws nothing.
     try:
+        label = run_label(options.config, options.commit)
         if not options.run.is_dir():
             raise RunError(f"{options.run}: no such run folder")
         model = model_frequencies(options.run)
@@ -323,11 +340,10 @@ def main():
         sys.exit(1)
 
     options.out.mkdir(parents=True, exist_ok=True)
-    run = options.run.as_posix().rstrip("/")
-    draw_frequencies(run, options.out / "frequency_per_code.png", model, transistors, ends)
-    draw_mismatch(run, options.out / "phase_error_mismatch.png", nominal, samples)
-    draw_startup(run, options.out / "startup.png", time, i_signal, q_signal)
-    draw_phase_noise(run, options.out / "leeson.png", curves)
+    draw_frequencies(label, options.out / "frequency_per_code.png", model, transistors, ends)
+    draw_mismatch(label, options.out / "phase_error_mismatch.png", nominal, samples)
+    draw_startup(label, options.out / "startup.png", time, i_signal, q_signal)
+    draw_phase_noise(label, options.out / "leeson.png", curves)
 
 
 if __name__ == "__main__":

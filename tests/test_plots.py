@@ -74,8 +74,40 @@ def test_missing_corner(tmp_path):
 
 
 def test_bad_run_exits_non_zero(tmp_path):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path), "--out", str(tmp_path / "png")],
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path), "--out", str(tmp_path / "png"),
+                             "--config", "signoff/numqlo.toml", "--commit", "3280ac0"],
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert result.stderr.startswith("plots: ")
+    assert not (tmp_path / "png").exists()
+
+
+# RUN LABEL
+
+def test_label_names_config_and_commit():
+    assert plots.run_label("signoff/numqlo.toml", "3280ac0") == "signoff/numqlo.toml on 3280ac0"
+
+
+@pytest.mark.parametrize("config, commit", [
+    ("/work/numqlo/signoff/numqlo.toml", "3280ac0"),
+    ("../numqlo/signoff/numqlo.toml", "3280ac0"),
+    ("build/signoff/numqlo", "3280ac0"),
+    ("signoff/numqlo.toml", "HEAD"),
+    ("signoff/numqlo.toml", "/work/numqlo"),
+])
+def test_label_refuses_machine_paths(config, commit):
+    with pytest.raises(plots.RunError, match="--co"):
+        plots.run_label(config, commit)
+
+
+@pytest.mark.parametrize("missing", ["--config", "--commit"])
+def test_label_options_are_required(tmp_path, missing):
+    given = {"--config": "signoff/numqlo.toml", "--commit": "3280ac0"}
+    del given[missing]
+    command = [sys.executable, str(SCRIPT), str(tmp_path), "--out", str(tmp_path / "png")]
+    for option, value in given.items():
+        command += [option, value]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert missing in result.stderr
     assert not (tmp_path / "png").exists()

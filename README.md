@@ -333,8 +333,11 @@ corner (`CORNER=ss_cold` and so on) on the extracted core, and `make check` runs
 
 `make logic` and `make flow` run the logic bench and the flow (Search logic, above). `make
 logic-cases` writes the logic bench's case file again from the model bench at every corner, which
-takes about 3 CPU-minutes. `make plots RUN=build/signoff/numqlo` draws the datasheet's plots from a
-sign-off run folder, and needs matplotlib, which CI does not install.
+takes about 3 CPU-minutes. `make plots RUN=build/signoff/numqlo COMMIT=3280ac0` draws the
+datasheet's plots from a sign-off run folder, and needs matplotlib, which CI does not install.
+Each plot is labelled with the configuration and commit of its run (`signoff/numqlo.toml on
+3280ac0`). signoff does not record the commit, so it must be given (`RUN_CONFIG` names another
+configuration).
 
 Five recorded runs stay outside CI, and the design notes give their results:
 
