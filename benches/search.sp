@@ -40,11 +40,12 @@ rb1 c1 b1 1k
 rb0 c0 b0 1k
 
 * SEARCH LOGIC
-* The first node of each vector is the MSB of the Verilog port.
+* The first node of each vector is the MSB of the Verilog port. ngspice lowercases this line, path
+* included, so search.py copies the .vvp into the run folder and the model names it bare.
 acosim [ref_d div_d rst_d en_d]
 + [done_d c4_d c3_d c2_d c1_d c0_d n8_d n7_d n6_d n5_d n4_d n3_d n2_d n1_d n0_d]
 + bank_search_logic
-.model bank_search_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bank_search_cosim.vvp"] delay=10p
+.model bank_search_logic d_cosim simulation="ivlng" sim_args=["bank_search_cosim.vvp"] delay=10p
 
 .control
 save v(xdut.ip) v(xdut.in) v(done) v(c4) v(c3) v(c2) v(c1) v(c0) v(vdd)

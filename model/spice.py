@@ -1,9 +1,11 @@
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+WATCH_PERIOD_S = 0.5
 
 # Lines that make a run's results worthless. A failed measure is caught by the value it leaves.
 ERROR_LINE = re.compile(
@@ -46,17 +48,43 @@ def deck(corner, body_file, settings=(), parameters=()):
     return "\n".join(lines) + "\n" + rest
 
 
-def run(corner, name, text, timeout_s=1800):
-    """Runs one deck in the corner's folder and returns its log. Any error line fails the run."""
+def watch(process, log, stop_on, timeout_s):
+    """Waits for ngspice and kills it as soon as its log has a line matching stop_on."""
+    started = time.monotonic()
+    while process.poll() is None:
+        found = stop_on.search(log.read_text(errors="replace"))
+        if found:
+            process.kill()
+            process.wait()
+            return found.group(0).strip()
+        if timeout_s is not None and time.monotonic() - started > timeout_s:
+            process.kill()
+            process.wait()
+            raise subprocess.TimeoutExpired(process.args, timeout_s)
+        time.sleep(WATCH_PERIOD_S)
+    return None
+
+
+def run(corner, name, text, timeout_s=1800, stop_on=None):
+    """Runs one deck in the corner's folder and returns its log. Any error line fails the run, and a
+    line matching stop_on stops it at once."""
     path = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     path.write_text(text)
+    command = ["ngspice", "-b", path.name]
+    stopped = None
     try:
         with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=timeout_s)
+            if stop_on is None:
+                result = subprocess.run(command, cwd=corner.folder, stdout=handle, stderr=subprocess.STDOUT,
+                                        timeout=timeout_s)
+            else:
+                result = subprocess.Popen(command, cwd=corner.folder, stdout=handle, stderr=subprocess.STDOUT)
+                stopped = watch(result, log, stop_on, timeout_s)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice took more than {timeout_s} s") from None
+    if stopped:
+        raise SimulationError(f"{name}: stopped at '{stopped}' (see {log})")
     output = log.read_text()
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log}")
