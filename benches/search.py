@@ -14,8 +14,10 @@ DECK = ROOT / "benches" / "search.sp"
 LOGIC = ROOT / "build" / "rtl" / "bank_search_cosim.vvp"
 COSIM = re.compile(r"^acosim .*?^\.model bank_search_logic d_cosim .*?$", re.MULTILINE | re.DOTALL)
 SIM_ARGS = re.compile(r'sim_args=\["([^"]*)"\]')
-MISMATCH = re.compile(r"^.*mismatched XSPICE/co-simulator (input|output) counts.*$", re.MULTILINE)
-PREFLIGHT_TIMEOUT_S = 120
+# vvp's own message can be the only line before ngspice hangs, so it stops the run as well.
+COSIM_FAILURE = re.compile(r"^.*(mismatched XSPICE/co-simulator (input|output) counts|Unable to open input file).*$",
+                           re.MULTILINE)
+PREFLIGHT_TIMEOUT_S = 60
 
 # The logic alone, on the co-simulation model of search.sp. The first trial sets b4 three
 # reference cycles after en, about 79 ns in.
@@ -52,7 +54,7 @@ def logic_file(text):
 
 
 def check_cosim(log_text, log):
-    mismatch = MISMATCH.search(log_text)
+    mismatch = COSIM_FAILURE.search(log_text)
     if mismatch:
         raise spice.SimulationError(f"{mismatch.group(0).strip()} (see {log})")
 
@@ -74,7 +76,7 @@ def preflight(corner, text, timeout_s=PREFLIGHT_TIMEOUT_S):
         raise ValueError("no acosim instance with the bank_search_logic model in the deck")
     try:
         output = spice.run(corner, "search_preflight", PREFLIGHT.format(cosim=cosim.group(0)),
-                           timeout_s=timeout_s, stop_on=MISMATCH)
+                           timeout_s=timeout_s, stop_on=COSIM_FAILURE)
         check_cosim(output, corner.folder / "search_preflight.log")
         first_trial = spice.value(output, "first_trial")
     except spice.SimulationError as error:
@@ -103,7 +105,7 @@ def main():
         raise ValueError(f"the model's code depends on the window phases here: {codes}")
 
     # CO-SIMULATED SEARCH
-    output = spice.run(corner, "search", text, timeout_s=None, stop_on=MISMATCH)
+    output = spice.run(corner, "search", text, timeout_s=None, stop_on=COSIM_FAILURE)
     check_cosim(output, corner.folder / "search.log")
     values = {name: spice.value(output, name) for name in ("code", "freq_ghz", "freq_error_pct", "done_at")}
     for name, number in values.items():

@@ -80,6 +80,12 @@ def test_mismatch_warning_raises(tmp_path):
         bench.check_cosim(MISMATCH_LOG, tmp_path / "search.log")
 
 
+def test_lowercased_path_raises(tmp_path):
+    log = "/tmp/numqlocaps/numqlo/build/rtl/bank_search_cosim.vvp: Unable to open input file.\n"
+    with pytest.raises(spice.SimulationError, match="Unable to open input file"):
+        bench.check_cosim(log, tmp_path / "search.log")
+
+
 def test_preflight_passes_in_a_folder_with_capitals(corner, compiled_logic, capsys):
     text = spice.deck(corner, bench.DECK)
     bench.stage_logic(corner.folder, text, source=compiled_logic)
@@ -90,10 +96,9 @@ def test_preflight_passes_in_a_folder_with_capitals(corner, compiled_logic, caps
 
 
 def test_preflight_stops_without_logic(corner):
-    # With no .vvp the co-simulator comes up with no ports, and ngspice sometimes hangs after the
-    # warning, so the run is stopped on the warning itself.
+    # With no .vvp, ngspice sometimes hangs, so the run must stop on vvp's message or the warning.
     text = spice.deck(corner, bench.DECK)
     assert not (corner.folder / "bank_search_cosim.vvp").exists()
     with pytest.raises(spice.SimulationError, match="the co-simulator did not come up"):
-        bench.preflight(corner, text, timeout_s=60)
+        bench.preflight(corner, text, timeout_s=30)
 

@@ -325,7 +325,8 @@ Run the main job, the co-simulated search at typical:
 ngspice lowercases the d_cosim line, path included, so the search bench copies
 `build/rtl/bank_search_cosim.vvp` into its run folder and names it there without a path. Before the
 model's block runs it runs the logic alone for 120 ns on the same d_cosim model, and it stops at
-once if the co-simulator reports mismatched port counts or the first trial code never appears.
+once if vvp cannot open the file, the co-simulator reports mismatched port counts or the first
+trial code never appears.
 
 Run the tests:
 
