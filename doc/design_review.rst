@@ -308,3 +308,116 @@ come, by reading and hand arithmetic, with one synthesis and static timing run o
        table says so.
      - The logic bench's 10 ns ``en`` pulse 2 ns after a reference edge in the bit-3 trial, which
        must restart the search and end on the model's code (CI's run on 3280ac0).
+
+Fifth round
+-----------
+
+The design was signed off at 3960 MHz on 963d498. The plan was then extended with a tuning input
+(``vtune``) for the PLL and the other two Mode 1 bands, 3432 and 4488 MHz. Two reviewers with no
+part in it read the specification, the plan, the locked rows and the landed design, by reading and
+hand arithmetic, one after the other. The first read the bands alone (findings 28 to 30), and the
+second the tuning input and the revised bands (findings 31 to 35). Each finding was checked against
+the model's frequency tables and the RTL and fixed in the plan. No limit was eased. The bands are
+not built yet, and the rows on them say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 9 35 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28. The step near 4488 MHz breaks search_error at the slow corners
+     - A bank widened to 850 fF a node, so that one 5-bit bank covers all three bands, steps 1.07%
+       on average near 4488 MHz at tt. Its switched capacitance is 1.15 times larger at ss_hot,
+       and the bit-3 carry makes single steps of up to 1.42%. Above a 1.37% step the model's
+       reachable codes include one 1.05% off.
+     - Serious
+     - Not built yet. The bank stays at 660 fF (0.96% on average near 4488 MHz at ss_hot), and
+       the lowest band, which needs 846 fF, gets two sub-bands chosen by one extra search window.
+       Every step is held within 1.25% at every corner and within 1.15 times the average.
+     - Not built yet. Row search_error_4488 at every corner, the logic bench with each band's
+       tables, and the range rows of every band.
+   * - 29. A band change after done leaves a wrong band with done high
+     - The search has ended on code 13 at tt and ``band`` goes from 01 to 10. The sequencer is
+       frozen while ``done`` is high, so the coarse bits switch under code 13 and the VCO runs at
+       4.25 GHz, 5.3% below 4488 MHz, with ``done`` still high. Both band bits change at once, so
+       the logic can read 00 or 11 for a cycle.
+     - Moderate
+     - Not built yet. ``band`` passes through two reference flops, and a value is taken only when
+       two successive samples agree. A change that is taken clears ``done`` and the code and
+       restarts the search.
+     - Not built yet. Logic bench cases with a band change before and after ``done``, through 00
+       and through 11, in the same cycle as ``en`` and during reset.
+   * - 30. The CPU budget leaves out the faults' reruns
+     - The landed sign-off took 143 CPU-minutes and the plan added 126 against 270. The planted
+       inductance fault reruns the model bench at every corner, which grows with the bands, so the
+       total is about 277 before any change. That run was also 1.36 times slower than the one
+       before it.
+     - Moderate
+     - Not built yet. Every fault's reruns are counted in each band. The sign-off is held within
+       290 CPU-minutes and CI within 100 minutes, with six runs at once on eight cores where that
+       measures faster and every time-out at twice its run.
+     - Not built yet. The README's CPU table from the named run.
+   * - 31. The highest band cannot reach its top once the varactor and coarse capacitors are counted
+     - Code 0 of 4488 MHz needs about 1076 fF a node with the present inductor. Of the present
+       1370 fF, 616 fF is devices, wiring and the bank's off state. Coarse capacitors built like
+       bank bits keep about 388 fF when off and the varactor at least 132 fF at vdd/2, so with no
+       fixed MIM the node holds 1136 fF. Code 0 then runs at 4.77 GHz at tt and 4.63 GHz at
+       ss_hot, short of the 4.712 GHz that the band's range row needs.
+     - Serious
+     - Not built yet. Block runs close the capacitance budget before anything is drawn (the
+       varactor in large signal with its coupling capacitors, a coarse bit on and off at the
+       corners, the whole node at code 0 of the highest band). The levers are a smaller inductor
+       with scaled tails, coarse switches with less off-state capacitance and a smaller fixed part
+       of the varactor.
+     - Not built yet. The block runs, recorded in the design notes, and the range rows of every
+       band at every corner.
+   * - 32. The loop gain falls short of the plan, and start-up at 3432 MHz misses 20 ns
+     - The envelope time constant of 0.99 ns at ss_hot and code 31 gives a loop gain of about 1.7
+       against the plan's 3. At code 31 of 3432 MHz and ss_hot the loop gain is about 1.25, and
+       90% amplitude comes at about 34 ns. The varactor and a coarse bit also cost the 3960 MHz
+       band about 0.8 mS, about 15.5 ns at its worst.
+     - Serious
+     - The envelope time constant must be at most 1.18 ns at ss_hot and code 31 in every band.
+       The core and coupling tails follow the band (about 1.6 times at 3432 MHz), and the stress
+       check covers code 0 of every band at ff, 1.32 V and -40 C. The bands are not built yet.
+     - The varactor's loss against start-up is covered by the ``startup`` bench at every corner
+       and by ``make startup-seeds``. The other bands' startup rows, seeded start-ups and stress
+       check are not built yet.
+   * - 33. The tuning range leaves out the varactor's own drift
+     - The first figure of 1.5% each way was the search residue (1%) plus the tank's drift at a
+       held code (about 0.5%), taken with no varactor. The varactor's C-V curve moves with its
+       threshold, which falls by about 0.5 to 0.9 mV/K in sg13_lv and adds 0.3% to 0.6% at
+       3432 MHz. A search at -40 C that ends 1% low, followed by a rise to 125 C, needs 1.8% to
+       2.0% of tuning.
+     - Moderate
+     - 2% each way at the searched code for ``vtune`` between 0.15 V and vdd less 0.15 V at every
+       corner, or a varactor bias that tracks the threshold.
+     - The tune bench's own rows at every corner.
+   * - 34. The CPU estimate for the new benches was too low
+     - A tune bench that sets three ``vtune`` points in separate settled runs needs 36 to 45 runs
+       of the whole IP over the bands and corners, at least 17 CPU-minutes against the 8 planned.
+       At 3432 MHz the sub-band trial at ss_hot reads about 210 counts against 208, so the
+       agreement must cover all 64 code states, 22 CPU-minutes more. The total is about 314
+       against 290.
+     - Moderate
+     - ``vtune`` is stepped within one settled run. Each new bench's cost is measured before it
+       is added, and the sign-off is held within 330 CPU-minutes and CI within 100 minutes. The
+       band parts are not built yet.
+     - The tune bench, which steps ``vtune`` within one settled run. The agreement over 64 code
+       states and the bands' CPU figures are not built yet.
+   * - 35. No code at 3432 MHz has a window of its own, and vtune noise is left out
+     - At 3432 MHz a step near the target is 0.44% to 0.49% at tt and one count is 0.48%, so the
+       target cannot be placed at the centre of a code's window as at 3960 MHz. Separately,
+       10 kohm behind ``vtune`` gives -112.5 dBc/Hz at 1 MHz at 4488 MHz (12.9 nV/rtHz at
+       260 MHz/V), and the Leeson estimate from ``.noise`` leaves it and the varactor's bias
+       resistors out.
+     - Minor
+     - No placement at 3432 MHz, where the search error must stay within 0.5% at every corner on
+       the scaled tables (not built yet). The datasheet states Kvco times the ``vtune`` noise
+       beside the Leeson estimate.
+     - The datasheet, beside the Leeson estimate. Row search_error of the 3432 MHz band is not
+       built yet.
