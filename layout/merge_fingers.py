@@ -3,12 +3,14 @@
 Magic extracts every gate stripe as its own transistor, so a drawn core holds three times the
 devices of its schematic and simulates four times slower. Fingers that share drain, gate, source,
 bulk, model, width and length become one device with m set to their count and the mean junction
-areas and perimeters of its fingers, so the sums are kept. A varactor's fingers, with drain and
-source on one net, share that net's junctions equally between the two. The kit scales mismatch by m times the
-area, so such a device draws its mismatch as one device of the whole area. ng is not used, because
-the device models take given junction areas as they are and would read them per finger. Devices
-with all four terminals on one net are dummies and are dropped. Every capacitor and resistor is
-kept as extracted.
+areas and perimeters of its fingers, so the sums are kept. The fingers of a varactor or of a MOS
+capacitor, with drain and source on one net, share that net's junctions equally between the two.
+Magic gives a net's whole junction to one of its devices, so a MOS capacitor on vss can carry that
+of every vss source, which its shorted junction leaves harmless. The kit scales mismatch by m times
+the area, so such a device draws its mismatch as one device of the whole area. ng is not used,
+because the device models take given junction areas as they are and would read them per finger.
+Devices with all four terminals on one net are dummies and are dropped. Every capacitor and resistor
+is kept as extracted.
 """
 
 import re

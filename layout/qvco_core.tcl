@@ -25,10 +25,16 @@ set coupling_u 17.5             ;# their centres from the half axis
 set varactor_w 2.0              ;# varactor fingers, each varactor drawn as two devices
 set varactor_l 0.5
 set varactor_fingers 25
-set gate_bias_u 4.0             ;# gate resistors xrv*, rhigh 0.5 um wide
-set gate_bias_length 6.7
-set divider_lengths {29.6 52.2 52.2}   ;# xrvt, xrvb1 and xrvb2
-set decouple_side 40.0          ;# xcvb
+set gate_bias_u 4.0             ;# gate resistors xrv*, rppd 0.5 um wide
+set gate_bias_length 7.6
+set divider_width 2.0
+set divider_lengths {9.9 17.5 17.5}   ;# xrvt, xrvb1 and xrvb2, rppd
+set filter_side 58.0            ;# xcvt, drawn as four in parallel
+set decouple_w 10.0             ;# xcvb fingers, two a row
+set decouple_l 30.0
+set decouple_rows 5
+set decouple_pitch 13.5
+set riser_x 25.0                ;# vbv risers from the xcvb gates
 
 # PRIMITIVES
 proc num {value} { return [format %.3f $value] }
@@ -291,7 +297,7 @@ proc half {which} {
 # so its substrate capacitance loads the tank and not the varactor gate.
 proc tuning {which} {
     global side strap_u strap_low coupling_side coupling_u coupling_y varactor_w varactor_l varactor_fingers \
-        varactor_rows gate_y gate_bias_u gate_bias_length tune_y bias_y rails supply_low
+        varactor_rows gate_y gate_bias_u gate_bias_length tune_y bias_y rails supply_low ground_low
     set side [expr {$which eq "i" ? -1 : 1}]
     set plate [expr {$coupling_side / 2.0 + 0.6}]
     set pitch [expr {$varactor_l + 0.38}]
@@ -340,7 +346,7 @@ proc tuning {which} {
         # gate resistor from the upper gate line down to the vbv branch
         set r [expr {$sign * $gate_bias_u}]
         set reach [expr {$gate_bias_length / 2.0 + 0.28}]
-        ldevice rv_$which$end $r [expr {$gate_y - $reach}] $flip sg13g2::rhigh rv_$which$end w 0.5 l $gate_bias_length bar 0 guard 0
+        ldevice rv_$which$end $r [expr {$gate_y - $reach}] $flip sg13g2::rppd rv_$which$end w 0.5 l $gate_bias_length bar 0 guard 0
         via 2 [gx $r] $gate_y 0.25 0.1
         set bottom [expr {$gate_y - 2 * $reach}]
         lrect metal2 [expr {$r - 0.15}] $bias_y [expr {$r + 0.15}] $bottom
@@ -360,8 +366,9 @@ proc tuning {which} {
     set vdd_y [dict get $rails vdd]
     lrect metal2 -0.25 $supply_low 0.25 [expr {$vdd_y + 0.2}]
     via 2 [gx 0] $vdd_y 0.2 0.15
-    lrect metal4 -1.85 $supply_low -1.45 [expr {[dict get $rails vss] - 0.2}]
-    lrect metal4 1.45 $supply_low 1.85 [expr {$vdd_y - 1.0}]
+    lrect metal4 -1.85 $ground_low -1.45 [expr {[dict get $rails vss] - 0.2}]
+    lrect metal4 1.45 $ground_low 1.85 [expr {$vdd_y - 1.0}]
+    foreach u {-1.65 1.65} { via 4 [gx $u] [expr {$ground_low + 0.4}] }
 }
 
 # TOP CELL
@@ -391,10 +398,14 @@ set gate_y [expr {$coupling_y - $coupling_side / 2.0 - 2.5}]
 set varactor_rows [list [expr {$gate_y - $varactor_w / 2.0 - 0.34}] [expr {$gate_y - $varactor_w / 2.0 - 4.84}]]
 set tune_y [expr {[lindex $varactor_rows 1] - 3.0}]
 set bias_y [expr {$tune_y - 1.5}]
-set decouple_y [expr {$bias_y - 2.1 - $decouple_side / 2.0 - 0.6}]
-set divider_y [expr {$decouple_y - $decouple_side / 2.0 - 2.1}]
-set supply_low [expr {$divider_y - 0.6}]   ;# supply lines under the tuning rows
-set bottom [expr {$divider_y - 4.0}]
+set divider_y [expr {$bias_y - 3.0}]
+set lower_y [expr {$divider_y - 3.0}]
+set supply_low [expr {$divider_y - 0.6}]   ;# vdd line down to the divider
+set filter_plate [expr {$filter_side + 0.5 + 0.6}]   ;# half the square of four, bottom plate included
+set filter_y [expr {$lower_y - 3.5 - $filter_plate}]
+set ground_low [expr {$filter_y + $filter_plate - 1.6}]   ;# vss lines down onto the xcvt bottom plate
+set trunk_low [expr {$filter_y + $filter_plate + 1.6}]
+set bottom [expr {$filter_y - $filter_plate - 2.0}]
 
 set channel {vss 96.0 gqp 94.6 gqn 93.2 vss 91.8 gin 90.4 gip 89.0 vss 87.6}   ;# Metal4 tracks above the base
 
@@ -425,30 +436,54 @@ foreach x [list -$shield_x 0 $shield_x] {
 
 # VTUNE AND VBV
 # Both arrive on the centre line and branch to the two half axes, so every varactor and every
-# gate resistor sees the same path. The divider and xcvb sit under the branches.
-rect metal4 -0.5 $bottom 0.5 $tune_y
+# gate resistor sees the same path. The divider sits under the branches, and xcvt under the
+# divider with xcvb beneath its bottom plate.
+rect metal4 -0.5 $trunk_low 0.5 $tune_y
 via 3 0 $tune_y 0.45 0.25
 rect metal3 [expr {-$axis - 0.4}] [expr {$tune_y - 0.3}] [expr {$axis + 0.4}] [expr {$tune_y + 0.3}]
 set reach [expr {$axis + $gate_bias_u + 0.3}]
 rect metal3 -$reach [expr {$bias_y - 0.3}] $reach [expr {$bias_y + 0.3}]
 
-# decoupling capacitor: top plate up to the vbv branch, bottom plate out to both vss drops
-# The generator stops cap_cmim at 30 um a side, which the kit's rules do not, so its limit is raised.
-device cvb 0 $decouple_y 0 sg13g2::cap_cmim cvb w $decouple_side l $decouple_side \
-    wmax $decouple_side lmax $decouple_side
-set plate [expr {$decouple_side / 2.0 + 0.6}]
-foreach sign {-1 1} {
-    set x [expr {$sign * 5.0}]
-    rect metal6 [expr {$x - 1.5}] [expr {$decouple_y + $plate - 1.6}] [expr {$x + 1.5}] [expr {$bias_y + 0.8}]
-    stack $x $bias_y 3 6
-    rect metal5 [expr {$sign * ($plate - 0.6)}] [expr {$decouple_y - 1.5}] [expr {$sign * ($axis + 2.15)}] [expr {$decouple_y + 1.5}]
-    foreach u {-1.65 1.65} { via 4 [expr {$sign * ($axis + $u)}] $decouple_y }
+# filter capacitor
+# The kit's rules allow at most 5625 um2 in one MIM, so xcvt is four capacitors in a square, 1 um
+# apart so that their bottom plates merge. The generator stops cap_cmim at 30 um a side, which
+# the rules do not, so its limit is raised. A TopMetal1 cross fills the gaps between the top
+# plates, and its arm on the centre line carries vtune from the port at the bottom up to the trunk.
+set offset [expr {$filter_side / 2.0 + 0.5}]
+foreach {name x y} [list cvt_0 -$offset $offset cvt_1 $offset $offset cvt_2 -$offset -$offset cvt_3 $offset -$offset] {
+    device $name $x [expr {$filter_y + $y}] 0 sg13g2::cap_cmim $name w $filter_side l $filter_side \
+        wmax $filter_side lmax $filter_side
+}
+rect metal6 -3.0 $bottom 3.0 [expr {$trunk_low + 0.8}]
+set reach [expr {2 * $offset - 0.7}]
+rect metal6 -$reach [expr {$filter_y - 1.5}] $reach [expr {$filter_y + 1.5}]
+via 4 0 $trunk_low
+via 5 0 $trunk_low
+
+# decoupling capacitor under the bottom plate, sources and drains tied up to it and gates out to
+# two risers that climb to the vbv branch
+set finger_pitch [expr {$decouple_l + 0.38}]
+set gate_pad [expr {$decouple_w / 2.0 + 0.22}]
+set middle_row [expr {($decouple_rows - 1) / 2.0}]
+for {set row 0} {$row < $decouple_rows} {incr row} {
+    set y [expr {$filter_y + ($row - $middle_row) * $decouple_pitch}]
+    device cvb_$row 0 $y 0 sg13g2::sg13_lv_nmos cvb_$row w $decouple_w l $decouple_l nf 2 m 1 guard 1
+    foreach x [list -$finger_pitch 0 $finger_pitch] {
+        via 2 $x $y 0.1 0.4 0
+        stack $x $y 3 5
+    }
+}
+set riser_low [expr {$filter_y - $middle_row * $decouple_pitch - $gate_pad - 0.15}]
+foreach x [list -$riser_x $riser_x] {
+    rect metal2 [expr {$x - 0.15}] $riser_low [expr {$x + 0.15}] $bias_y
+    via 2 $x $bias_y 0.15 0.15
 }
 
 # divider: xrvt and xrvb1 in one row, their vbv ends facing at the centre, xrvb2 under xrvb1
 proc bar {name x y length} {
+    global divider_width
     box 0 0 0 0
-    magic::gencell sg13g2::rhigh $name w 0.5 l $length bar 0 guard 0
+    magic::gencell sg13g2::rppd $name w $divider_width l $length bar 0 guard 0
     select cell $name
     rotate 90
     lassign [box values] x1 y1 x2 y2
@@ -457,7 +492,6 @@ proc bar {name x y length} {
     return [expr {$length / 2.0 + 0.28}]
 }
 lassign $divider_lengths top_length upper_length lower_length
-set lower_y [expr {$divider_y - 2.5}]
 set reach [bar rvt [expr {2.0 + $top_length / 2.0 + 0.28}] $divider_y $top_length]
 set vdd_end [expr {2.0 + 2 * $reach}]
 set reach [bar rvb1 [expr {-2.0 - $upper_length / 2.0 - 0.28}] $divider_y $upper_length]
@@ -470,9 +504,11 @@ foreach x {-2.0 2.0} {
     via 2 $x $bias_y 0.15 0.15
 }
 rect metal2 [expr {$middle - 0.15}] $lower_y [expr {$middle + 0.15}] $divider_y
-rect metal2 $vdd_end [expr {$divider_y - 0.15}] $axis [expr {$divider_y + 0.15}]
+# vdd crosses the Q riser on Metal3
+foreach x [list $vdd_end $axis] { via 2 $x $divider_y }
+rect metal3 $vdd_end [expr {$divider_y - 0.25}] $axis [expr {$divider_y + 0.25}]
 stack $vss_end $lower_y 2 5
-rect metal5 [expr {$vss_end - 0.5}] $lower_y [expr {$vss_end + 0.5}] [expr {$decouple_y - $plate + 0.3}]
+rect metal5 [expr {$vss_end - 0.5}] [expr {$filter_y + $filter_plate - 0.3}] [expr {$vss_end + 0.5}] $lower_y
 
 # bias and enable lines across both halves, with the two enable lines joined at the centre
 set lines [list nb_core [expr {$tail_y + 3.22}] en [expr {$enable_y + 3.22}] \
@@ -563,7 +599,7 @@ foreach {name y} $rails {
 foreach {name y} [lrange $lines 0 5] {
     tag $name metal3 -$edge [expr {$y - 0.25}] [expr {-$edge + 1}] [expr {$y + 0.25}]
 }
-tag vtune metal4 -0.5 $bottom 0.5 [expr {$bottom + 1}]
+tag vtune metal6 -3.0 $bottom 3.0 [expr {$bottom + 1}]
 
 select top cell
 puts "qvco_core bounding box: [box values]"

@@ -74,6 +74,24 @@ def test_varactor_keeps_its_junction_sums():
     assert varactor["ad"] == varactor["as"]
 
 
+# MOS capacitor fingers with drain, source and bulk on vss, as Magic gives them
+MOS_CAPACITOR = """* decoupling
+.subckt cell vbv vss
+X0 vss vbv vss vss sg13_lv_nmos ad=3.4p pd=20.68u as=0.8n ps=6.9m w=10u l=30u pre_layout=0
+X1 vss vbv vss vss sg13_lv_nmos ad=1.9p pd=10.38u as=0 ps=0 w=10u l=30u pre_layout=0
+.ends cell
+"""
+
+
+def test_mos_capacitor_is_kept_and_merged():
+    merged = devices(merge_fingers.merge(MOS_CAPACITOR.splitlines(keepends=True)))
+    capacitor = merged[("vss", "vbv", "vss", "vss")]
+    assert capacitor["m"] == "2"
+    assert capacitor["l"] == "30u"
+    assert 2 * (float(capacitor["ad"]) + float(capacitor["as"])) == pytest.approx(805.3e-12, rel=1e-5)
+    assert 2 * (float(capacitor["pd"]) + float(capacitor["ps"])) == pytest.approx(6931.06e-6, rel=1e-5)
+
+
 def test_capacitors_kept():
     lines = merge_fingers.merge(NETLIST.splitlines(keepends=True))
     assert "Cw0 ip vss 1e-15\n" in lines
