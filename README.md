@@ -211,7 +211,7 @@ sample paths ended 0.25 ns inside their bound.
 ![quadrature core layout](doc/qvco_core_layout.png)
 
 `layout/qvco_core.tcl` draws the core from the kit's Magic generators, and `layout/cap_bank.tcl`
-the bank cell that it places twice. The cell is 148 um by 344.3 um (50,956 um2).
+the bank cell that it places twice. The cell is 148 um by 425.3 um (62,947 um2).
 
 - The Q half is the mirror image of the I half, and the p and n sides of each tank mirror about
   the half's own axis.
@@ -222,9 +222,11 @@ the bank cell that it places twice. The cell is 148 um by 344.3 um (50,956 um2).
   one pair crosses both lines of the other. Short Metal5 tabs cancel the 0.27 fF that each
   coupling device puts from its tank onto its own gate.
 - The tank nodes are 6 um straps on both top metals, from the varactor coupling capacitors below
-  the rails up to the ports. Each carries 82.93 to 82.96 fF to vss in the extracted netlist of
-  `make extract` (95563d8), the p and n nodes of a tank within 0.03 fF and the I and Q nodes within
-  0.012 fF. A Metal1 plate under each p strap balances the fixed capacitor's bottom plate.
+  the rails up to the ports. In the merged netlist of `make extract` (c1dbe3c), each node's grounded
+  capacitance (its total less the coupling to the other node of its tank and to that tank's two
+  varactor gates) is 126.19 to 126.22 fF, the p and n nodes of a tank within 0.008 fF and the I and
+  Q nodes within 0.035 fF. A Metal1 plate under each p strap balances the fixed capacitor's bottom
+  plate.
 - In every bank bit the p and n capacitors, their pull-downs and their bias dividers mirror
   about the switch.
 - Below the rails, each tank node has its coupling capacitor (bottom plate on the tank, top plate
@@ -232,10 +234,18 @@ the bank cell that it places twice. The cell is 148 um by 344.3 um (50,956 um2).
   gate resistor beside them. vtune and vbv come up the centre line and branch to the two half
   axes, so every varactor and gate resistor sees the same path. vdd passes between the two
   capacitors of a half on its axis, with vss on both sides of it.
-- The vbv divider and xcvb sit at the bottom of the cell. The generator stops cap_cmim at 30 um
-  a side, which the kit's rules do not, so xcvb is generated with that limit raised to 40 um.
+- The vbv divider sits under the branches, and xcvt at the bottom of the cell on the centre line.
+  The kit's rules allow at most 5625 um2 in one MIM, so xcvt is drawn as four 58 um capacitors in
+  a square, which LVS matches to the schematic's single 116 um device. Their bottom plates merge on
+  vss, and a TopMetal1 cross over the gaps joins the top plates and carries vtune from the port up
+  to the trunk. The generator stops cap_cmim at 30 um a side, which the rules do not, so the limit
+  is raised.
+- xcvb is five rows of two 10 um by 30 um fingers under xcvt's bottom plate, which ties their
+  sources and drains to vss. Two Metal2 risers take the gates up to the vbv branch.
 - The n nodes of the two tanks face each other across the centre line, where the p nodes have no
-  neighbour. In the same extraction vgin and vgqn share 0.62 fF, and in and qn 0.28 fF.
+  neighbour. A vss shield on Metal5 and TopMetal1 runs between the two n coupling capacitors, with
+  twins outside the p capacitors, and the same extraction holds no capacitance between vgin and
+  vgqn or between in and qn.
 
 `make layout` writes `build/layout/qvco_core.gds` and adds the resistor markers that Magic leaves
 out. `make extract` runs the LVS match and merges Magic's per-finger devices into one device each
@@ -248,7 +258,8 @@ read -0.013 degree at worst over tt, ss_cold and ff_hot, and the planted layout 
 
 With the varactors (95563d8) the row read -0.103 degree at tt (`signoff sim`, extracted core). The
 same fault, planted in a copy, read 0.878 degree at tt, inside the row, so it is no longer caught
-there. ss_cold, ff_hot and the whole sign-off have not been run on this layout.
+there. ss_cold, ff_hot and the whole sign-off have not been run on this layout. Nor has the row
+been run since the varactor bias was stiffened (c1dbe3c), which passes DRC and LVS.
 
 ## Run time
 
