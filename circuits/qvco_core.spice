@@ -56,7 +56,7 @@ xrvqn vgqn vbv vss rppd w=0.5u l=7.6u b=0    ; twin of xrvip
 * The starting oscillation rectifies charge out of the varactor channels into vtune and into the
 * gates from vbv, about 0.1 pC each. xcvt holds the jump of vtune to about 6 mV, where 10k alone
 * would let it reach 60 mV and move the frequency by 0.7% for tens of ns.
-xcvt vtune vss cap_cmim w=116u l=116u    ; 20p, also the loop filter's last pole with 10k outside
+xcvt vtune vss cap_cmim w=58u l=58u m=4    ; 20p, in four because the rules stop a MIM at 5625 um2, also the loop filter's last pole with 10k outside
 
 * VARACTOR GATE BIAS
 * 0.78 of vdd centres the C-V curve near vdd/2 of vtune in oscillation, and keeps gate to
