@@ -33,38 +33,38 @@ xrcq1 ip gip vss rppd w=1u l=4.4u b=0    ; twin of xrci1
 xrcq2 in gin vss rppd w=1u l=4.4u b=0    ; twin of xrci2
 
 * FIXED TANK CAPACITANCE
-xcfi ip in cap_cmim w=13u l=13u           ; sets the top of the range at code 0, extracted, with the varactors at mid-range
-xcfq qp qn cap_cmim w=13u l=13u    ; twin of xcfi
+xcfi ip in cap_cmim w=11.9u l=11.9u           ; sets the top of the range at code 0, extracted, with the varactors at mid-range
+xcfq qp qn cap_cmim w=11.9u l=11.9u    ; twin of xcfi
 
 * TUNING VARACTORS
 * Inversion-mode NMOS with drain and source on vtune. The gates hang off the tank through MIM
 * capacitors and sit on vbv, so the oxide never takes the tank's DC level on top of its swing.
 * The top plate of xcv* is on the gate, which puts the bottom plate's own capacitance on the tank.
-xcvip vgip ip cap_cmim w=30u l=30u          ; about 4 times the varactor's inverted capacitance
-xcvin vgin in cap_cmim w=30u l=30u    ; twin of xcvip
-xvip vtune vgip vtune vss sg13_lv_nmos w=100u l=0.5u ng=50    ; +-2% about mid-range with the C-V shift of every corner
-xvin vtune vgin vtune vss sg13_lv_nmos w=100u l=0.5u ng=50    ; twin of xvip
+xcvip vgip ip cap_cmim w=30u l=38.5u          ; about twice the varactor's inverted capacitance, tall to fit the half
+xcvin vgin in cap_cmim w=30u l=38.5u    ; twin of xcvip
+xvip vtune vgip vtune vss sg13_lv_nmos w=128u l=0.5u ng=64    ; +-2% about mid-range with the C-V shift of every corner, ss_cold and ff_hot at the edges
+xvin vtune vgin vtune vss sg13_lv_nmos w=128u l=0.5u ng=64    ; twin of xvip
 xrvip vgip vbv vss rppd w=0.5u l=7.6u b=0    ; 4k, gates settle in about 6 ns, 4% more tank loss
 xrvin vgin vbv vss rppd w=0.5u l=7.6u b=0    ; twin of xrvip
-xcvqp vgqp qp cap_cmim w=30u l=30u    ; twin of xcvip
-xcvqn vgqn qn cap_cmim w=30u l=30u    ; twin of xcvip
-xvqp vtune vgqp vtune vss sg13_lv_nmos w=100u l=0.5u ng=50    ; twin of xvip
-xvqn vtune vgqn vtune vss sg13_lv_nmos w=100u l=0.5u ng=50    ; twin of xvip
+xcvqp vgqp qp cap_cmim w=30u l=38.5u    ; twin of xcvip
+xcvqn vgqn qn cap_cmim w=30u l=38.5u    ; twin of xcvip
+xvqp vtune vgqp vtune vss sg13_lv_nmos w=128u l=0.5u ng=64    ; twin of xvip
+xvqn vtune vgqn vtune vss sg13_lv_nmos w=128u l=0.5u ng=64    ; twin of xvip
 xrvqp vgqp vbv vss rppd w=0.5u l=7.6u b=0    ; twin of xrvip
 xrvqn vgqn vbv vss rppd w=0.5u l=7.6u b=0    ; twin of xrvip
 
-* The starting oscillation rectifies charge out of the varactor channels into vtune and into the
-* gates from vbv, about 0.1 pC each. xcvt holds the jump of vtune to about 6 mV, where 10k alone
-* would let it reach 60 mV and move the frequency by 0.7% for tens of ns.
+* The starting oscillation rectifies charge out of the varactor channels into vtune, about 0.2 pC,
+* and into the gates from vbv. xcvt holds the jump of vtune to about 10 mV, where 10k alone let
+* it reach 60 mV and move the frequency by 0.7% for tens of ns.
 xcvt vtune vss cap_cmim w=58u l=58u m=4    ; 20p, in four because the rules stop a MIM at 5625 um2, also the loop filter's last pole with 10k outside
 
 * VARACTOR GATE BIAS
-* 0.78 of vdd centres the C-V curve near vdd/2 of vtune in oscillation, and keeps gate to
+* 0.8 of vdd centres the C-V curve near vdd/2 of vtune in oscillation, and keeps gate to
 * vtune within 1.5 V at ff, 1.32 V and -40 C. The line is stiff and quiet, because its noise and
 * every sag reach the frequency through the whole Kvco.
-xrvt vdd vbv vss rppd w=2u l=9.9u b=0    ; 1.3k
+xrvt vdd vbv vss rppd w=2u l=8.8u b=0    ; 1.15k
 xrvb1 vbv vbm vss rppd w=2u l=17.5u b=0    ; 2.3k
-xrvb2 vbm vss vss rppd w=2u l=17.5u b=0    ; 2.3k, 1k seen from the line, 0.2 mA
+xrvb2 vbm vss vss rppd w=2u l=17.5u b=0    ; 2.3k, 0.9k seen from the line, 0.2 mA
 xcvb vss vbv vss vss sg13_lv_nmos w=100u l=30u ng=10    ; 40p in inversion, the gates' charge sags it by about 3 mV
 
 * BANKS
