@@ -19,6 +19,9 @@ STRETCH_DBC = -105.0
 FIRST_ENABLE_S = 1.1e-9  # code 0
 STARTUP_WINDOW_S = 25e-9
 STARTUP_ZOOM_S = 1e-9  # end of the window, to show the direction
+CORNER_VDD = {"tt": 1.2, "ss_cold": 1.08, "ss_hot": 1.08, "ff_hot": 1.32, "ss_bcs_hot": 1.08}
+TUNE_EDGE_V = 0.15
+TUNE_LIMIT_PCT = 2.0
 
 MODEL_COLUMNS = ("code", "frequency_hz", "bank_capacitance_f", "conductance_s")
 AGREEMENT_COLUMNS = ("code", "model_hz", "transistor_hz", "error_pct")
@@ -140,6 +143,19 @@ def end_code_frequencies(run):
         log = corner_folder(run, "range", corner) / "post.log"
         ends[corner] = {0: 1e9 * read_figure(log, "f_code0_ghz"), CODES - 1: 1e9 * read_figure(log, "f_code31_ghz")}
     return ends
+
+
+def tuning_curve(log, vdd):
+    """vtune in V and frequency in Hz at the five points of the tune bench, in rising vtune."""
+    names = ("f_zero_ghz", "f_low_ghz", "f_mid_ghz", "f_high_ghz", "f_full_ghz")
+    vtune = np.array([0.0, TUNE_EDGE_V, vdd / 2, vdd - TUNE_EDGE_V, vdd])
+    frequency = np.array([1e9 * read_figure(log, name) for name in names])
+    return np.column_stack((vtune, frequency))
+
+
+def tuning_curves(run):
+    return {corner: tuning_curve(corner_folder(run, "tune", corner) / "post.log", CORNER_VDD[corner])
+            for corner in CORNERS}
 
 
 def phase_noise(run):
@@ -288,6 +304,26 @@ def draw_startup(label, path, time, i_signal, q_signal):
     save(figure, label, path)
 
 
+def draw_tuning(label, path, curves):
+    figure, (axes,) = new_figure()
+    colours = corner_colours()
+
+    for corner in CORNERS:
+        vtune, frequency = curves[corner].T
+        middle = frequency[2]
+        axes.plot(vtune, 100.0 * (frequency / middle - 1.0), "o-", color=colours[corner], linewidth=1.2,
+                  label=f"{corner}, {middle / 1e9:.4f} GHz at vdd/2")
+    for level in (TUNE_LIMIT_PCT, -TUNE_LIMIT_PCT):
+        axes.axhline(level, color="tab:red", linewidth=0.8, linestyle="--")
+
+    axes.set_xlabel("vtune (V)")
+    axes.set_ylabel("frequency against vdd/2 (%)")
+    axes.set_title("Tuning at the searched code, extracted core, 2% limit dashed", fontsize=11)
+    axes.grid(linewidth=0.3)
+    axes.legend(fontsize=7, loc="lower right")
+    save(figure, label, path)
+
+
 def draw_phase_noise(label, path, curves):
     figure, (axes,) = new_figure()
     colours = corner_colours()
@@ -329,6 +365,7 @@ def main():
         nominal, samples = mismatch(options.run)
         time, i_signal, q_signal = startup(options.run)
         curves = phase_noise(options.run)
+        tuning = tuning_curves(options.run)
     except RunError as error:
         print(f"plots: {error}", file=sys.stderr)
         sys.exit(1)
@@ -344,6 +381,7 @@ def main():
     draw_mismatch(label, options.out / "phase_error_mismatch.png", nominal, samples)
     draw_startup(label, options.out / "startup.png", time, i_signal, q_signal)
     draw_phase_noise(label, options.out / "leeson.png", curves)
+    draw_tuning(label, options.out / "tuning.png", tuning)
 
 
 if __name__ == "__main__":

@@ -35,6 +35,20 @@ def test_transistor_frequencies():
     assert transistors[1] == 4270725000.0
 
 
+def test_tuning_curve_in_rising_vtune():
+    curve = plots.tuning_curve(CASES / "tune_post.log", 1.2)
+    assert curve[:, 0].tolist() == [0.0, 0.15, 0.6, 1.05, 1.2]
+    assert curve[:, 1].tolist() == pytest.approx([3.79e9, 3.8016e9, 3.96e9, 4.1382e9, 4.142e9], rel=1e-12)
+
+
+def test_tuning_curve_needs_every_point(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("\n".join(line for line in (CASES / "tune_post.log").read_text().splitlines()
+                             if not line.startswith("f_full_ghz")) + "\n")
+    with pytest.raises(plots.RunError, match="f_full_ghz was not printed"):
+        plots.tuning_curve(log, 1.2)
+
+
 def test_mismatch_samples(tmp_path):
     quad = tmp_path / "spec" / "quad"
     (quad / "tt").mkdir(parents=True)
