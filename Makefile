@@ -3,7 +3,7 @@ CONFIG := signoff/numqlo.toml
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl layout extract layout-image core quad startup range tune search model agreement logic logic-cases search-corner startup-seeds codestep crossed mismatch-seeds plots flow check test clean
+.PHONY: all rtl layout extract layout-image core quad startup range tune search model agreement logic logic-cases search-corner startup-seeds codestep crossed mismatch-seeds settle envelope plots flow check test clean
 
 all: rtl
 
@@ -94,6 +94,10 @@ CROSSED := ff_hot_low,ss_cold_high,ss_bcs_cold,ff_wcs_cold,ff_wcs_hot
 crossed: extract
 	$(SIGNOFF) sim -j 4 benches/records.toml quad startup range --corner $(CROSSED) --samples 0 --out $(BUILD)/signoff/crossed
 	$(SIGNOFF) sim -j 2 benches/records.toml range --corner tt_cold,tt_hot --samples 0 --out $(BUILD)/signoff/crossed_tt
+
+# Code 13 from the quad bench's kicked start to 100 ns, and the envelope's growth at code 31.
+settle envelope: extract
+	$(SIGNOFF) sim benches/records.toml $@ --corner $(CORNER) --samples 0 --out $(BUILD)/signoff/$@.$(CORNER)
 
 # Other draws of the 30 mismatch samples at tt, which CI takes with seed 1.
 MISMATCH_SEEDS ?= 2 3
