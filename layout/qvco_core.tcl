@@ -16,19 +16,20 @@ set bank_y 12.0
 set bank_half 27.0
 set bank_pins {b0 -1.0 b1 -0.5 b2 0.0 b3 0.5 b4 1.0 vdd 1.65 vss -1.65}   ;# Metal4 trunks
 set landing 5.0                 ;# coupling gate lines land this far from the pair axis
-set cap_side 13.0               ;# fixed tank capacitor xcfi and xcfq, um a side
+set cap_side 11.9               ;# fixed tank capacitor xcfi and xcfq, um a side
 set trim 5.5                    ;# height of the balance plate under each p strap
 set tab_gate 5.7                ;# neutralising tab lengths past the strap edge
 set tab_resistor 0.6
-set coupling_side 30.0          ;# varactor coupling capacitors xcv*, um a side
+set coupling_width 30.0         ;# varactor coupling capacitors xcv*, across the half
+set coupling_height 38.5
 set coupling_u 17.5             ;# their centres from the half axis
 set varactor_w 2.0              ;# varactor fingers, each varactor drawn as two devices
 set varactor_l 0.5
-set varactor_fingers 25
-set gate_bias_u 4.0             ;# gate resistors xrv*, rppd 0.5 um wide
+set varactor_fingers 32
+set gate_bias_u 0.9             ;# gate resistors xrv*, rppd 0.5 um wide
 set gate_bias_length 7.6
 set divider_width 2.0
-set divider_lengths {9.9 17.5 17.5}   ;# xrvt, xrvb1 and xrvb2, rppd
+set divider_lengths {8.8 17.5 17.5}   ;# xrvt, xrvb1 and xrvb2, rppd
 set filter_side 58.0            ;# xcvt, drawn as four in parallel
 set decouple_w 10.0             ;# xcvb fingers, two a row
 set decouple_l 30.0
@@ -296,10 +297,10 @@ proc half {which} {
 # gate resistor beside them, all mirrored about the half axis. The bottom plate is on the tank,
 # so its substrate capacitance loads the tank and not the varactor gate.
 proc tuning {which} {
-    global side strap_u strap_low coupling_side coupling_u coupling_y varactor_w varactor_l varactor_fingers \
+    global side strap_u strap_low coupling_width coupling_height coupling_u coupling_y varactor_w varactor_l varactor_fingers \
         varactor_rows gate_y gate_bias_u gate_bias_length tune_y bias_y rails supply_low ground_low
     set side [expr {$which eq "i" ? -1 : 1}]
-    set plate [expr {$coupling_side / 2.0 + 0.6}]
+    set plate [expr {$coupling_height / 2.0 + 0.6}]
     set pitch [expr {$varactor_l + 0.38}]
     set nf $varactor_fingers
     set row_half [expr {$nf * $pitch / 2.0 + 0.2}]
@@ -311,7 +312,8 @@ proc tuning {which} {
         set flip [expr {$sign > 0}]
 
         # coupling capacitor, bottom plate up to the strap, top plate down to the gates
-        ldevice cv_$which$end $u $coupling_y $flip sg13g2::cap_cmim cv_$which$end w $coupling_side l $coupling_side
+        ldevice cv_$which$end $u $coupling_y $flip sg13g2::cap_cmim cv_$which$end w $coupling_width l $coupling_height \
+            lmax $coupling_height
         set s [expr {$sign * $strap_u}]
         lrect metal5 [expr {$s - 2.5}] [expr {$coupling_y + $plate - 0.5}] [expr {$s + 2.5}] 1.2
         lrect via5 [expr {$s - 2.0}] [expr {$strap_low + 0.5}] [expr {$s + 2.0}] 0.7
@@ -392,9 +394,9 @@ foreach {name offset} {cap_y 13 tail_y 30 enable_y 39 pair_y 52 cpl_tail_y 62 cp
     set $name [expr {$base + $offset}]
 }
 # rows below the rails
-set coupling_y [expr {-2.0 - $coupling_side / 2.0 - 0.6}]
+set coupling_y [expr {-2.0 - $coupling_height / 2.0 - 0.6}]
 set strap_low -1.0
-set gate_y [expr {$coupling_y - $coupling_side / 2.0 - 2.5}]
+set gate_y [expr {$coupling_y - $coupling_height / 2.0 - 2.5}]
 set varactor_rows [list [expr {$gate_y - $varactor_w / 2.0 - 0.34}] [expr {$gate_y - $varactor_w / 2.0 - 4.84}]]
 set tune_y [expr {[lindex $varactor_rows 1] - 3.0}]
 set bias_y [expr {$tune_y - 1.5}]
@@ -420,9 +422,9 @@ tuning q
 # see the same neighbour. Each shield drops to the vss rail.
 set shield_half 0.82
 set shield_gap 2.08
-set shield_low [expr {$coupling_y - $coupling_side / 2.0 - 1.4}]
-set shield_high [expr {$coupling_y + $coupling_side / 2.0 + 0.6}]
-set shield_x [expr {$axis + $coupling_u + $coupling_side / 2.0 + 0.6 + $shield_gap + $shield_half}]
+set shield_low [expr {$coupling_y - $coupling_height / 2.0 - 1.4}]
+set shield_high [expr {$coupling_y + $coupling_height / 2.0 + 0.6}]
+set shield_x [expr {$axis + $coupling_u + $coupling_width / 2.0 + 0.6 + $shield_gap + $shield_half}]
 set vss_y [dict get $rails vss]
 foreach x [list -$shield_x 0 $shield_x] {
     rect metal5 [expr {$x - $shield_half}] $shield_low [expr {$x + $shield_half}] $vss_y
