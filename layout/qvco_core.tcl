@@ -17,7 +17,7 @@ set bank_half 27.0
 set bank_pins {b0 -1.0 b1 -0.5 b2 0.0 b3 0.5 b4 1.0 vdd 1.65 vss -1.65}   ;# Metal4 trunks
 set landing 5.0                 ;# coupling gate lines land this far from the pair axis
 set cap_side 11.9               ;# fixed tank capacitor xcfi and xcfq, um a side
-set trim 5.5                    ;# height of the balance plate under each p strap
+set trim 4.6                    ;# height of the balance plate under each p strap
 set tab_gate 5.7                ;# neutralising tab lengths past the strap edge
 set tab_resistor 0.6
 set coupling_width 30.0         ;# varactor coupling capacitors xcv*, across the half
