@@ -312,6 +312,7 @@ proc tuning {which} {
         set flip [expr {$sign > 0}]
 
         # coupling capacitor, bottom plate up to the strap, top plate down to the gates
+        # It is taller than the generator's 30 um limit, which is raised as for xcvt.
         ldevice cv_$which$end $u $coupling_y $flip sg13g2::cap_cmim cv_$which$end w $coupling_width l $coupling_height \
             lmax $coupling_height
         set s [expr {$sign * $strap_u}]

@@ -211,7 +211,7 @@ sample paths ended 0.25 ns inside their bound.
 ![quadrature core layout](doc/qvco_core_layout.png)
 
 `layout/qvco_core.tcl` draws the core from the kit's Magic generators, and `layout/cap_bank.tcl`
-the bank cell that it places twice. The cell is 148 um by 425.3 um (62,947 um2).
+the bank cell that it places twice. The cell is 148.1 um by 433.8 um (64,231 um2).
 
 - The Q half is the mirror image of the I half, and the p and n sides of each tank mirror about
   the half's own axis.
@@ -222,18 +222,21 @@ the bank cell that it places twice. The cell is 148 um by 425.3 um (62,947 um2).
   one pair crosses both lines of the other. Short Metal5 tabs cancel the 0.27 fF that each
   coupling device puts from its tank onto its own gate.
 - The tank nodes are 6 um straps on both top metals, from the varactor coupling capacitors below
-  the rails up to the ports. In the merged netlist of `make extract` (c1dbe3c), each node's grounded
+  the rails up to the ports. In the merged netlist of `make extract` (7e57a9f), each node's grounded
   capacitance (its total less the coupling to the other node of its tank and to that tank's two
-  varactor gates) is 126.19 to 126.22 fF, the p and n nodes of a tank within 0.008 fF and the I and
+  varactor gates) is 128.68 to 128.71 fF, the p and n nodes of a tank within 0.008 fF and the I and
   Q nodes within 0.035 fF. A Metal1 plate under each p strap balances the fixed capacitor's bottom
   plate.
 - In every bank bit the p and n capacitors, their pull-downs and their bias dividers mirror
   about the switch.
 - Below the rails, each tank node has its coupling capacitor (bottom plate on the tank, top plate
-  on the varactor gate), a varactor drawn as two generated devices of 25 fingers under it, and its
+  on the varactor gate), a varactor drawn as two generated devices of 32 fingers under it, and its
   gate resistor beside them. vtune and vbv come up the centre line and branch to the two half
   axes, so every varactor and gate resistor sees the same path. vdd passes between the two
-  capacitors of a half on its axis, with vss on both sides of it.
+  capacitors of a half on its axis, with vss on both sides of it. The gate resistors run 0.9 um
+  either side of vdd, inside the vss lines, which leaves room for the 32-finger rows under the
+  capacitors. The coupling capacitors are 30 um across the half and 38.5 um tall, past the
+  generator's 30 um limit, which is raised as for xcvt.
 - The vbv divider sits under the branches, and xcvt at the bottom of the cell on the centre line.
   The kit's rules allow at most 5625 um2 in one MIM, so xcvt is drawn as four 58 um capacitors in
   a square, which LVS matches to the schematic's single 116 um device. Their bottom plates merge on
@@ -259,7 +262,8 @@ read -0.013 degree at worst over tt, ss_cold and ff_hot, and the planted layout 
 With the varactors (95563d8) the row read -0.103 degree at tt (`signoff sim`, extracted core). The
 same fault, planted in a copy, read 0.878 degree at tt, inside the row, so it is no longer caught
 there. ss_cold, ff_hot and the whole sign-off have not been run on this layout. Nor has the row
-been run since the varactor bias was stiffened (c1dbe3c), which passes DRC and LVS.
+been run since the varactor bias was stiffened (c1dbe3c), which passes DRC and LVS. The layout
+with 128 um varactors (7e57a9f) passes DRC and LVS too, and the row has not been run on it either.
 
 ## Run time
 
