@@ -988,10 +988,17 @@ With the 60 um core pairs, the new bank and lval at 0.986 nH, the quad bench at 
 +0.167% and code 14 at -0.458% (extracted core, run while designing). The step between these two
 codes is 0.624%, less than the 0.79% that the plan assumed, so the window runs from 0 to +0.208%,
 with its centre at +0.104%.
-With lval at 0.9872 nH the quad bench at tt reads code 13 at +0.107% and code 14 at -0.517%
+With lval at 0.9872 nH the quad bench at tt read code 13 at +0.107% and code 14 at -0.517%
 (``signoff sim signoff/numqlo.toml quad --corner tt --samples 0`` on ad9446e, extracted core), which
-leaves 0.107% to the lower edge and 0.100% to the upper one. The model must agree with the
+left 0.107% to the lower edge and 0.100% to the upper one. The model must agree with the
 transistors at code 13 well within that, or the search code at tt will depend on the window phase.
+
+The varactors add about 300 fF a node at mid-range, and the fixed capacitor shrank from 15.8 to
+11.9 um a side to make up most of it. With the final varactors and lval at 0.9626 nH, code 13 read
+-0.046% and code 12 +0.551% (quad bench at tt on the merge of the wider varactors, extracted
+core). With lval at 0.9597 nH the quad bench at tt reads code 13 at +0.105% and code 14 at -0.531%
+(same command on the commit that sets it, extracted core). The step is 0.636%, so the window runs
+from 0 to +0.219% and code 13 sits 0.005% below its centre.
 
 Bank capacitance from the AC run
 --------------------------------
@@ -1123,3 +1130,117 @@ ring's via stacks, which stand at every row. The detailed router left a spacing 
 and took several minutes to clear it, and the whole flow took 426 to 619 CPU-seconds. Pins are now
 kept off those two edges (`PLACE_PINS_ARGS` in `flow/config.mk`), and the flow took 372
 CPU-seconds in CI's run on 3280ac0 with no routing violation.
+
+Tuning varactor
+---------------
+
+Each tank carries an inversion-mode NMOS varactor on each node, with drain and source on vtune and
+the gate coupled to the tank through a MIM capacitor and biased from vbv through a resistor. A
+varactor tied straight from a tank node to vtune would see vdd plus the swing less vtune, up to
+1.87 V at ff. Through the coupling capacitor the gate sits at vbv and swings with the tank, so the
+gate to vtune voltage stays near 1.3 V at ff_hot (tune bench).
+
+The curve moves with the threshold. In block runs (one varactor pair and its coupling capacitors
+driven with the tank's swing at 3.96 GHz, schematic, run while designing) the capacitance in
+oscillation fell by half between vtune = 0.15 V and vdd/2 at ss_cold, while at ff_hot most of the
+change lay above vdd/2. The gate bias therefore sits high, at 0.8 of vdd, where the curve's centre
+falls near vdd/2 of vtune at tt, and the device is sized so that the corner whose curve sits
+furthest off centre still tunes 2% on its short side.
+
+The first size (100 um, 30 um coupling capacitors, bias at 0.78 vdd) tuned +1.86% up at ss_cold,
+short of 2%, and -2.38% down at ff_hot (tune bench on the extracted core of 1b8c829). The varactors
+are now 128 um wide with 30 um by 38.5 um coupling capacitors, which are drawn tall to keep the
+shields' spacing in the half, and the bias is 0.8 vdd. The same bench then read +2.75% up at
+ss_cold and -2.77% down at ff_hot (extracted core, on the merge of the wider varactors with lval at
+0.9626 nH), and Kvco came to about 700 MHz/V at both corners. A bias that tracked the threshold
+would allow a smaller device, which the bands will need (design review, fifth round).
+
+Varactors pumped vtune at start
+-------------------------------
+
+On the first cut, with 20k gate resistors, vbv from a 66k divider on 2.4 pF and nothing on vtune
+but the 10k of the bench, the frequency at code 13 and tt fell by 0.73% between 3.5 ns and 190 ns
+after the quad bench's kicked start (a 200 ns run, extracted core, run while designing). As the
+oscillation grows, the varactors' charge is convex in voltage, so its average rises above the
+operating point's. That charge is drawn out of vtune, which rose by about 70 mV through the 10k,
+and out of the gates, which fell about 10 mV below vbv and pulled the line down 9 mV. Both return
+over tens to hundreds of ns. Every bench that reads the frequency a few ns after its start then
+ran 0.7% to 1% high, while the co-simulated search, whose closing trials run more than 1 us after
+enable, sees the settled value. The model and the search would not have agreed on a code at tt.
+
+In runs of the schematic at code 13 we tried 10 pF on vtune (0.11% between 3.5 ns and 55 ns, with
+vtune still 7 mV high at 55 ns), the same with a 7k vbv divider and 5k gate resistors (0.17%), and
+20 pF on vtune with a 1k divider and 2k gate resistors (0.21% between 3.5 ns and 140 ns). Each left
+0.1% to 0.2% that relaxed over about 100 ns, because the gate and line capacitances are large
+against what any resistor can charge quickly. The
+bias now has:
+
+- 20 pF of MIM on vtune (four plates of 58 um), which holds the jump of vtune to about 10 mV,
+- a 0.9k vbv divider with a 40 pF NMOS capacitor, whose gate leakage goes to vss and not to vtune,
+- 4k gate resistors, which let a gate settle in about 6 ns for 4% more tank loss,
+- in the benches that start from a kick (``benches/drive.spice``), a current pulse of the pumped
+  charge into vtune and into each gate as the tank starts, as the bias lines already had.
+
+``make settle CORNER=tt`` runs code 13 from the quad bench's start to 100 ns and reads -0.0055%
+between the twenty periods from 3.5 ns and the twenty from 90 ns (extracted core, on the commit
+that places lval at 0.9597 nH). The pulses are sized at tt and mid-range. At the other corners the
+pumped charge moves with the swing, and the tune bench runs its ends, where the charge falls off,
+without them. On the first cut a 120 ns run held at 0.15 V was within 0.003% of the bench's 10 ns
+reading at tt (schematic).
+
+Current into vtune over its limit
+---------------------------------
+
+vtune draws the varactors' gate tunnelling current, which enters the gates from vbv and leaves
+their channels through vtune. At 125 C and ff it reads 175 nA at vtune = 0.15 V (tune bench at
+ff_hot, at the operating point, extracted core), against 10 nA. With the oscillation running the
+gate's peaks raise it further, to 176 nA on the first 100 um varactors in a 120 ns run at ff_hot,
+against 119 nA at their operating point (schematic, run while designing). At 27 C it is about 9 nA
+and at ss_cold 1.1 nA. The row stands in ``signoff/pending`` with the tune bench's figure.
+
+Three attempts, each with the figure at ff, 125 C and 0.15 V, four varactors:
+
+- the first cut, 100 um varactors with the gates at 0.78 vdd: 118 nA (tune bench at ff_hot,
+  operating point, extracted core of 1b8c829), and 1.86% up at ss_cold, short of its own row;
+- the same varactors with the gates at 0.66 vdd, which lowers the gate to channel voltage by
+  0.16 V: 45 nA (block run, operating point, schematic), but the curve's centre then falls below
+  vdd/2 at every corner and the up side loses a third of its range;
+- a PMOS varactor with its well on vtune and its gate at 0.15 V, since holes tunnel less: 36 nA at
+  the other end, vtune = vdd - 0.15 V (block run, operating point, schematic), with the same
+  coupling and a Kvco of the other sign.
+
+Any MOS varactor of sg13_lv oxide with the area that 2% needs draws tens of nA at 125 C, and its
+DC path runs through whichever terminal vtune drives. The cure is a buffer between the pin and the
+varactors, and a unity-gain buffer whose input and output reach from 0.15 V to vdd - 0.15 V at
+1.08 V has no room for a complementary input pair at ss_cold. We leave the row open.
+
+Tuning points run alone
+-----------------------
+
+The tune bench first stepped vtune inside one settled run. At tt, on the first cut and the
+schematic at code 23, a step from vdd/2 to 0.15 V at 5 ns in one 255 ns run took 469 CPU-seconds
+and was still 0.12% above the point's own frequency 250 ns after the step, falling by 0.002% per
+10 ns, because the gates relaxed through the 20k gate resistors and the soft vbv line. Six points
+in separate runs, each from its own operating point, took about 99 CPU-seconds. Each point now
+runs alone from its operating point, which also holds the varactor bias at its settled value.
+
+Varactor capacitors coupled across the centre line
+--------------------------------------------------
+
+The first drawing of the tuning rows put the n coupling capacitors of I and Q 7 um apart across the
+centre line, with nothing between them. The extraction gave 0.62 fF from vgin to vgqn and 0.28 fF
+from in to qn, where the p sides had no neighbour, and the core bench read -0.103 degree at tt,
+against -0.013 degree before the varactors. A vss shield on Metal5 and TopMetal1 now runs between
+the two n capacitors, and a twin runs outside each p capacitor at the same spacing. Both couplings
+went to zero in the extraction, and the core bench read -0.0136 degree at tt. The shields add more
+to the n nodes, so the balance plate under each p strap was raised, and it now sits at 4.6 um with
+the final capacitors.
+
+Planted layout fault caught at one corner
+-----------------------------------------
+
+The planted slip, Q straps 8 um wide in place of 6 um, moves the core bench by about +0.99 degree,
+as it did before the varactors. On the drawn core with the final varactors it read 0.976 degree at
+tt, 1.122 at ff_hot and 0.938 at ss_cold (core bench on a copy with the patch, made while
+designing), so it fails the row at ff_hot alone. Before the varactors it read 1.03 to 1.08 degrees
+at all three corners. We kept the slip as it is.
