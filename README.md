@@ -5,8 +5,10 @@ transistor level on IHP SG13G2 with sg13_lv devices. It runs from 1.08 to 1.32 V
 Two NMOS cross-coupled LC cores inject into each other through parallel coupling pairs, so the
 tanks lock 90 degrees apart with I leading Q. A 5-bit MIM bank in each tank is set at start-up by
 a binary search in SystemVerilog, which counts the divided VCO against the 66 MHz reference and is
-co-simulated with the analog circuit in ngspice (d_cosim). The quadrature core and both banks are
-drawn in Magic, and every transistor bench simulates the core from its extracted layout. A Python
+co-simulated with the analog circuit in ngspice (d_cosim). The PLL then tunes the residue through
+`vtune`, which drives an NMOS varactor pair in each tank, coupled through MIM capacitors. The
+quadrature core, both banks and the varactors are drawn in Magic, and every transistor bench
+simulates the core from its extracted layout. A Python
 model gives the frequency at each code, the search's result over every window phase and a Leeson
 estimate of the phase noise, with its parameters taken from block runs at the same corner. The
 [datasheet](doc/datasheet.rst) gives the IP's pins, operating conditions and figures.
@@ -17,8 +19,8 @@ estimate of the phase noise, with its parameters taken from block runs at the sa
                    [bias] --> nb_core, nb_cpl, nb_buf, nb_div
    vdd -L-+-L- vdd                                  vdd -L-+-L- vdd
        ip | in                                          qp | qn
-   [qvco_core: I core + bank | Q core + bank, coupling I <- Q, Q <- -I]
-        |                                                |
+   [qvco_core: I core + bank + varactors | Q core + bank + varactors, coupling I <- Q, Q <- -I]
+        |                    ^ vtune (from the loop filter)  |
    [cml_buffer I] -> out_ip/out_in (100 fF)       [cml_buffer Q] -> out_qp/out_qn (100 fF)
         |                                                |
    [div4: 4 x cml_latch, cml2cmos] -> div_out     [div2_dummy: 4 x cml_latch]
