@@ -395,8 +395,9 @@ not built yet, and the rows on them say so.
        2.0% of tuning.
      - Moderate
      - 2% each way at the searched code for ``vtune`` between 0.15 V and vdd less 0.15 V at every
-       corner, or a varactor bias that tracks the threshold.
-     - The tune bench's own rows at every corner.
+       corner, or a varactor bias that tracks the threshold. The varactor is sized for 2% on the
+       short side of the corner whose curve sits furthest off centre (ss_cold up, ff_hot down).
+     - The tune bench's rows tune_up and tune_down at every corner.
    * - 34. The CPU estimate for the new benches was too low
      - A tune bench that sets three ``vtune`` points in separate settled runs needs 36 to 45 runs
        of the whole IP over the bands and corners, at least 17 CPU-minutes against the 8 planned.
@@ -404,11 +405,13 @@ not built yet, and the rows on them say so.
        agreement must cover all 64 code states, 22 CPU-minutes more. The total is about 314
        against 290.
      - Moderate
-     - ``vtune`` is stepped within one settled run. Each new bench's cost is measured before it
-       is added, and the sign-off is held within 330 CPU-minutes and CI within 100 minutes. The
-       band parts are not built yet.
-     - The tune bench, which steps ``vtune`` within one settled run. The agreement over 64 code
-       states and the bands' CPU figures are not built yet.
+     - Each new bench's cost is measured before it is added, and the sign-off is held within
+       330 CPU-minutes and CI within 100 minutes. The plan stepped ``vtune`` within one settled
+       run. With the AC-coupled varactor a step took over 250 ns to settle and cost about five
+       times the separate runs, so each tuning point runs alone from its own operating point
+       (design notes, Tuning points run alone). The band parts are not built yet.
+     - The tune bench's cost in the README's CPU table. The agreement over 64 code states and the
+       bands' CPU figures are not built yet.
    * - 35. No code at 3432 MHz has a window of its own, and vtune noise is left out
      - At 3432 MHz a step near the target is 0.44% to 0.49% at tt and one count is 0.48%, so the
        target cannot be placed at the centre of a code's window as at 3960 MHz. Separately,
