@@ -5,8 +5,9 @@ numqlo is a quadrature LC VCO for the 3960 MHz local oscillator of a UWB ranging
 SG13G2 with sg13_lv devices. Two NMOS cross-coupled LC cores inject into each other through
 parallel coupling pairs, so the tanks lock 90 degrees apart with I leading Q. Each tank has a 5-bit
 MIM bank, which a binary search sets at start-up by counting the divided VCO against the 66 MHz
-reference. CML buffers drive the mixer, and a CML divide-by-4 on the I side feeds the search. The
-phase error is held without trim.
+reference. A PLL then tunes the residue through ``vtune``, which drives an NMOS varactor pair in
+each tank, coupled through MIM capacitors. CML buffers drive the mixer, and a CML divide-by-4 on the
+I side feeds the search. The phase error is held without trim.
 
 Block diagram
 -------------
@@ -18,8 +19,8 @@ Block diagram
                    [bias] --> nb_core, nb_cpl, nb_buf, nb_div
    vdd -L-+-L- vdd                                  vdd -L-+-L- vdd
        ip | in                                          qp | qn
-   [qvco_core: I core + bank | Q core + bank, coupling I <- Q, Q <- -I]
-        |                                                |
+   [qvco_core: I core + bank + varactors | Q core + bank + varactors, coupling I <- Q, Q <- -I]
+        |                    ^ vtune (from the loop filter)  |
    [cml_buffer I] -> out_ip/out_in (100 fF)       [cml_buffer Q] -> out_qp/out_qn (100 fF)
         |                                                |
    [div4: 4 x cml_latch, cml2cmos] -> div_out     [div2_dummy: 4 x cml_latch]
@@ -47,6 +48,11 @@ Pins
    * - ``en``
      - in
      - Enable, CMOS, active high. Switches every tail and starts a search
+   * - ``vtune``
+     - in
+     - Tuning input from the PLL's loop filter, 0 to vdd. Frequency rises with ``vtune``. It
+       carries 20 pF to ``vss`` on chip, and must be held (at vdd/2 before the search) by the
+       filter, since the varactors' gate leakage flows out through it
    * - ``b4`` to ``b0``
      - in
      - Bank code, b4 the MSB, from ``bank_search``. Code 0 is the highest frequency
@@ -134,6 +140,21 @@ Operating conditions
      - 100
      -
      - fF
+   * - ``vtune``, range of the tuning rows
+     - 0.15
+     - vdd/2
+     - vdd - 0.15
+     - V
+   * - ``vtune``, allowed input
+     - 0
+     -
+     - vdd
+     - V
+   * - Source resistance behind ``vtune`` during the search
+     -
+     - 10
+     -
+     - kohm
 
 Electrical characteristics
 --------------------------

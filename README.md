@@ -362,9 +362,9 @@ Run the tests:
 
     python3 -m pytest -q tests
 
-`make layout` and `make extract` build the core's GDS and its extracted netlist. `make quad`, `make tune`,
-`make startup`, `make range`, `make model`, `make agreement` and `make core` run one bench at one
-corner (`CORNER=ss_cold` and so on) on the extracted core, and `make check` runs the whole of CI (`.ci/run`), which also runs
+`make layout` and `make extract` build the core's GDS and its extracted netlist. `make quad`,
+`make tune`, `make startup`, `make range`, `make model`, `make agreement` and `make core` run one
+bench at one corner (`CORNER=ss_cold` and so on) on the extracted core, and `make check` runs the whole of CI (`.ci/run`), which also runs
 `signoff run` on `signoff/core.toml` (the drawn core) and `signoff/numqlo.toml` (the IP).
 
 `make logic` and `make flow` run the logic bench and the flow (Search logic, above). `make
@@ -375,7 +375,7 @@ Each plot is labelled with the configuration and commit of its run (`signoff/num
 3280ac0`). signoff does not record the commit, so it must be given (`RUN_CONFIG` names another
 configuration).
 
-Five recorded runs stay outside CI, and the design notes give their results:
+Seven recorded runs stay outside CI, and the design notes give their results:
 
 - `make startup-seeds` runs the start-up bench at ss_hot (`SEED_CORNER` selects another corner)
   with the noise seeds 1, 2, 5 and 9, and prints every enable's 90% time and the worst at code 31.
@@ -388,6 +388,10 @@ Five recorded runs stay outside CI, and the design notes give their results:
   and 3 (`MISMATCH_SEEDS`), where CI uses seed 1.
 - `make search-corner CORNER=ss_cold` runs the co-simulated search at another corner and prints
   the code that it picked beside the model's reachable codes there.
+- `make settle CORNER=tt` runs code 13 from the quad bench's kicked start to 100 ns and prints the
+  frequency over twenty periods from 3.5 ns against twenty from 90 ns.
+- `make envelope CORNER=ss_hot` enables the IP at code 31 with a 0.1 fC kick and prints the time
+  constant of the envelope's small-signal growth.
 
 Tools used: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Yosys, OpenROAD with the
 OpenROAD flow scripts under `$FLOW_HOME`, Magic and netgen, Python 3 with numpy, scipy and pytest
