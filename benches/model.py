@@ -46,6 +46,7 @@ def main():
     print(f"fixed_capacitance_ff = {tank.fixed_capacitance * 1e15:.2f}")
     print(f"coupling_ratio = {tank.coupling:.4f}")
     print(f"coupling_delay_ps = {tank.coupling_delay * 1e12:.3f}")
+    print(f"swing_capacitance_ff = {model.swing_slope * 1e15:.2f}")
     print(f"f_code0_ghz = {table[0] / 1e9:.6f}")
     print(f"f_code31_ghz = {table[-1] / 1e9:.6f}")
     print(f"start_error_pct = {error_pct(table[search.START_CODE]):.4f}")

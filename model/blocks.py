@@ -15,6 +15,7 @@ PROBE_HZ = 3.96e9
 RUN_START = "2n"
 RUN_PERIODS = 4
 RUN_STOP = "3.9n"
+MIDDLE_CODE = 16
 
 
 @dataclass
@@ -98,9 +99,10 @@ def noise_current(corner, code, frequency):
 @dataclass
 class Model:
     tank: tanks.Tank
-    references: dict           # the runs at codes 0 and 31
+    references: dict           # the runs at codes 0, 16 and 31
     frequencies: np.ndarray    # Hz at each code
     bank_ac_capacitance: np.ndarray  # F, disabled core on one tank node
+    swing_slope: float         # F per unit of relative swing
 
 
 def build(corner):
@@ -110,17 +112,22 @@ def build(corner):
     top = search.CODES - 1
     reference = code_runs(corner, 0, 0, "reference_code0")[0]
     bottom = code_runs(corner, top, top, "reference_code31")[top]
+    middle = code_runs(corner, MIDDLE_CODE, MIDDLE_CODE, f"reference_code{MIDDLE_CODE}")[MIDDLE_CODE]
 
     # The coupling gates lag their tank through one RC, so tan(phi) grows with frequency.
     omega = 2 * math.pi * reference.frequency
     delay = math.tan(2 * math.pi * reference.coupling_lag) / omega
 
     # The off switches' junctions swing with the tank, so the bank spans less in oscillation
-    # than in the AC run. The two end codes set the fixed capacitance and that ratio.
+    # than in the AC run, and the varactors hold more capacitance where the swing is larger. The
+    # two end codes and the middle one set the fixed capacitance, the bank's ratio and the
+    # varactors' capacitance per unit of relative swing.
     tank = tanks.Tank(inductance, resistance, capacitance - capacitance[0], conductance,
                       capacitance[0], ratio, delay)
-    tank = tanks.with_bank_scale(tank, 0, reference.frequency, top, bottom.frequency)
-    return Model(tank, {0: reference, top: bottom}, tanks.frequencies(tank), capacitance)
+    tank, swing_slope = tanks.with_swing_capacitance(tank, 0, reference.frequency, top, bottom.frequency,
+                                                     MIDDLE_CODE, middle.frequency)
+    references = {0: reference, MIDDLE_CODE: middle, top: bottom}
+    return Model(tank, references, tanks.frequencies(tank), capacitance, swing_slope)
 
 
 def phase_noise(corner, model, code, offsets_hz=(1e6,)):

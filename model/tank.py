@@ -149,3 +149,45 @@ def with_bank_scale(tank, low_code, low_hz, high_code, high_hz):
     if not bracketed:
         raise ValueError(f"no bank scale from 0.5 to 1.5 gives {high_hz} Hz at code {high_code}")
     return fitted(brentq(error, 0.5, 1.5, xtol=1e-12, rtol=1e-14))
+
+
+def relative_swing(tank):
+    """Each code's swing against code 0's, less one, from the parallel resistance."""
+    return np.array([amplitude(tank, code, 0, 1.0) for code in range(CODES)]) - 1.0
+
+
+def with_swing_capacitance(tank, low_code, low_hz, high_code, high_hz, middle_code, middle_hz):
+    """Bank scale, fixed capacitance and a capacitance that follows the swing, from three codes.
+
+    The varactors hold more capacitance at a larger swing, so each code carries slope times its
+    relative swing on top of the bank. The swing comes from the tank before the term is added.
+    """
+    middle_code = _check_code(middle_code)
+    swing = relative_swing(tank)
+
+    def fitted(slope):
+        return with_bank_scale(replace(tank, bank_capacitance=tank.bank_capacitance + slope * swing),
+                               low_code, low_hz, high_code, high_hz)
+
+    def error(slope):
+        return frequency(fitted(slope), middle_code) - middle_hz
+
+    # The slope is searched over plus and minus the whole bank's span, in eight steps.
+    span = abs(tank.bank_capacitance[-1] - tank.bank_capacitance[0])
+    slopes = np.linspace(-span, span, 9)
+    errors = []
+    for slope in slopes:
+        try:
+            errors.append(error(slope))
+        except ValueError:
+            errors.append(math.nan)
+    for left, right, left_error, right_error in zip(slopes[:-1], slopes[1:], errors[:-1], errors[1:]):
+        if left_error * right_error <= 0:
+            result = fitted(brentq(error, left, right, xtol=1e-9 * span, rtol=1e-14))
+            # The bank scale applies to the swing term too, so the slope is read back from the
+            # fitted bank as scale times bank plus slope times swing.
+            terms = np.column_stack((tank.bank_capacitance, swing))
+            (_, slope), *_ = np.linalg.lstsq(terms, result.bank_capacitance, rcond=None)
+            return result, float(slope)
+    raise ValueError(f"no swing capacitance within the bank's span gives {middle_hz} Hz at code {middle_code}")
+

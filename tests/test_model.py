@@ -326,3 +326,37 @@ def test_noise_inputs_garbled_raise():
         leeson.noise_factor(1e-23, 0.0, 300)
     with pytest.raises(ValueError):
         leeson.signal_power(-0.5, 1e-3)
+
+
+# CAPACITANCE THAT FOLLOWS THE SWING
+
+def swing_tank():
+    bank = np.linspace(0, 0.6e-12, 32)
+    conductance = np.linspace(1e-3, 1.4e-3, 32)
+    return make_tank(resistance=0.0, bank_capacitance=bank, conductance=conductance, coupling=0.3,
+                     coupling_delay=5e-12)
+
+
+def test_relative_swing_from_parallel_resistance():
+    swing = tank.relative_swing(swing_tank())
+    assert swing[0] == 0.0
+    assert swing[31] == pytest.approx(1e-3 / 1.4e-3 - 1.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("slope", [150e-15, -80e-15])
+def test_with_swing_capacitance_recovers_slope_scale_and_fixed(slope):
+    start = swing_tank()
+    truth = replace(start, bank_capacitance=0.95 * start.bank_capacitance + slope * tank.relative_swing(start),
+                    fixed_capacitance=1.1 * C)
+    measured = {code: tank.frequency(truth, code) for code in (0, 16, 31)}
+    fitted, found = tank.with_swing_capacitance(start, 0, measured[0], 31, measured[31], 16, measured[16])
+    assert found == pytest.approx(slope, rel=1e-6, abs=0)
+    assert fitted.fixed_capacitance == pytest.approx(1.1 * C, rel=1e-9, abs=0)
+    assert tank.frequencies(fitted) == pytest.approx(tank.frequencies(truth), rel=1e-9)
+
+
+def test_with_swing_capacitance_rejects_unreachable_middle():
+    start = swing_tank()
+    low, high = tank.frequency(start, 0), tank.frequency(start, 31)
+    with pytest.raises(ValueError):
+        tank.with_swing_capacitance(start, 0, low, 31, high, 16, 1.5 * low)

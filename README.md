@@ -240,8 +240,8 @@ the bank cell that it places twice. The cell is 148.1 um by 433.8 um (64,231 um2
   capacitors. The coupling capacitors are 30 um across the half and 38.5 um tall, past the
   generator's 30 um limit, which is raised as for xcvt.
 - The vbv divider sits under the branches, and xcvt at the bottom of the cell on the centre line.
-  The kit's rules allow at most 5625 um2 in one MIM, so xcvt is drawn as four 58 um capacitors in
-  a square, which LVS matches to the schematic's single 116 um device. Their bottom plates merge on
+  The kit's rules allow at most 5625 um2 in one MIM, so xcvt is four 58 um capacitors in a
+  square, in the schematic as in the drawing. Their bottom plates merge on
   vss, and a TopMetal1 cross over the gaps joins the top plates and carries vtune from the port up
   to the trunk. The generator stops cap_cmim at 30 um a side, which the rules do not, so the limit
   is raised.
@@ -257,15 +257,10 @@ out. `make extract` runs the LVS match and merges Magic's per-finger devices int
 (`layout/merge_fingers.py`), which simulates four times faster with the same result.
 `signoff/core.toml` holds the drawn core to zero DRC errors, an LVS match and its own row: the
 extracted core with the lumped inductors, a bench mirror, the buffers, their mixer loads and both
-dividers must keep the phase error at code 14 within 1 degree. Before the varactors were drawn it
-read -0.013 degree at worst over tt, ss_cold and ff_hot, and the planted layout fault (Q straps
-8 um wide) read 1.0285 to 1.0845 degrees, so the fault was caught at all three corners.
-
-With the varactors (95563d8) the row read -0.103 degree at tt (`signoff sim`, extracted core). The
-same fault, planted in a copy, read 0.878 degree at tt, inside the row, so it is no longer caught
-there. ss_cold, ff_hot and the whole sign-off have not been run on this layout. Nor has the row
-been run since the varactor bias was stiffened (c1dbe3c), which passes DRC and LVS. The layout
-with 128 um varactors (7e57a9f) passes DRC and LVS too, and the row has not been run on it either.
+dividers must keep the phase error at code 14 within 1 degree. In CI's run on 3a279eb it read
+-0.0164 to +0.0004 degree over tt, ss_cold and ff_hot. Its planted layout fault (Q straps 8 um
+wide) read 0.938 to 1.122 degrees and was caught at ff_hot alone. Before the varactors it read
+1.03 to 1.08 degrees at all three corners (design notes, Planted layout fault caught at one corner).
 
 ## Run time
 
