@@ -44,12 +44,12 @@ ikickclockdummy 0 xdut.xdummy.cb pulse(0 600u 0.3n 20p 20p 80p 1)
 ikickdivline 0 xdut.nb_div pulse(0 105u 1.2n 20p 20p 80p 1)
 
 * VARACTOR CHARGE
-* The starting oscillation rectifies about 0.2 pC out of the varactor channels into vtune and
+* The starting oscillation rectifies about 0.23 pC out of the varactor channels into vtune and
 * draws about 0.04 pC into each varactor gate from vbv, and these return through vtune's 10k and
 * the gate bias over hundreds of ns. Each node gets that charge as the kicked tank starts, which
 * takes out most of the frequency shift. A bench that runs far from mid-range sets the charges
 * (tunekick, gatekick) to zero, since the rectified charge falls off there.
-.param tunekick=1.95m gatekick=0.36m
+.param tunekick=2.25m gatekick=0.41m
 .csparam tunekick_mid={tunekick}
 .csparam gatekick_mid={gatekick}
 ikicktune vtune 0 pulse(0 {tunekick} 0.25n 20p 20p 80p 1)

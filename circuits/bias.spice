@@ -10,10 +10,10 @@ xpdiode pdiode pdiode vdd vdd sg13_lv_pmos w=8u l=1u ng=2    ; long channel for 
 
 * CORE AND BUFFER LINES
 * Enabling moves every tail from triode to saturation, which hands about 0.2 pC of channel charge
-* back to the lines. A 1 mA diode takes it out within a few ns, so the core frequency settles
+* back to the lines. A 1.1 mA diode takes it out within a few ns, so the core frequency settles
 * within 0.01% by 15 ns. The tail switches sit above the tails, so this diode has no
 * switch drop under it.
-xpmirror ncore pdiode vdd vdd sg13_lv_pmos w=160u l=1u ng=40  ; 1:20, 1 mA
+xpmirror ncore pdiode vdd vdd sg13_lv_pmos w=176u l=1u ng=44  ; 1:22, 1.1 mA, 10% more tail and buffer current for the varactors' loss
 xdcore ncore ncore vss vss sg13_lv_nmos w=80u l=1u ng=40      ; forty units
 xcncore ncore vss cap_cmim w=10u l=10u                        ; 150f
 xrcore ncore nb_core vss rppd w=5u l=1.9u b=0     ; 100 ohm, keeps one block's kick off the others
