@@ -1,6 +1,6 @@
 .subckt tank_inductor a b
 * Places code 13 at the centre of its search window at tt, extracted core.
-.param lval=0.9597n
+.param lval=0.9555n
 .param qval=10
 .param fq=3.96e9
 * Lumped model of one tank half: series R gives Q = qval at fq.
