@@ -1244,3 +1244,35 @@ as it did before the varactors. On the drawn core with the final varactors it re
 tt, 1.122 at ff_hot and 0.938 at ss_cold (core bench on a copy with the patch, made while
 designing), so it fails the row at ff_hot alone. Before the varactors it read 1.03 to 1.08 degrees
 at all three corners. We kept the slip as it is.
+
+Model bowed with the varactors
+------------------------------
+
+The model fits its fixed capacitance and one scale on the bank to the runs at codes 0 and 31. With
+the varactors in, it read -0.22% at code 13 at tt and -0.40% at code 12 at ss_cold against the
+agreement bench's transistor runs (CI's run on 3a279eb, extracted core). At tt that named codes 12
+and 13 as reachable, and the search bench stopped before the co-simulation. The varactors sit
+below the centre of their C-V curve at vdd/2, so a larger swing reaches further into inversion and
+holds more capacitance. The swing follows the tank's parallel resistance, which changes from code
+to code, and the two end runs cannot see that.
+
+The model now carries a capacitance equal to a slope times each code's swing relative to code 0's,
+with the swing worked from the tank's loss as in the phase-noise estimate. A third run at code 16
+sets the slope, while the end codes still set the fixed capacitance and the bank's scale. Worked
+on the block runs and agreement runs of that same CI run, the model came within 0.05% of the
+transistors at every code and corner (0.011% at code 13 at tt), and the slope came out positive
+at all five corners, between 105 and 298 fF. The model bench at tt then named code 13 alone.
+
+Buffer swing at ss_bcs_hot below its row
+----------------------------------------
+
+In the same CI run the buffer swing at ss_bcs_hot read 384 mV against the row's 400 mV, and 503 mV
+at tt, against 464 mV and 562 mV before the varactors. The varactors add about 300 fF a node, so
+the inductance that places code 13 fell by about 3% and with it the tank's parallel resistance,
+and the varactors and their gate resistors add about 3% more loss. The buffers follow the tank's
+swing at the slow corners. The bias block's 1:20 mirror for the core, coupling and buffer lines
+is now 1:22, which raises those tails by 10% together, so the coupling ratio holds. The quad bench
+then read 418 mV at ss_bcs_hot and 445 mV at ss_hot (extracted core, run while designing on the
+commit that raises the lines), and the peak device voltage at ff, 1.32 V and -40 C stayed at
+1.34 V. The larger swing lowered code 13 by 0.22%, and the inductor moved to 0.9555 nH, which
+reads code 13 at +0.110% and code 14 at -0.516% at tt (quad bench on 88cda22, extracted core).
