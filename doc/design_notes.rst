@@ -998,7 +998,10 @@ The varactors add about 300 fF a node at mid-range, and the fixed capacitor shra
 -0.046% and code 12 +0.551% (quad bench at tt on the merge of the wider varactors, extracted
 core). With lval at 0.9597 nH the quad bench at tt reads code 13 at +0.105% and code 14 at -0.531%
 (same command on the commit that sets it, extracted core). The step is 0.636%, so the window runs
-from 0 to +0.219% and code 13 sits 0.005% below its centre.
+from 0 to +0.219% and code 13 sat 0.005% below its centre. The tails then rose by 10% (Buffer
+swing at ss_bcs_hot below its row), and with lval at 0.9555 nH the quad bench at tt reads code 13
+at +0.110% and code 14 at -0.516% (on 88cda22, extracted core). The window runs from 0 to +0.209%,
+and code 13 sits 0.005% above its centre.
 
 Bank capacitance from the AC run
 --------------------------------
