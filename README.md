@@ -120,7 +120,7 @@ core and the trapezoidal integration with a 4 ps step limit of the transistor be
 | Series L and R of a tank inductor | AC run of `tank_inductor` at 3.96 GHz |
 | Capacitance and loss on one tank node at each code | AC runs of the disabled core and its bias at 3.96 GHz, less the inductors |
 | Coupling to core tail current ratio m | operating points of two enabled cores, one with its coupling tails off |
-| Coupling lag, fixed capacitance and bank scale | runs of the whole IP at codes 0 and 31, each frequency the mean of four periods from 2 ns |
+| Coupling lag, fixed capacitance, bank scale and the varactors' swing capacitance | runs of the whole IP at codes 0, 16 and 31, each frequency the mean of four periods from 2 ns |
 | Noise current at the I tank | `.noise` of the enabled IP at the searched code, referred to a test current across the tank |
 
 The tank half is the inductor in parallel with the capacitance and loss of the code. It runs off
@@ -129,7 +129,10 @@ tan psi = m cos phi / (1 + m sin phi), and phi the coupling gates' RC lag, taken
 run and scaled with frequency. For these tanks (loaded Q of 7 to 9) that is the resonance times
 (1 + tan psi / 2Q) to within about 1% of the offset. The AC runs see the bank about 4% wider than
 the oscillating tank does, so the two end-code runs set both the fixed capacitance and one scale on
-the bank (design notes, Bank capacitance from the AC run).
+the bank (design notes, Bank capacitance from the AC run). The varactors hold more capacitance at a
+larger swing, which follows the tank's parallel resistance from code to code, so each code also
+carries a slope times its swing relative to code 0's, and the run at code 16 sets that slope
+(design notes, Model bowed with the varactors). Every block run holds vtune at vdd/2 through 10k.
 
 The search applies the logic's integer rule to the counts that the model's frequencies give: 16
 cycles of 66 MHz, the bit kept above a count of 240, then the nearer of the two bracketing codes
