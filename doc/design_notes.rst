@@ -1188,8 +1188,8 @@ bias now has:
 between the twenty periods from 3.5 ns and the twenty from 90 ns (extracted core, on 3586177).
 With the tails 10% higher and the pulses raised with the swing it reads -0.0099% (on 682d5a3,
 whose circuits differ from the final ones only in the inductor). The same deck with the code set
-read +0.044% and -0.037% (on 3586177). The pulses are sized at tt and mid-range. At the other corners the
-pumped charge moves with the swing, and the tune bench runs its ends, where the charge falls off,
+to 0 and 31 read +0.044% and -0.037% (on 3586177). The pulses are sized at tt and mid-range. At
+the other corners the pumped charge moves with the swing, and the tune bench runs its ends, where the charge falls off,
 without them. On the first cut a 120 ns run held at 0.15 V was within 0.003% of the bench's 10 ns
 reading at tt (schematic).
 
