@@ -316,6 +316,105 @@ The co-simulated search runs at tt in CI. Outside CI it picked code 9 at ss_cold
 code 18 at ff_hot (+0.198%), each in the model's reachable set there (``make search-corner`` at
 dcec312, whose RTL and circuits are those of 3280ac0, extracted core and logic).
 
+Tuning
+------
+
+``vtune`` drives four inversion-mode NMOS varactors, one on each tank node, with drain and source on
+``vtune``. Each gate is coupled to its tank node through a 30 um by 38.5 um MIM capacitor and biased
+at 0.8 vdd through 4 kohm from a line decoupled by a 40 pF MOS capacitor, so no oxide takes the
+tank's DC level. The frequency rises with ``vtune``. ``vtune`` carries 20 pF of MIM to ``vss`` on
+chip, which with the loop filter's resistance sets a pole (0.8 MHz with 10 kohm).
+
+The tune bench runs the code that the quad bench's search finds nearest 3960 MHz, at ``vtune`` =
+vdd/2, 0.15 V, vdd - 0.15 V, vdd/2 plus and minus 50 mV, 0 and vdd, each from its own operating
+point (CI's run on 88cda22, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - At vdd/2
+     - Up, vdd - 0.15 V
+     - Down, 0.15 V
+     - Kvco at vdd/2
+     - Phase error at 0.15 V and vdd - 0.15 V
+     - Peak gate to ``vtune``
+   * - tt
+     - 13
+     - 3.9644 GHz
+     - +5.00%
+     - -4.76%
+     - 720 MHz/V
+     - -0.0045 and -0.0082 degree
+     - 1.226 V
+   * - ss_cold
+     - 13
+     - 3.9542 GHz
+     - +2.93%
+     - -6.12%
+     - 683 MHz/V
+     - -0.0213 and -0.0073 degree
+     - 1.113 V
+   * - ss_hot
+     - 10
+     - 3.9695 GHz
+     - +4.63%
+     - -4.90%
+     - 805 MHz/V
+     - -0.0245 and +0.0027 degree
+     - 1.089 V
+   * - ff_hot
+     - 13
+     - 3.9575 GHz
+     - +7.44%
+     - -2.76%
+     - 655 MHz/V
+     - -0.0012 and -0.0087 degree
+     - 1.311 V
+   * - ss_bcs_hot
+     - 19
+     - 3.9616 GHz
+     - +4.32%
+     - -4.40%
+     - 753 MHz/V
+     - -0.0065 and +0.0055 degree
+     - 1.077 V
+
+The rows hold every corner to at least 2% each way, the phase error within 3 degrees at both ends
+and the gate to ``vtune`` voltage within 1.5 V. At the bad-input ends (``vtune`` = 0 and vdd) the
+frequency falls a further 0.15% to 0.47% from 0.15 V to 0 and rises 0.04% to 0.24% from
+vdd - 0.15 V to vdd, and the gate to ``vtune`` voltage above is the largest over 0, 0.15 V,
+vdd - 0.15 V and vdd. At ff, 1.32 V and
+-40 C, a crossing outside CI (``signoff sim signoff/numqlo.toml tune --corner ff_hot --at
+temp=-40`` on 682d5a3, whose circuits differ from the final ones only in the inductor), it
+reached 1.353 V. The gate to ``vss`` voltage reached 1.52 V there, at the moments when the channel
+is off and the depletion layer under the gate takes most of it.
+
+The Leeson estimate of the electrical characteristics leaves out the noise that reaches the frequency through the varactors.
+Worked by hand from Kvco at tt (720 MHz/V) at 1 MHz offset:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Noise at the varactors
+     - Phase noise at 1 MHz
+   * - 10 kohm behind ``vtune``, rolled off by the 20 pF on chip
+     - 8.0 nV/rtHz
+     - -107.8 dBc/Hz
+   * - Four 4 kohm gate resistors, each moving a quarter of Kvco
+     - 8.1 nV/rtHz each
+     - -113.7 dBc/Hz
+   * - vbv divider, 0.92 kohm on 40 pF
+     - 3.8 nV/rtHz
+     - -114.3 dBc/Hz
+   * - All three
+     -
+     - -106.1 dBc/Hz
+
+With the Leeson estimate at tt (-114.0 dBc/Hz) the total comes to about -105.4 dBc/Hz.
+
 Plots
 -----
 
@@ -336,6 +435,12 @@ The plots are drawn by ``make plots`` (``doc/plots.py``) from the run folder of 
 .. figure:: leeson.png
 
    Leeson estimate of the phase noise at the searched code of each corner (model, from ``.noise``).
+
+.. figure:: tuning.png
+
+   Frequency against its value at vdd/2 over ``vtune`` at the searched code of each corner, from
+   the tune bench's five levels (extracted core). ss_cold has the least range up and ff_hot the
+   least down.
 
 .. figure:: qvco_core_layout.png
 
@@ -386,5 +491,13 @@ What is not verified
 - Mismatch runs at tt only, with 30 samples.
 - The co-simulated search runs at tt in CI. The other corners rest on the model and the two
   recorded searches above.
+- The current into ``vtune`` is over its 10 nA at ff_hot (175 nA) and at tt (13.8 nA), from the
+  varactors' gate tunnelling. That row is open (design notes, Current into vtune over its limit).
+- The tune bench gives static levels of ``vtune`` from their operating points. The small-signal
+  response from ``vtune`` to frequency, with the 20 pF on ``vtune`` and the gates' 4 kohm bias,
+  is not simulated.
+- After enable the varactors pump charge into ``vtune`` and their gates, which the 20 pF and the
+  bias absorb within about 0.01% of frequency at tt (``make settle``). The benches that start
+  from a kick add that charge with the kick, sized at tt and mid-range.
 - Supply rejection, ESD, ageing and the other two Mode 1 bands (3432 and 4488 MHz) are not
   covered.
