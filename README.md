@@ -30,25 +30,28 @@ estimate of the phase noise, with its parameters taken from block runs at the sa
 
 ## Results
 
-The figures below come from the sign-off run of CI on commit 3280ac0 (2026-12-21), in a clean
-clone with an empty HOME. The corners are the four of the specification, tt (1.2 V, 27 C),
-ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C), and one crossing of
-our own, ss_bcs_hot (slow transistors with low-resistance passives, 1.08 V, 125 C), with 30
-mismatch samples at tt. The quadrature core and both banks are simulated from their extracted
-layout (capacitance only, fingers merged); the bias, buffers, divider and inductors are
-schematic, with estimated wire loads. `signoff/core.toml` and `signoff/numqlo.toml` both signed off as
-SIGNOFF PASS. The sign-off's own table calls the IP's rows met on the schematic, because the
-bias, buffers and divider have no layout. In the column Netlist, extracted core means the IP with
-its core from the extracted layout, and model means the Python model, whose parameters come from
-block runs of that same netlist (Model, below).
+The figures below come from the sign-off run of CI on commit 88cda22 (2026-12-21), in a clean
+clone under a folder named with capitals, with an empty HOME. The corners are the four of the
+specification, tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot
+(1.32 V, 125 C), and one crossing of our own, ss_bcs_hot (slow transistors with low-resistance
+passives, 1.08 V, 125 C), with 30 mismatch samples at tt. The quadrature core, both banks and the
+varactors are simulated from their extracted layout (capacitance only, fingers merged); the bias,
+buffers, divider and inductors are schematic, with estimated wire loads. Every bench holds vtune
+at vdd/2 through 10 kohm except the tune bench, which sets it. `signoff/core.toml` signed off as
+SIGNOFF PASS and `signoff/numqlo.toml` as SIGNOFF OPEN, with the one row that stands in
+`signoff/pending`, the current into vtune (below). The sign-off's own table calls the IP's rows
+met on the schematic, because the bias, buffers and divider have no layout. In the column Netlist,
+extracted core means the IP with its core from the extracted layout, and model means the Python
+model, whose parameters come from block runs of that same netlist (Model, below). The rows from
+tune_up down are our own, beside the specification's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist |
 |---|---|---|---|---|---|---|---|
-| Frequency error from 3960 MHz after the search, model | at least -1, at most 1 | -0.3689 | % | ss_cold | -0.3689 | 0.2803 | model |
+| Frequency error from 3960 MHz after the search, model | at least -1, at most 1 | 0.505 | % | ss_cold | 0 | 0.505 | model |
 | Code picked by the transistor run with the logic, less the model's code | at least 0, at most 0 | 0 | codes | tt | 0 | 0 | extracted core and model |
-| Frequency error from 3960 MHz after the co-simulated search, transistors | at least -1, at most 1 | 0.10912 | % | tt | 0.10912 | 0.10912 | extracted core |
-| Model frequency against transistor frequency, worst of all 32 codes | at least -1, at most 1 | -0.3302 | % | ss_cold | -0.3302 | 0.1351 | model and extracted core |
-| Phase noise at 1 MHz offset, Leeson estimate from .noise (stretch) | at most -105 | -111.82 | dBc/Hz | ss_bcs_hot | -116.02 | -111.82 | model, Leeson estimate |
+| Frequency error from 3960 MHz after the co-simulated search, transistors | at least -1, at most 1 | 0.14882 | % | tt | 0.14882 | 0.14882 | extracted core and logic |
+| Model frequency against transistor frequency, worst of all 32 codes | at least -1, at most 1 | 0.0682 | % | ss_cold | -0.0392 | 0.0682 | model and extracted core |
+| Phase noise at 1 MHz offset, Leeson estimate from .noise (stretch) | at most -105 | -111.43 | dBc/Hz | ss_bcs_hot | -115.13 | -111.43 | model, Leeson estimate |
 | Self-checking bench of the search logic around the model | at most 0 | 0 | failures | tt | 0 | 0 | RTL, Icarus |
 | Outputs unknown after reset, Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | RTL, Icarus |
 | Routing violations after the stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | routed logic |
@@ -56,17 +59,23 @@ block runs of that same netlist (Model, below).
 | Worst setup or hold slack at the fast library corner | at least 0 | 0.113 | ns | tt | 0.113 | 0.113 | routed logic |
 | On-chip variation derate applied in both slack figures | at least 5 | 5 | % | tt | 5 | 5 | routed logic |
 | Enables after which Q leads I | at most 0 | 0 | enables | tt | 0 | 0 | extracted core |
-| Enable to 90% of the settled amplitude, worst enable | at most 20 | 12.595 | ns | ss_hot | 5.825 | 12.595 | extracted core |
-| Quadrature phase error at the searched code, I leading Q by 90 degrees | at least -3, at most 3 | -0.014681 | deg | ss_cold | -0.014681 | -0.0036 | extracted core |
-| Quadrature phase error, mean and three sigma over mismatch at typical | at least -6, at most 6 | 1.7367 | deg | tt, 3sigma of 30 samples | -1.6577 | 1.7367 | extracted core |
-| Buffer differential swing into 100 fF a side, peak, worse of I and Q | at least 400 | 464.29 | mV | ss_bcs_hot | 464.29 | 567.13 | extracted core |
-| Frequency error from 3960 MHz at the searched code, transistors | at least -1, at most 1 | 0.19812 | % | ff_hot | -0.14541 | 0.19812 | extracted core |
-| Total power at typical process, 1.2 V and 27 C | at most 40 | 26.698 | mW | tt | 26.698 | 26.698 | extracted core |
-| Frequency at code 0 | at least 4.16 | 4.2188 | GHz | ss_hot | 4.2188 | 4.4841 | extracted core |
-| Frequency at code 31 | at most 3.76 | 3.7127 | GHz | ss_bcs_hot | 3.4151 | 3.7127 | extracted core |
+| Enable to 90% of the settled amplitude, worst enable | at most 20 | 10.235 | ns | ss_hot | 5.807 | 10.235 | extracted core |
+| Quadrature phase error at the searched code, I leading Q by 90 degrees | at least -3, at most 3 | -0.013159 | deg | tt | -0.013159 | 0.002305 | extracted core |
+| Quadrature phase error, mean and three sigma over mismatch at typical | at least -6, at most 6 | -1.72 | deg | tt, 3sigma of 30 samples | -1.72 | 1.6525 | extracted core |
+| Buffer differential swing into 100 fF a side, peak, worse of I and Q | at least 400 | 417.76 | mV | ss_bcs_hot | 417.76 | 541.85 | extracted core |
+| Frequency error from 3960 MHz at the searched code, transistors | at least -1, at most 1 | 0.24034 | % | ss_hot | -0.14654 | 0.24034 | extracted core |
+| Total power at typical process, 1.2 V and 27 C | at most 40 | 28.493 | mW | tt | 28.493 | 28.493 | extracted core |
+| Frequency at code 0 | at least 4.16 | 4.2846 | GHz | ff_hot | 4.2846 | 4.4623 | extracted core |
+| Frequency at code 31 | at most 3.76 | 3.7127 | GHz | ss_bcs_hot | 3.4557 | 3.7127 | extracted core |
 | VCO to divider output period ratio at code 0 | at least 3.99, at most 4.01 | 3.9998 |  | tt | 3.9998 | 4.0001 | extracted core |
-| VCO to divider output period ratio at code 31 | at least 3.99, at most 4.01 | 3.9998 |  | tt | 3.9998 | 4.0001 | extracted core |
-| Quadrature phase error of the extracted core at code 14, with its tanks, buffers, mixer loads and dividers | at least -1, at most 1 | -0.013081 | deg | ss_cold | -0.013081 | -0.006796 | extracted core, rest schematic |
+| VCO to divider output period ratio at code 31 | at least 3.99, at most 4.01 | 4.0002 |  | ss_bcs_hot | 3.9999 | 4.0002 | extracted core |
+| Frequency at vtune = vdd - 0.15 V against vdd/2, at the searched code | at least 2 | 2.9302 | % | ss_cold | 2.9302 | 7.4371 | extracted core |
+| Frequency at vtune = 0.15 V against vdd/2, at the searched code | at most -2 | -2.757 | % | ff_hot | -6.1196 | -2.757 | extracted core |
+| Quadrature phase error at the LO outputs, vtune = 0.15 V | at least -3, at most 3 | -0.02448 | deg | ss_hot | -0.02448 | -0.001207 | extracted core |
+| Quadrature phase error at the LO outputs, vtune = vdd - 0.15 V | at least -3, at most 3 | -0.00868 | deg | ff_hot | -0.00868 | 0.005535 | extracted core |
+| Current into vtune at the operating point, worse of the two tuning ends (not met, pending) | at most 10 | 175.17 | nA | ff_hot | 1.0694 | 175.17 | extracted core |
+| Peak gate to vtune voltage of any varactor, vtune at 0, 0.15 V, vdd - 0.15 V and vdd | at most 1.5 | 1.3108 | V | ff_hot | 1.0773 | 1.3108 | extracted core |
+| Quadrature phase error of the extracted core at code 14, with its tanks, buffers, mixer loads and dividers | at least -1, at most 1 | -0.016522 | deg | ss_cold | -0.016522 | 0.00068 | extracted core, rest schematic |
 
 The quad bench takes its phase error at the buffer outputs into their mixer loads, which the
 mixer sees, and prints the tanks' phase error beside it (`quad.tank_phase_error_deg`, a figure
@@ -74,39 +83,52 @@ with no row). Both are the mean of the rising-edge and falling-edge phases.
 
 | Phase error, same run | Buffer outputs (the rows) | Tanks |
 |---|---|---|
-| At the searched code, over the five corners | -0.0147 to -0.0036 degree | -0.0164 to -0.0036 degree |
-| Mismatch at tt, mean | +0.040 degree | +0.080 degree |
-| Mismatch at tt, sigma | 0.566 degree | 0.528 degree |
-| Mismatch at tt, mean less and plus three sigma | -1.658 and +1.737 degrees | -1.503 and +1.664 degrees |
+| At the searched code, over the five corners | -0.0132 to +0.0023 degree | -0.0135 to +0.0009 degree |
+| Mismatch at tt, mean | -0.034 degree | -0.039 degree |
+| Mismatch at tt, sigma | 0.562 degree | 0.523 degree |
+| Mismatch at tt, mean less and plus three sigma | -1.720 and +1.653 degrees | -1.609 and +1.530 degrees |
 
-Taken sample by sample, the buffers add 0.112 degree of sigma to the tanks' 0.528. The tanks'
-sigma was 0.388 degree before the core pairs were widened and the bank was rebiased. Two other
-draws of the 30 samples (`make mismatch-seeds`, seeds 2 and 3 on the circuits of 5412c4f) read
--1.630 to +1.580 degrees at worst at the outputs, so CI's seed gives the worst of the three (design
-notes, Phase error at the LO outputs).
+Taken sample by sample, the buffers add 0.113 degree of sigma to the tanks' 0.523. Two other draws
+of the 30 samples (`make mismatch-seeds`, seeds 2 and 3 on 2423416, whose circuits are those of
+88cda22) read -1.673 to +1.855 degrees (seed 2) and -1.538 to +1.569 degrees (seed 3), so the worst of
+the three draws is seed 2's +1.855 degrees, beside CI's -1.720 at worst at the outputs (design notes, Phase error at the LO outputs).
 
-At tt the co-simulated search picked code 13, the code that the quad bench finds nearest 3960 MHz by
-transistor frequency, and asserted done 1.46 us after en. The inductor places code 13 0.107% above
-3960 MHz there and code 14 0.517% below, at the centre of the window in which every window phase
-gives code 13 (design notes, Placement at the window's centre). The quad bench picked code 13 in all
-30 mismatch samples. The peak voltage across any device (own check, budget 1.5 V) was 1.33 V, at
-ff_hot in the quad bench. At ff, 1.32 V and -40 C, a crossing outside CI (`signoff sim
-signoff/numqlo.toml quad --corner ff_hot --at temp=-40` on 5412c4f, and the same for range), it was
-1.34 V in the quad bench and 1.28 V in the range bench. Power is 19.5 to 32.2 mW over the corners.
-The logic rows are met in Icarus and the flow's rows on the routed block (Search logic, below), and
-the rows at tt of the logic and the flow are those of benches that no analog corner bears on. The
-planted logic fault, a tie sent to the lower-frequency code, read 114 failed results of 564, so row
-logic_bench caught it.
+At tt the co-simulated search picked code 13, the model's code and the code that the quad bench
+finds nearest 3960 MHz by transistor frequency, at +0.149%, and asserted done 1.46 us after en. The
+inductor places code 13 0.110% above 3960 MHz there and code 14 0.516% below, in short runs from
+the kicked start, at the centre of the window in which every window phase gives code 13 (design
+notes, Placement at the window's centre). The search reads the frequency about 1 us after enable,
+0.04% above the quad bench's short run. The quad bench picked code 13 in all 30 mismatch samples.
+The peak voltage across any device (own check, budget 1.5 V) was 1.33 V, at ff_hot in the quad
+bench. At ff, 1.32 V and -40 C, a crossing outside CI (`signoff sim signoff/numqlo.toml quad
+--corner ff_hot --at temp=-40` on 682d5a3, whose circuits differ from 88cda22 only in the
+inductor), it was 1.34 V in the quad bench. Power is 20.7 to 34.5 mW over the corners. The logic
+rows are met in Icarus and the flow's rows on the routed block (Search logic, below), and the
+rows at tt of the logic and the flow are those of benches that no analog corner bears on. The
+planted logic fault, a tie sent to the lower-frequency code, was caught by row logic_bench
+(114 failed results of 564). The planted circuit fault, the Q tank nets swapped at the core, was caught by row
+phase_error (180 degrees at all five corners). The planted inductance fault (21% high) was caught by row search_error
+(-1.62% at ff_hot and -1.57% at ss_hot).
 
-The start-up time at ss_hot is 12.6 ns in CI's run (noise seed 1). Over the noise seeds 1, 2, 5 and
-9 (`make startup-seeds` on ad9446e, whose circuits are those of 5412c4f, twelve enables at code 31)
-the worst enable also took 12.6 ns and the mean was 10.5 ns. That is within the 15 ns that we set
-ourselves and the 20 ns of the specification, but 0.6 ns over the plan's budget of 12 ns. A cleared
-bank bit now settles within 0.006% of its code's frequency by 15 ns after the step (`make codestep`
-at tt and ss_cold on ad9446e). The design notes give both runs. Outside CI, the quad, start-up and
-range benches also held every row at the other crossings of process, passives, supply and
-temperature that the specification allows (`make crossed` on the circuits of 5412c4f, design notes,
-Crossed corners).
+The tune bench runs the searched code at vtune = 0.15 V, vdd - 0.15 V, vdd/2 and 50 mV either side,
+0 and vdd, each from its own operating point, and met every row of its own but one: at least
++2.93% up (ss_cold) and -2.76% down (ff_hot), Kvco of 655 to 805 MHz/V at vdd/2, phase error
+within 0.025 degree at both ends and the gate to vtune voltage at most 1.31 V. The current into
+vtune, the varactors' gate tunnelling at the operating point, reads 175 nA at ff_hot and 13.8 nA at
+tt against our 10 nA, and 1.1 to 2.9 nA at the slow corners. Three recorded attempts did not bring
+it down without losing the tuning range, so the row stands open in `signoff/pending` (design
+notes, Current into vtune over its limit). The datasheet gives the tuning per corner and the phase
+noise that the tuning path adds, which the Leeson estimate leaves out.
+
+The start-up time at ss_hot is 10.2 ns in CI's run (noise seed 1). Over the noise seeds 1, 2, 5 and
+9 (`make startup-seeds` on 2423416, twelve enables at code 31) the worst enable also took 10.2 ns, the same enable as CI's, and the mean was 9.2 ns, within the 15 ns
+that we set ourselves and the plan's budget of 12 ns. The envelope grows with a
+time constant of 0.92 ns at ss_hot and code 31 (`make envelope CORNER=ss_hot` on 682d5a3), within
+the plan's 1.18 ns. A cleared bank bit settles within 0.006% of its code's frequency by 15 ns after
+the step (`make codestep` at tt and ss_cold on ad9446e, before the varactors). Outside CI, the
+quad, start-up and range benches also held every row at the other crossings of process,
+passives, supply and temperature that the specification allows (`make crossed` on the circuits of
+5412c4f, before the varactors, which have not been run there since).
 
 ## Model
 
@@ -145,34 +167,35 @@ corner. Its noise factor is the `.noise` current over the thermal noise of the t
 signal power comes from the code 0 amplitude scaled by the tank's parallel resistance, which reads
 6% below the transistor amplitude at code 13 and tt.
 
-Figures of the same CI run on 3280ac0 (model, with the transistor frequencies of the agreement
-bench on the extracted core). The bank scale is worked from the block runs' logs of that run.
+Figures of the same CI run on 88cda22 (model, with the transistor frequencies of the agreement
+bench on the extracted core).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ss_bcs_hot |
 |---|---|---|---|---|---|
-| Fixed capacitance a tank node | 1369.8 fF | 1445.7 fF | 1451.1 fF | 1293.6 fF | 1288.3 fF |
-| Bank scale against its AC capacitance | 0.960 | 0.955 | 0.993 | 0.990 | 0.987 |
-| Coupling ratio m | 0.430 | 0.420 | 0.433 | 0.437 | 0.433 |
-| Coupling delay (lag at code 0) | 72.0 ps (63.0 deg) | 80.3 ps (64.9 deg) | 81.5 ps (65.2 deg) | 65.7 ps (61.6 deg) | 66.4 ps (61.9 deg) |
-| Error before the search (code 16) | -1.93% | -5.14% | -5.61% | +1.42% | +1.70% |
-| Codes that the model's search reaches | 13 | 8, 9 | 8 | 18, 19 | 19 |
-| Error after the search, worst reachable code | +0.120% | -0.369% | -0.067% | +0.280% | +0.047% |
-| Codes that the transistor frequencies reach by the same rule | 13 | 8, 9 | 8 | 18, 19 | 18, 19 |
-| Model against transistors, worst code | -0.072% (24) | -0.330% (16) | -0.203% (16) | +0.097% (12) | +0.135% (8) |
-| Model against transistors, at the model's searched codes | +0.013% | -0.224% | -0.122% | +0.083% | +0.067% |
-| Noise factor | 6.73 | 6.37 | 5.85 | 6.86 | 6.15 |
-| Phase noise at 1 MHz, Leeson estimate | -114.5 dBc/Hz | -116.0 dBc/Hz | -112.6 dBc/Hz | -112.4 dBc/Hz | -111.8 dBc/Hz |
+| Fixed capacitance a tank node | 1424.7 fF | 1409.7 fF | 1452.1 fF | 1459.3 fF | 1345.8 fF |
+| Varactors' capacitance per unit of relative swing | 228 fF | 317 fF | 219 fF | 101 fF | 197 fF |
+| Coupling ratio m | 0.431 | 0.421 | 0.434 | 0.437 | 0.434 |
+| Coupling delay (lag at code 0) | 73.0 ps (63.3 deg) | 78.4 ps (65.0 deg) | 82.7 ps (65.8 deg) | 67.7 ps (61.2 deg) | 67.2 ps (62.0 deg) |
+| Error before the search (code 16) | -1.91% | -2.40% | -4.13% | -1.89% | +1.64% |
+| Codes that the model's search reaches | 13 | 12, 13 | 10 | 12, 13 | 19 |
+| Error after the search, worst reachable code | +0.117% | +0.505% | +0.207% | +0.425% | +0.000% |
+| Codes that the transistor frequencies reach by the same rule | 13 | 12, 13 | 10 | 12, 13 | 19 |
+| Model against transistors, worst code | +0.032% (6) | +0.068% (7) | -0.009% (9) | -0.018% (15) | -0.039% (15) |
+| Model against transistors, at the model's searched codes | +0.012% | +0.044% | -0.004% | -0.018% | -0.004% |
+| Noise factor | 7.05 | 6.51 | 6.13 | 6.99 | 6.53 |
+| Phase noise at 1 MHz, Leeson estimate | -114.0 dBc/Hz | -115.1 dBc/Hz | -111.8 dBc/Hz | -112.7 dBc/Hz | -111.4 dBc/Hz |
 
-Codes 0 and 31 agree by construction, because the model is fitted to them, so the other 30 codes
-decide the agreement row. At tt the model is within 0.013% at code 13, against the 0.10% that the
-placement leaves on either side, and the co-simulated search picked the model's code. We aimed for
-0.15% at the searched code at every corner and miss it at ss_cold (-0.224%), where the model bows
-between its two fitted ends. At ss_bcs_hot the model gives code 19 alone, while one combination of window
-phases would take the transistor frequencies to code 18. Code 19 sits at -0.021% there and the
-model reads it 0.067% higher, just above 3960 MHz. No row compares codes at that corner. Outside CI, the co-simulated search on the present counter
-picked code 9 at ss_cold (-0.138%) and code 18 at ff_hot (+0.198%), both within the model's set
-(`make search-corner` at dcec312, design notes, Searches off typical). The planted model fault, 20% more tank inductance, moved the model's search error to
--2.63% at ss_cold and -2.82% at ss_hot, so row search_error caught it.
+Codes 0, 16 and 31 agree by construction, because the model is fitted to them, so the other 29
+codes decide the agreement row. The model now agrees within 0.07% at every code and corner, and
+at tt within 0.012% at code 13, against the 0.10% that the placement leaves on either side, and
+the co-simulated search picked the model's code. Before the swing term it bowed to -0.22% at tt
+and -0.40% at ss_cold (design notes, Model bowed with the varactors). At every corner the model's
+reachable codes are the ones that the transistor frequencies reach by the same rule. Outside CI,
+the co-simulated search on the present counter picked code 9 at ss_cold (-0.138%) and code 18 at
+ff_hot (+0.198%), both within the model's set then (`make search-corner` at dcec312, before the
+varactors, design notes, Searches off typical); it has not been run off typical since. The
+planted model fault, 21% more tank inductance, moved the model's search error to -1.62% at ff_hot
+and -1.57% at ss_hot, so row search_error caught it.
 
 ## Search logic
 
@@ -204,11 +227,12 @@ sample within one divider edge, and `en` and `rst_n` to one reference period. Th
 fails as installed, so the bench stops after the final report and the logic's layout has no LVS
 here.
 
-In CI's run on 3280ac0 the logic bench read no failure in 564 searches over 22 cases, and no
-unknown output bit after reset. The flow placed 582 cells of synthesis (11,543 um2 of standard
-cells with its buffers) on a 49,872 um2 die at 33% utilisation and routed them with no violation.
-The worst slack was +0.083 ns at the slow library, a high count bit's toggle back to itself, and
-+0.113 ns at the fast library, a hold check in the delayed copy of the high count. The counter's
+In CI's run on 88cda22, whose RTL is that of 3280ac0, the logic bench read no failure in 564
+searches over 22 cases, and no unknown output bit after reset. The flow routed with no violation,
+and the worst slack was +0.083 ns at the slow library, a high count bit's toggle back to itself,
+and +0.113 ns at the fast library, a hold check in the delayed copy of the high count. In the run
+on 3280ac0 it placed 582 cells of synthesis (11,543 um2 of standard cells with its buffers) on a
+49,872 um2 die at 33% utilisation. The counter's
 sample paths ended 0.25 ns inside their bound.
 
 ## Layout
@@ -260,52 +284,58 @@ out. `make extract` runs the LVS match and merges Magic's per-finger devices int
 (`layout/merge_fingers.py`), which simulates four times faster with the same result.
 `signoff/core.toml` holds the drawn core to zero DRC errors, an LVS match and its own row: the
 extracted core with the lumped inductors, a bench mirror, the buffers, their mixer loads and both
-dividers must keep the phase error at code 14 within 1 degree. In CI's run on 3a279eb it read
--0.0164 to +0.0004 degree over tt, ss_cold and ff_hot. Its planted layout fault (Q straps 8 um
-wide) read 0.938 to 1.122 degrees and was caught at ff_hot alone. Before the varactors it read
+dividers must keep the phase error at code 14 within 1 degree. In CI's run on 88cda22 it read
+-0.0165 to +0.0007 degree over tt, ss_cold and ff_hot. Its planted layout fault (Q straps 8 um
+wide) read 0.942 to 1.126 degrees and was caught at ff_hot alone. Before the varactors it read
 1.03 to 1.08 degrees at all three corners (design notes, Planted layout fault caught at one corner).
 
 ## Run time
 
-Elapsed time of each run in the same sign-off (commit 3280ac0), one ngspice thread a run on an
+Elapsed time of each run in the same sign-off (commit 88cda22), one ngspice thread a run on an
 Intel Xeon at 2.00 GHz with 8 cores. `.ci/run` lets signoff start at most four runs at once, so a
 run's elapsed time is close to its CPU time. The model, agreement and search benches each include
-the model's block runs, about 25 s a corner. The flow runs OpenROAD on two threads, so its CPU
-time is its own count.
+the model's block runs, now with three reference codes, about 40 s a corner. The flow runs
+OpenROAD on two threads, so its CPU time is its own count.
 
 | Bench | What it runs | Runs | Time at tt | All runs |
 |---|---|---|---|---|
-| search | model's block runs, then the whole IP with the logic under d_cosim, to done and 30 ns more (about 1.49 us) | 1 | 2936 s | 48.9 min |
-| agreement | model's block runs, then the whole IP at codes 1 to 30, one run a code of about 3.3 ns | 5 | 249 s | 21.9 min |
-| quad | direction pilot of 1.5 ns, a first trial of 9 ns, then trials to 5.6 ns and the chosen code resumed or run again to 9 ns | 35 | 28 s | 20.9 min |
-| startup | noise runs, then six enables at codes 0 and 31 (211 ns) | 5 | 216 s | 16.6 min |
-| range | direction pilot, then 26 ns at code 0 and 31 ns at code 31 | 5 | 127 s | 10.5 min |
-| quad, planted circuit fault | as quad, at every corner | 5 | 34 s | 7.4 min |
-| flow | stock OpenROAD flow of `bank_search` from synthesis to the final report | 1 | 275 s | 6.2 CPU-min |
-| model, planted inductance fault | as model, at every corner | 5 | 29 s | 4.2 min |
-| core | extracted core with buffers and dividers, 25 ns at code 14 | 3 | 50 s | 2.6 min |
-| model | 32 AC runs, two operating points, the whole IP at codes 0 and 31, one `.noise` run | 5 | 26 s | 2.2 min |
-| core, planted layout fault | layout rebuilt, then as core | 3 | 43 s | 2.2 min |
-| logic | 564 searches and the reset test in Icarus | 1 | 43 s | 0.7 min |
-| logic, planted tie fault | as logic | 1 | 42 s | 0.7 min |
+| search | model's block runs, a 120 ns preflight of the logic, then the whole IP with the logic under d_cosim, to done and 30 ns more (about 1.49 us) | 1 | 3992 s | 66.5 min |
+| agreement | model's block runs, then the whole IP at codes 1 to 30, one run a code of about 3.3 ns | 5 | 294 s | 26.1 min |
+| quad | direction pilot of 1.5 ns, a first trial of 9 ns, then trials to 5.6 ns and the chosen code resumed or run again to 9 ns | 35 | 44 s | 26.0 min |
+| startup | noise runs, then six enables at codes 0 and 31 (211 ns) | 5 | 243 s | 18.5 min |
+| tune | the quad bench's search, two operating points, then runs of 10, 10, 5.6, 5.6, 6 and 6 ns at six levels of vtune | 5 | 145 s | 13.8 min |
+| range | direction pilot, then 26 ns at code 0 and 31 ns at code 31 | 5 | 129 s | 11.1 min |
+| quad, planted circuit fault | as quad, at every corner | 5 | 82 s | 8.5 min |
+| model, planted inductance fault | as model, at every corner | 5 | 81 s | 6.1 min |
+| flow | stock OpenROAD flow of `bank_search` from synthesis to the final report | 1 | 306 s | 6.1 CPU-min |
+| model | 32 AC runs, two operating points, the whole IP at codes 0, 16 and 31, one `.noise` run | 5 | 46 s | 3.7 min |
+| core | extracted core with buffers and dividers, 25 ns at code 14 | 3 | 59 s | 2.8 min |
+| core, planted layout fault | layout rebuilt, then as core | 3 | 53 s | 2.6 min |
+| logic | 564 searches and the reset test in Icarus | 1 | 52 s | 0.9 min |
+| logic, planted tie fault | as logic | 1 | 44 s | 0.7 min |
 | DRC, LVS, extraction and the faults' builds | | | | about 1.5 min |
 
-The runs add up to 141.2 CPU-minutes of user time and 1.9 of system time (the shell's count for
-the whole of `.ci/run`), and the whole of CI took 58 minutes, with the search as its longest run.
-This machine ran slower than in the sign-off of 9e9552d: the benches that both runs share took
-137.4 minutes here against 101.1 there, 1.36 times more, and a co-simulated search of ours ran
-beside CI for its first 10 minutes. Every bench's time-out is more than twice its run here (search
-120 minutes, agreement 12, flow 15, model 4, logic 3).
+The runs add up to 179.2 CPU-minutes of user time and 2.6 of system time (the shell's count for
+the whole of `.ci/run`), and the whole of CI took 76 minutes, with the search as its longest run.
+That is over the 170 CPU-minutes that we hold the sign-off to. The search took 66.5 minutes against
+48.9 in the sign-off of 3280ac0, and for its last 19 minutes our seeded start-up and mismatch
+draws (`make startup-seeds`, `make mismatch-seeds`) ran beside it on six more cores. How much of
+its rise came from that and how much from the varactors' devices was not measured. The benches
+without the search took 112.7 minutes against 92.3 on 3280ac0, of which the new tune bench is
+13.8. Every bench's time-out is more than twice its run here (search 140 minutes, agreement 12,
+tune 10, flow 15, model 4, logic 3).
 
 The search needs about 370,000 time points at the 4 ps step limit that the accuracy rule allows,
 so its step cannot bring it down. The agreement bench pays for 30 runs of the whole IP a corner.
 Stepping the codes in one transient would cost about 15 ns of settling a code (design notes,
 Cleared bits settle slowly), so each code runs alone from its operating point and is read over
 four periods from 2 ns, which at the codes checked at tt and ss_cold is within 0.04% of a long
-run (design notes, Bank capacitance from the AC run). The decks of
-2719ded took 80.7 CPU-minutes in one CI run and 109.4 in another on 8b31521, whose decks differ
-only in comments, so this machine's speed varies from run to run by about a third. The design notes
-give the runs behind the earlier cuts in cost.
+run (design notes, Bank capacitance from the AC run). The tune bench runs each level of vtune
+alone from its operating point, which cost about a fifth of one run stepped through the levels
+(design notes, Tuning points run alone). The decks of 2719ded took 80.7 CPU-minutes in one CI run
+and 109.4 in another on 8b31521, whose decks differ only in comments, so this machine's speed
+varies from run to run by about a third. The design notes give the runs behind the earlier cuts
+in cost.
 
 ## Blocks
 
@@ -334,7 +364,7 @@ The bank search has these pins:
 | `rst_n` | in | asynchronous | Reset, active low. Clears the code, `done` and `count` |
 | `en` | in | asynchronous | VCO enable. A search starts three reference cycles after `en` rises. Any low level or pulse on `en` before `done` clears its synchroniser at once and restarts the search from code 0 |
 | `code[4:0]` | out | `ref_clk` | Trial code during the search, then the result |
-| `done` | out | `ref_clk` | Asserted 1.46 us after `en` at tt (CI's run on 3280ac0) and held, with the code, until reset |
+| `done` | out | `ref_clk` | Asserted 1.46 us after `en` at tt (CI's run on 88cda22) and held, with the code, until reset |
 | `count[8:0]` | out | `ref_clk` | Divider edges in the last window |
 
 The divider clock must run within the two wake cycles after the search starts. A divider clock
@@ -367,10 +397,10 @@ bench at one corner (`CORNER=ss_cold` and so on) on the extracted core, and `mak
 
 `make logic` and `make flow` run the logic bench and the flow (Search logic, above). `make
 logic-cases` writes the logic bench's case file again from the model bench at every corner, which
-takes about 3 CPU-minutes. `make plots RUN=build/signoff/numqlo COMMIT=3280ac0` draws the
+takes about 3 CPU-minutes. `make plots RUN=build/signoff/numqlo COMMIT=88cda22` draws the
 datasheet's plots from a sign-off run folder, and needs matplotlib, which CI does not install.
 Each plot is labelled with the configuration and commit of its run (`signoff/numqlo.toml on
-3280ac0`). signoff does not record the commit, so it must be given (`RUN_CONFIG` names another
+88cda22`). signoff does not record the commit, so it must be given (`RUN_CONFIG` names another
 configuration).
 
 Seven recorded runs stay outside CI, and the design notes give their results:
