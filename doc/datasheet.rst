@@ -159,14 +159,14 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures come from the sign-off run of CI on commit 3280ac0 (2026-12-21) over the corners tt
+The figures come from the sign-off run of CI on commit 88cda22 (2026-12-21) over the corners tt
 (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C), ff_hot (1.32 V, 125 C) and
 ss_bcs_hot (slow transistors with low-resistance passives, 1.08 V, 125 C). Min and max are over
 those corners and typ is tt, unless the condition says otherwise. In the column Source, extracted
-core means the whole IP with the quadrature core and banks from their extracted layout
+core means the whole IP with the quadrature core, banks and varactors from their extracted layout
 (capacitance only) and the bias, buffers, divider and inductors as schematic with estimated wire
 loads. Model means the Python model, whose parameters come from block runs of that netlist at the
-same corner.
+same corner. ``vtune`` is held at vdd/2 through 10 kohm unless the condition gives it.
 
 .. list-table::
    :header-rows: 1
@@ -181,44 +181,44 @@ same corner.
      - Source
    * - Frequency at code 0
      -
-     - 4.219
-     - 4.345
-     - 4.484
+     - 4.285
+     - 4.331
+     - 4.462
      - GHz
      - extracted core
    * - Frequency at code 31
      -
-     - 3.415
-     - 3.569
+     - 3.456
+     - 3.566
      - 3.713
      - GHz
      - extracted core
    * - Frequency error before the search
      - code 16, where the search starts
-     - -5.61
-     - -1.93
-     - +1.70
+     - -4.13
+     - -1.91
+     - +1.64
      - %
      - model
    * - Frequency error after the search
      - worst code that any window phase reaches
-     - -0.369
-     - +0.120
-     - +0.280
+     - 0.000
+     - +0.117
+     - +0.505
      - %
      - model
    * - Frequency error after the co-simulated search
      - tt only, code 13, the model's code
      -
-     - +0.109
+     - +0.149
      -
      - %
      - extracted core and logic
    * - Frequency error at the code that the transistors place nearest 3960 MHz
      -
-     - -0.145
-     - +0.107
-     - +0.198
+     - -0.147
+     - +0.111
+     - +0.240
      - %
      - extracted core
    * - Search time, ``en`` to ``done``
@@ -228,32 +228,74 @@ same corner.
      -
      - us
      - extracted core and logic
+   * - Tuning up from vdd/2
+     - ``vtune`` = vdd - 0.15 V, searched code
+     - +2.93
+     - +5.00
+     - +7.44
+     - %
+     - extracted core
+   * - Tuning down from vdd/2
+     - ``vtune`` = 0.15 V, searched code
+     - -6.12
+     - -4.76
+     - -2.76
+     - %
+     - extracted core
+   * - Kvco
+     - ``vtune`` = vdd/2, searched code
+     - 655
+     - 720
+     - 805
+     - MHz/V
+     - extracted core
+   * - Current into ``vtune``, operating point
+     - worse of 0.15 V and vdd - 0.15 V; over its 10 nA at tt and ff_hot
+     - 1.07
+     - 13.8
+     - 175
+     - nA
+     - extracted core
+   * - Peak gate to ``vtune`` voltage of any varactor
+     - ``vtune`` at 0, 0.15 V, vdd - 0.15 V and vdd
+     - 1.077
+     - 1.226
+     - 1.311
+     - V
+     - extracted core
    * - Quadrature phase error at the buffer outputs
      - searched code, I leading Q
-     - -0.0147
-     - -0.0087
-     - -0.0036
+     - -0.0132
+     - -0.0132
+     - +0.0023
+     - degree
+     - extracted core
+   * - Quadrature phase error at the buffer outputs
+     - ``vtune`` at 0.15 V and at vdd - 0.15 V
+     - -0.0245
+     - -0.0082
+     - +0.0055
      - degree
      - extracted core
    * - Quadrature phase error at the tanks
      - searched code
-     - -0.0164
-     - -0.0106
-     - -0.0036
+     - -0.0135
+     - -0.0135
+     - +0.0009
      - degree
      - extracted core
    * - Quadrature phase error, mean less and plus three sigma
      - tt, 30 mismatch samples, seed 1
-     - -1.658
-     - +0.040
-     - +1.737
+     - -1.720
+     - -0.034
+     - +1.653
      - degree
      - extracted core
    * - Start-up to 90% of the settled amplitude, worst of six enables
      - noise seed 1
      - 5.8
-     - 6.1
-     - 12.6
+     - 5.8
+     - 10.2
      - ns
      - extracted core
    * - Enables after which Q leads I
@@ -265,16 +307,16 @@ same corner.
      - extracted core
    * - Buffer differential swing, peak, into 100 fF a side
      - searched code
-     - 464
-     - 562
-     - 567
+     - 418
+     - 542
+     - 542
      - mV
      - extracted core
    * - Total power
      - searched code
-     - 19.5
-     - 26.7
-     - 32.2
+     - 20.7
+     - 28.5
+     - 34.5
      - mW
      - extracted core
    * - Peak voltage across any device
@@ -288,33 +330,36 @@ same corner.
      - codes 0 and 31
      - 3.9998
      - 3.9998
-     - 4.0001
+     - 4.0002
      -
      - extracted core
    * - Phase noise at 1 MHz offset, Leeson estimate from ``.noise``
-     - searched code, no flicker corner
-     - -116.0
-     - -114.5
-     - -111.8
+     - searched code, no flicker corner, without the tuning path (Tuning, below)
+     - -115.1
+     - -114.0
+     - -111.4
      - dBc/Hz
      - model
    * - Model against transistor frequency, worst of all codes
      -
-     - -0.330
-     - -0.072
-     - +0.135
+     - -0.039
+     - +0.032
+     - +0.068
      - %
      - model and extracted core
 
 CI draws one noise seed and one mismatch seed. Over the noise seeds 1, 2, 5 and 9 (``make
-startup-seeds`` at ss_hot and code 31, on ad9446e, whose circuits are those of 5412c4f) the worst
-of twelve enables took 12.6 ns, the same as CI's seed. Two other mismatch draws of 30 samples
-(``make mismatch-seeds``, seeds 2 and 3, on the circuits of 5412c4f) read -1.630 to +1.580 degrees
-at worst at the buffer outputs, inside CI's seed 1.
+startup-seeds`` at ss_hot and code 31, on 2423416, whose circuits are those of 88cda22) the worst
+of twelve enables took 10.2 ns, the same as CI's seed, and the mean 9.2 ns. Two other mismatch
+draws of 30 samples (``make mismatch-seeds``, seeds 2 and 3, on 2423416) read -1.673 to +1.855
+degrees and -1.538 to +1.569 degrees at the buffer outputs, so the worst of the three draws is
++1.855 degrees, beside CI's -1.720. The envelope's time constant at ss_hot and code 31 is 0.92 ns
+(``make envelope``, on 682d5a3, whose circuits differ from 88cda22 only in the inductor).
 
 The co-simulated search runs at tt in CI. Outside CI it picked code 9 at ss_cold (-0.138%) and
 code 18 at ff_hot (+0.198%), each in the model's reachable set there (``make search-corner`` at
-dcec312, whose RTL and circuits are those of 3280ac0, extracted core and logic).
+dcec312, whose RTL and circuits are those of 3280ac0, extracted core and logic). Those circuits
+had no varactors, and the searches off typical have not been run since.
 
 Tuning
 ------
@@ -418,7 +463,7 @@ With the Leeson estimate at tt (-114.0 dBc/Hz) the total comes to about -105.4 d
 Plots
 -----
 
-The plots are drawn by ``make plots`` (``doc/plots.py``) from the run folder of CI's run on 3280ac0.
+The plots are drawn by ``make plots`` (``doc/plots.py``) from the run folder of CI's run on 88cda22.
 
 .. figure:: frequency_per_code.png
 
@@ -444,7 +489,8 @@ The plots are drawn by ``make plots`` (``doc/plots.py``) from the run folder of 
 
 .. figure:: qvco_core_layout.png
 
-   Layout of the quadrature core and both banks (``make layout-image``), 148 um by 249 um.
+   Layout of the quadrature core, both banks and the varactors (``make layout-image``), 148 um by
+   434 um.
 
 Search logic
 ------------
@@ -482,7 +528,7 @@ What is not verified
 
 - The inductors are lumped models with a Q of 10. No inductor is drawn or simulated with its
   field, and Magic extracts no inductance.
-- Only the quadrature core and banks are drawn. The bias, buffers, divider and the logic's routed
+- Only the quadrature core, banks and varactors are drawn. The bias, buffers, divider and the logic's routed
   block are simulated as schematic or RTL, and the analog blocks carry estimated wire loads.
 - The logic's layout from the flow has no LVS here, because the flow's ``make lvs`` fails as
   installed. The logic is co-simulated as RTL, not as its gate netlist.
