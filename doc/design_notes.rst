@@ -1155,7 +1155,9 @@ short of 2%, and -2.38% down at ff_hot (tune bench on the extracted core of 1b8c
 are now 128 um wide with 30 um by 38.5 um coupling capacitors, which are drawn tall to keep the
 shields' spacing in the half, and the bias is 0.8 vdd. The same bench then read +2.75% up at
 ss_cold and -2.77% down at ff_hot (extracted core, on the merge of the wider varactors with lval at
-0.9626 nH), and Kvco came to about 700 MHz/V at both corners. A bias that tracked the threshold
+0.9626 nH), and Kvco came to about 700 MHz/V at both corners. With the tails raised by 10% (Buffer
+swing at ss_bcs_hot below its row), CI's run on 88cda22 reads +2.93% up at ss_cold and -2.76%
+down at ff_hot, and Kvco of 655 to 805 MHz/V over the corners. A bias that tracked the threshold
 would allow a smaller device, which the bands will need (design review, fifth round).
 
 Varactors pumped vtune at start
@@ -1200,8 +1202,9 @@ vtune draws the varactors' gate tunnelling current, which enters the gates from 
 their channels through vtune. At 125 C and ff it reads 175 nA at vtune = 0.15 V (tune bench at
 ff_hot, at the operating point, extracted core), against 10 nA. With the oscillation running the
 gate's peaks raise it further, to 176 nA on the first 100 um varactors in a 120 ns run at ff_hot,
-against 119 nA at their operating point (schematic, run while designing). At 27 C it is about 9 nA
-and at ss_cold 1.1 nA. The row stands in ``signoff/pending`` with the tune bench's figure.
+against 119 nA at their operating point (schematic, run while designing). In CI's run on 88cda22
+it reads 175 nA at ff_hot, 13.8 nA at tt and 1.1 to 2.9 nA at the slow corners. The row stands in
+``signoff/pending`` with the tune bench's figure.
 
 Three attempts, each with the figure at ff, 125 C and 0.15 V, four varactors:
 
@@ -1281,3 +1284,16 @@ then read 418 mV at ss_bcs_hot and 445 mV at ss_hot (extracted core, run while d
 commit that raises the lines), and the peak device voltage at ff, 1.32 V and -40 C stayed at
 1.34 V. The larger swing lowered code 13 by 0.22%, and the inductor moved to 0.9555 nH, which
 reads code 13 at +0.110% and code 14 at -0.516% at tt (quad bench on 88cda22, extracted core).
+
+Start-up with the varactors
+---------------------------
+
+The varactors, their gate resistors and the smaller inductor cost start-up margin at ss_hot and
+code 31. ``make envelope CORNER=ss_hot`` kicks the I tank with 0.1 fC after enable and fits the
+growth of its half-cycle peaks between 1 mV and 50 mV. Before the varactors it read 1.017 ns (on
+963d498, extracted core), with the first varactors 1.067 ns (on 3586177), and with the tails
+raised by 10% 0.925 ns (on 682d5a3), within the plan's 1.18 ns. ``make startup-seeds`` at ss_hot
+(noise seeds 1, 2, 5 and 9, twelve enables at code 31, on 2423416, whose circuits are those of
+88cda22) read 10.2 ns at worst and 9.2 ns on average, against 12.6 ns and 10.5 ns before the
+varactors.
+
