@@ -1290,8 +1290,8 @@ Start-up with the varactors
 
 The varactors, their gate resistors and the smaller inductor cost start-up margin at ss_hot and
 code 31. ``make envelope CORNER=ss_hot`` kicks the I tank with 0.1 fC after enable and fits the
-growth of its half-cycle peaks between 1 mV and 50 mV. Before the varactors it read 1.017 ns (on
-963d498, extracted core), with the first varactors 1.067 ns (on 3586177), and with the tails
+growth of its half-cycle peaks between 1 mV and 50 mV. Before the varactors it read 1.017 ns (on the
+circuits of 963d498, extracted core), with the first varactors 1.067 ns (on 3586177), and with the tails
 raised by 10% 0.925 ns (on 682d5a3), within the plan's 1.18 ns. ``make startup-seeds`` at ss_hot
 (noise seeds 1, 2, 5 and 9, twelve enables at code 31, on 2423416, whose circuits are those of
 88cda22) read 10.2 ns at worst and 9.2 ns on average, against 12.6 ns and 10.5 ns before the
