@@ -42,8 +42,9 @@ SIGNOFF PASS and `signoff/numqlo.toml` as SIGNOFF OPEN, with the one row that st
 `signoff/pending`, the current into vtune (below). The sign-off's own table calls the IP's rows
 met on the schematic, because the bias, buffers and divider have no layout. In the column Netlist,
 extracted core means the IP with its core from the extracted layout, and model means the Python
-model, whose parameters come from block runs of that same netlist (Model, below). The rows from
-tune_up down are our own, beside the specification's.
+model, whose parameters come from block runs of that same netlist (Model, below). The six rows on
+vtune, from the frequency at vtune = vdd - 0.15 V to the peak gate to vtune voltage, are our own,
+beside the specification's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist |
 |---|---|---|---|---|---|---|---|
