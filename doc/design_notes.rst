@@ -1297,3 +1297,25 @@ raised by 10% 0.925 ns (on 682d5a3), within the plan's 1.18 ns. ``make startup-s
 88cda22) read 10.2 ns at worst and 9.2 ns on average, against 12.6 ns and 10.5 ns before the
 varactors.
 
+
+Search failed under a folder named with capitals
+------------------------------------------------
+
+ngspice lowercases every netlist line, the path in the d_cosim ``sim_args`` included. In a clone
+under a folder whose name had a capital, Icarus could not open ``bank_search_cosim.vvp``, the
+co-simulator came up with no inputs or outputs and only a warning, and ngspice ran the whole IP with
+no logic for 67 CPU-minutes before the measures failed (a review run of ``.ci/run`` on 963d498).
+The search bench now copies the ``.vvp`` into its run folder and names it there without a path,
+and runs the logic alone for 120 ns before the model's block runs. It stops at once on vvp's open
+error, on the warning about port counts, or when the first trial code never appears
+(``tests/test_search_bench.py``). ``make search`` ran in a clone under a folder with capitals on
+2738a5d and picked code 13, and CI's run on 88cda22 ran in such a clone too.
+
+In a clone under a folder with a space, the synthesis test failed, because the RTL path reached
+Yosys unquoted, and ``read_slang`` keeps quotes as part of a file name. The test now copies the RTL
+into its scratch folder and reads it by bare name. The test command passed in such a clone on
+c7017af. The benches were not run from a folder with a space, and their ``.include $ROOT`` lines
+are unquoted.
+
+The datasheet's plots printed the absolute run folder of the machine that drew them. ``plots.py``
+now takes the configuration and commit of the run and prints those instead.
