@@ -155,6 +155,11 @@ Operating conditions
      - 10
      -
      - kohm
+   * - Time from ``vdd`` and ``iref`` steady to ``en`` rising
+     - 100
+     -
+     -
+     - ns
 
 Electrical characteristics
 --------------------------
@@ -356,6 +361,11 @@ degrees and -1.538 to +1.569 degrees at the buffer outputs, so the worst of the 
 +1.855 degrees, beside CI's -1.720. The envelope's time constant at ss_hot and code 31 is 0.92 ns
 (``make envelope``, on 682d5a3, whose circuits differ from 88cda22 only in the inductor).
 
+The start-up figures are for a settled bias, since every start-up bench enables the IP from its
+operating point. When ``en`` rises with a supply that ramps within 20 ns, the start-up fails
+the specification's 20 ns at the slow corners, because the bias lines are still charging from
+``iref``.
+
 The co-simulated search runs at tt in CI. Outside CI it picked code 9 at ss_cold (-0.138%) and
 code 18 at ff_hot (+0.198%), each in the model's reachable set there (``make search-corner`` at
 dcec312, whose RTL and circuits are those of 3280ac0, extracted core and logic). Those circuits
@@ -545,5 +555,7 @@ What is not verified
 - After enable the varactors pump charge into ``vtune`` and their gates, which the 20 pF and the
   bias absorb within about 0.01% of frequency at tt (``make settle``). The benches that start
   from a kick add that charge with the kick, sized at tt and mid-range.
+- No bench ramps the supply or ``iref``, so the operating condition on when ``en`` may rise is
+  not checked in CI.
 - Supply rejection, ESD, ageing and the other two Mode 1 bands (3432 and 4488 MHz) are not
   covered.

@@ -126,10 +126,18 @@ The start-up time at ss_hot is 10.2 ns in CI's run (noise seed 1). Over the nois
 that we set ourselves and the plan's budget of 12 ns. The envelope grows with a
 time constant of 0.92 ns at ss_hot and code 31 (`make envelope CORNER=ss_hot` on 682d5a3), within
 the plan's 1.18 ns. A cleared bank bit settles within 0.006% of its code's frequency by 15 ns after
-the step (`make codestep` at tt and ss_cold on ad9446e, before the varactors). Outside CI, the
-quad, start-up and range benches also held every row at the other crossings of process,
-passives, supply and temperature that the specification allows (`make crossed` on the circuits of
-5412c4f, before the varactors, which have not been run there since).
+the step (`make codestep` at tt and ss_cold on ad9446e, before the varactors).
+
+Outside CI, the range rows fail at ff transistors with wcs passives (1.32 V, 125 C), where code 0
+falls to 4.119 GHz, below 4.16 GHz, and at ss transistors with bcs passives (1.08 V, -40 C), where
+code 31 stays at 3.777 GHz, above 3.76 GHz. 3960 MHz stays inside the bank at both. The
+specification's corners pair ff with bcs and ss with wcs passives, and the passives' corner moves
+the band by more than the margin (code 0 at ff, 1.32 V and 125 C reads 4.285 GHz with bcs
+passives in CI's run). At the other five crossings the range rows held, with code 0 at
+4.183 GHz at worst (ff, wcs, 1.32 V, -40 C) and code 31 at 3.627 GHz at worst (ff, bcs, 1.08 V,
+125 C). These figures come from the range bench alone at the seven crossings of `make crossed`
+(`signoff sim benches/records.toml range` on 291c07d, extracted core). The quad and start-up benches were last
+run at these crossings before the varactors (`make crossed` on 5412c4f).
 
 ## Model
 
