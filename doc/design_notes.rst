@@ -1319,3 +1319,28 @@ are unquoted.
 
 The datasheet's plots printed the absolute run folder of the machine that drew them. ``plots.py``
 now takes the configuration and commit of the run and prints those instead.
+
+Bank range at the crossed passives
+----------------------------------
+
+The varactors narrowed the bank's margin at the crossed corners. The range bench alone at the
+seven crossings of ``make crossed`` (on 291c07d, extracted core) read code 0 at 4.119 GHz at ff,
+wcs, 1.32 V and 125 C, against 4.16 GHz, and code 31 at 3.777 GHz at ss, bcs, 1.08 V and -40 C,
+against 3.76 GHz. Before the varactors the same ends read 4.212 GHz and 3.736 GHz (on the circuits
+of 934a9d7). The passives' corner moves the band by more than the margin that remains, because
+code 0 at ff, 1.32 V and 125 C reads 4.285 GHz with bcs passives (CI's run on 88cda22). The
+specification's corners pair ff with bcs and ss with wcs passives, so no limit binds at these two
+crossings and the bank was not widened. 3960 MHz stays inside the bank at both. The README states
+the two failures. The quad and start-up benches have not been run at the crossings since 5412c4f.
+
+Start-up with en raised at power-up
+-----------------------------------
+
+Every start-up bench enables the IP from its operating point, with the bias settled. When ``en``
+rises with the supply, ``nb_core`` is still low, because it comes up only as the PMOS mirror's gate
+line (``xpmirror``, ``xpdiv`` and ``xpdiode``) charges from the 50 uA copy (``xcopy``). Runs of the
+whole IP with the supply ramped in 2 ns at ss_hot and in 20 ns at ss_cold, ``en`` driven from the
+same rail, missed the specification's 20 ns to 90% amplitude at code 0. With ``en`` raised 10 ns
+after the ramp the start met it. Those runs were made with decks that the project does not hold,
+and they were not repeated on 291c07d. The bias has no enable, so the datasheet now requires
+100 ns from a steady ``vdd`` and ``iref`` to ``en``. No bench checks that condition.

@@ -136,8 +136,8 @@ the band by more than the margin (code 0 at ff, 1.32 V and 125 C reads 4.285 GHz
 passives in CI's run). At the other five crossings the range rows held, with code 0 at
 4.183 GHz at worst (ff, wcs, 1.32 V, -40 C) and code 31 at 3.627 GHz at worst (ff, bcs, 1.08 V,
 125 C). These figures come from the range bench alone at the seven crossings of `make crossed`
-(`signoff sim benches/records.toml range` on 291c07d, extracted core). The quad and start-up benches were last
-run at these crossings before the varactors (`make crossed` on 5412c4f).
+(`signoff sim benches/records.toml range` on 291c07d, extracted core). The quad and start-up
+benches were last run at these crossings before the varactors (`make crossed` on 5412c4f).
 
 ## Model
 
@@ -333,6 +333,12 @@ its rise came from that and how much from the varactors' devices was not measure
 without the search took 112.7 minutes against 92.3 on 3280ac0, of which the new tune bench is
 13.8. Every bench's time-out is more than twice its run here (search 140 minutes, agreement 12,
 tune 10, flow 15, model 4, logic 3).
+
+CI's run on eaa3e8e, whose circuits and benches are those of 88cda22, ran on an
+AMD EPYC with 8 cores in a clean clone with an empty HOME. It took 71.0 CPU-minutes of user time
+and 0.7 of system time, within the 170 CPU-minutes, and 27.5 minutes in all, of which the search
+took 23.7. It gave the same verdicts and the same open row, and the search picked code 13 at
++0.149% again. The table above stays that of 88cda22 on the Xeon, the slower of the two machines.
 
 The search needs about 370,000 time points at the 4 ps step limit that the accuracy rule allows,
 so its step cannot bring it down. The agreement bench pays for 30 runs of the whole IP a corner.
